@@ -1,0 +1,374 @@
+"""Layout primitives on the cell template.
+
+Geometry is held in integer nanometres as named boxes on the kit's layers (Activ, GatPoly, Cont, Metal1,
+pSD, NWell, ThickGateOx, prBoundary ...); every number comes from spec/template.toml through
+clockless_bridge.template. `Cell.write_gds` hands the boxes to gdsfactory with ihp-gdsfactory's layer map.
+
+Primitives:
+    Cell.frame()           rails, tap strips, NWell, pSD and prBoundary of a single-height cell
+    Cell.contact_column()  a column of contacts on Activ
+    Stack                  NMOS and PMOS diffusion strips that share their gate columns
+    Cell.poly_pad(), Cell.poly_bridge(), Cell.pin()   channel pieces: a contacted poly pad, a poly bridge
+                           between two columns, a pin with room for a Via1 at a Metal2 x track
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from clockless_bridge.template import Template
+
+LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "pSD", "NWell", "ThickGateOx",
+          "prBoundary", "Via1", "Metal2", "Metal2.pin", "Metal2.text")
+
+
+class LayoutError(Exception):
+    """A primitive was asked for something the template does not allow."""
+
+
+@dataclass(frozen=True)
+class Box:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self) -> None:
+        if self.layer not in LAYERS:
+            raise LayoutError(f"unknown layer {self.layer}")
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise LayoutError(f"empty box on {self.layer}: {self}")
+
+    @property
+    def w(self) -> int:
+        return self.x1 - self.x0
+
+    @property
+    def h(self) -> int:
+        return self.y1 - self.y0
+
+
+@dataclass(frozen=True)
+class Label:
+    layer: str
+    text: str
+    x: int
+    y: int
+
+
+@dataclass(frozen=True)
+class Gate:
+    """One transistor of a strip: the net on its gate, its width (nm) and the term it serves (for the CDL)."""
+    net: str
+    w: int
+    term: str = ""
+
+
+@dataclass(frozen=True)
+class Node:
+    """A diffusion node between gates. contacted: contacts (and so Metal1) here. gap: the distance between
+    the two gates' poly edges, default gap.contacted or gap.plain. cols: 1 contact column in the middle, or
+    2 at both sides of a wide gap. rows: keep only these contact rows (counted from the band's edge)."""
+    net: str
+    contacted: bool = True
+    gap: int | None = None
+    cols: int = 1
+    rows: tuple[int, ...] | None = None
+
+
+@dataclass
+class Cell:
+    name: str
+    t: Template
+    sites: int
+    boxes: list[Box] = field(default_factory=list)
+    labels: list[Label] = field(default_factory=list)
+
+    @property
+    def width(self) -> int:
+        return self.sites * self.t.nm("row.site")
+
+    @property
+    def height(self) -> int:
+        return self.t.nm("row.height")
+
+    def box(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> Box:
+        b = Box(layer, int(x0), int(y0), int(x1), int(y1))
+        grid = self.t.nm("grid")
+        if any(v % grid for v in (b.x0, b.y0, b.x1, b.y1)):
+            raise LayoutError(f"{self.name}: box off the {grid} nm grid: {b}")
+        self.boxes.append(b)
+        return b
+
+    def on(self, layer: str) -> list[Box]:
+        return [b for b in self.boxes if b.layer == layer]
+
+    # -- the frame of a single-height cell -------------------------------------------------------------
+    def rail(self, y: int) -> Box:
+        """A Metal1 rail of the template's width centred on y, over the full cell width."""
+        half = self.t.nm("rail.width") // 2
+        return self.box("Metal1", 0, y - half, self.width, y + half)
+
+    def tap_strip(self, kind: str) -> list[Box]:
+        """The VSS tap (kind 'p': P+ Activ in pSD) or the VDD tap (kind 'n'), contacted once a site."""
+        t = self.t
+        if kind == "p":
+            y0, y1 = t.nm("ptap.y0"), t.nm("ptap.y1")
+            ext = t.nm("ptap.psd_x_ext")
+            out = [self.box("Activ", 0, y0, self.width, y1),
+                   self.box("pSD", -ext, t.nm("ptap.psd_y0"), self.width + ext, t.nm("ptap.psd_y1"))]
+        elif kind == "n":
+            y0, y1 = t.nm("ntap.y0"), t.nm("ntap.y1")
+            out = [self.box("Activ", 0, y0, self.width, y1)]
+        else:
+            raise LayoutError(f"tap kind {kind!r}: 'p' or 'n'")
+        c = t.nm("Cnt.a")
+        ym = (y0 + y1) // 2
+        x = t.nm("tapcont.x0")
+        while x + c // 2 <= self.width:
+            out.append(self.box("Cont", x - c // 2, ym - c // 2, x + c // 2, ym + c // 2))
+            x += t.nm("tapcont.pitch")
+        return out
+
+    def frame(self) -> None:
+        """Rails, taps, NWell, pSD and the outline: the kit's edges, so that the cell abuts kit cells."""
+        t = self.t
+        self.rail(t.nm("rail.vss_y"))
+        self.rail(t.nm("rail.vdd_y"))
+        self.tap_strip("p")
+        self.tap_strip("n")
+        nx = t.nm("nwell.x_ext")
+        self.box("NWell", -nx, t.nm("nwell.y0"), self.width + nx, t.nm("nwell.y1"))
+        px = t.nm("psd.x_ext")
+        self.box("pSD", -px, t.nm("psd.y0"), self.width + px, t.nm("psd.y1"))
+        self.box("prBoundary", 0, 0, self.width, self.height)
+
+    # -- contacts and Metal1 -----------------------------------------------------------------------------
+    def contact_column(self, xc: int, y0: int, y1: int, rows: tuple[int, ...] | None = None) -> list[Box]:
+        """Contacts centred on x = xc inside the Activ span [y0, y1], Cnt.c from its ends, at the contact
+        pitch, counted from y0. Returns the contacts; at least one must fit."""
+        t = self.t
+        c, enc, pitch = t.nm("Cnt.a"), t.nm("Cnt.c"), t.nm("gap.contact_pitch")
+        out, y, k = [], y0 + enc, 0
+        while y + c <= y1 - enc:
+            if rows is None or k in rows:
+                out.append(self.box("Cont", xc - c // 2, y, xc + c // 2, y + c))
+            y += pitch
+            k += 1
+        if not out:
+            raise LayoutError(f"{self.name}: no contact fits in Activ {y0}..{y1} at x {xc}")
+        return out
+
+    def m1(self, x0: int, y0: int, x1: int, y1: int) -> Box:
+        return self.box("Metal1", min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    def m1_over(self, conts: list[Box], y0: int | None = None, y1: int | None = None) -> Box:
+        """Metal1 over a column of contacts, the endcap M1.c1 at the column's ends, stretched to y0/y1."""
+        e = self.t.nm("M1.c1")
+        lo = min(b.y0 for b in conts) - e
+        hi = max(b.y1 for b in conts) + e
+        return self.m1(conts[0].x0, min(lo, y0) if y0 is not None else lo,
+                       conts[0].x1, max(hi, y1) if y1 is not None else hi)
+
+    # -- channel pieces ------------------------------------------------------------------------------------
+    def track(self, name: str) -> tuple[int, int]:
+        """The y span of channel track t1, t2 or t3."""
+        y0 = self.t.nm(f"channel.{name}")
+        return y0, y0 + self.t.nm("M1.a")
+
+    def poly_pad(self, x0: int, x1: int, track: str, cx: int | None = None) -> Box:
+        """A poly pad [x0, x1] around a contact on a channel track; Metal1 with horizontal endcaps.
+        Returns the Metal1 over the contact."""
+        t = self.t
+        c, enc, e = t.nm("Cnt.a"), t.nm("Cnt.d"), t.nm("M1.c1")
+        ty0, ty1 = self.track(track)
+        cx = (x0 + x1) // 2 if cx is None else cx
+        if cx - c // 2 - enc < x0 or cx + c // 2 + enc > x1:
+            raise LayoutError(f"{self.name}: pad {x0}..{x1} does not enclose a contact at {cx} by Cnt.d")
+        self.box("GatPoly", x0, ty0 - enc, x1, ty1 + enc)
+        self.box("Cont", cx - c // 2, ty0, cx + c // 2, ty1)
+        return self.m1(cx - c // 2 - e, ty0, cx + c // 2 + e, ty1)
+
+    def poly_bridge(self, left: "Column", right: "Column", track: str) -> Box:
+        """Join two gate columns with poly across the node between them, contacted in the middle on a track."""
+        return self.poly_pad(left.x0, right.x1, track, cx=(left.x1 + right.x0) // 2)
+
+    def pin(self, net: str, x: int, y: int, vertical: bool = False) -> Box:
+        """Metal1 with room for a Via1 centred on (x, y), endcaps V1.c1 horizontal (or vertical), V1.c on the
+        other sides; the Metal1.pin shape and the Metal1.text label of the net go on it."""
+        t = self.t
+        if x % t.nm("pin.x_pitch") or y % t.nm("pin.y_pitch"):
+            raise LayoutError(f"{self.name}: pin {net} at ({x}, {y}) is off the Metal2 x / Metal1 y tracks")
+        h = t.nm("pin.via") // 2
+        ec, e = t.nm("V1.c1"), t.nm("V1.c")
+        dx, dy = (h + e, h + ec) if vertical else (h + ec, h + e)
+        b = self.m1(x - dx, y - dy, x + dx, y + dy)
+        self.box("Metal1.pin", b.x0, b.y0, b.x1, b.y1)
+        self.labels.append(Label("Metal1.text", net, x, y))
+        return b
+
+    def supply_labels(self) -> None:
+        """VSS and VDD labels and pin shapes on the rails."""
+        t = self.t
+        half = t.nm("rail.width") // 2
+        for net, y in (("VSS", t.nm("rail.vss_y")), ("VDD", t.nm("rail.vdd_y"))):
+            self.box("Metal1.pin", 0, y - half, self.width, y + half)
+            self.labels.append(Label("Metal1.text", net, self.width // 2, y))
+
+    # -- output --------------------------------------------------------------------------------------------
+    def write_gds(self, path: Path | str) -> Path:
+        from clockless_bridge.layout.layers import activate, gds_layer
+        import gdsfactory as gf
+
+        activate()
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        comp = gf.Component(self.name)
+        for b in self.boxes:
+            comp.add_polygon([(b.x0 / 1000, b.y0 / 1000), (b.x1 / 1000, b.y0 / 1000),
+                              (b.x1 / 1000, b.y1 / 1000), (b.x0 / 1000, b.y1 / 1000)], layer=gds_layer(b.layer))
+        for lb in self.labels:
+            comp.add_label(lb.text, position=(lb.x / 1000, lb.y / 1000), layer=gds_layer(lb.layer))
+        comp.write_gds(path, with_metadata=False)
+        return path
+
+
+@dataclass(frozen=True)
+class Column:
+    """A gate column of a Stack: poly from below the NMOS band to above the PMOS band."""
+    index: int
+    x0: int
+    x1: int
+    net: str
+
+
+@dataclass(frozen=True)
+class NodeAt:
+    """A node of a Stack as placed: its x span between the gates, and its contacts in each band."""
+    index: int
+    x0: int
+    x1: int
+    n: Node
+    p: Node
+    n_conts: tuple[tuple[Box, ...], ...]
+    p_conts: tuple[tuple[Box, ...], ...]
+
+    @property
+    def xc(self) -> int:
+        return (self.x0 + self.x1) // 2
+
+
+class Stack:
+    """NMOS and PMOS diffusion strips that share gate columns, starting at x0.
+
+    nodes: n+1 pairs (NMOS node, PMOS node); gates: n pairs (NMOS gate, PMOS gate). Each column's two gates
+    must carry the same net. The NMOS band is bottom-aligned at nmos.y0, the PMOS band top-aligned at
+    pmos.y1. Where a node joins gates of unequal width the wider diffusion stops Gat.d short of the narrower
+    gate, so the narrower device keeps its width.
+    """
+
+    def __init__(self, cell: Cell, x0: int, nodes: list[tuple[Node, Node]], gates: list[tuple[Gate, Gate]]):
+        t = cell.t
+        if len(nodes) != len(gates) + 1 or not gates:
+            raise LayoutError(f"{cell.name}: a stack needs one node more than gates")
+        self.cell = cell
+        L = t.nm("Gat.a1")
+        wn, wp = t.nm("nmos.w_max"), t.nm("pmos.w_max")
+        for gn, gp in gates:
+            if gn.net != gp.net:
+                raise LayoutError(f"{cell.name}: a column has NMOS gate {gn.net} and PMOS gate {gp.net}")
+            if not (t.nm("hold.w") <= gn.w <= wn) or not (t.nm("hold.w") <= gp.w <= wp):
+                raise LayoutError(f"{cell.name}: gate widths {gn.w}/{gp.w} outside {t.nm('hold.w')}.."
+                                  f"{wn}/{wp} nm")
+        for i in (0, -1):
+            if not (nodes[i][0].contacted and nodes[i][1].contacted):
+                raise LayoutError(f"{cell.name}: a strip's ends must be contacted")
+        # x positions
+        end = t.nm("gap.end")
+        self.columns: list[Column] = []
+        x = x0 + end
+        spans = [(x0, x)]
+        for i, (gn, _gp) in enumerate(gates):
+            self.columns.append(Column(i, x, x + L, gn.net))
+            x += L
+            if i + 1 < len(gates):
+                n, p = nodes[i + 1]
+                g = self._gap(t, n, p)
+                spans.append((x, x + g))
+                x += g
+        spans.append((x, x + end))
+        self.x0, self.x1 = x0, x + end
+
+        # diffusion: one rectangle a gate, stretched over the nodes at either side
+        y_n0 = t.nm("nmos.y0")
+        y_p1 = t.nm("pmos.y1")
+        for k, band in enumerate(("n", "p")):
+            for i, col in enumerate(self.columns):
+                w = gates[i][k].w
+                lo = self.x0 if i == 0 else self._end(w, gates[i - 1][k].w, col, self.columns[i - 1])
+                hi = self.x1 if i == len(gates) - 1 else self._end(w, gates[i + 1][k].w, col, self.columns[i + 1])
+                y0, y1 = (y_n0, y_n0 + w) if band == "n" else (y_p1 - w, y_p1)
+                cell.box("Activ", lo, y0, hi, y1)
+        # gate poly: from the NMOS band's end cap to the PMOS band's
+        ec = t.nm("Gat.c")
+        for col in self.columns:
+            cell.box("GatPoly", col.x0, y_n0 - ec, col.x1, y_p1 + ec)
+        # contacts in the contacted nodes
+        self.nodes: list[NodeAt] = []
+        cf, c = t.nm("Cnt.f"), t.nm("Cnt.a")
+        for i, ((n, p), (sx0, sx1)) in enumerate(zip(nodes, spans)):
+            conts = {}
+            for band, node in (("n", n), ("p", p)):
+                if not node.contacted:
+                    conts[band] = ()
+                    continue
+                k = 0 if band == "n" else 1
+                wl = gates[i - 1][k].w if i > 0 else None
+                wr = gates[i][k].w if i < len(gates) else None
+                w = min(v for v in (wl, wr) if v is not None)
+                y0, y1 = (y_n0, y_n0 + w) if band == "n" else (y_p1 - w, y_p1)
+                if i == 0:
+                    xs = [sx1 - cf - c // 2]
+                elif i == len(gates):
+                    xs = [sx0 + cf + c // 2]
+                elif node.cols == 2:
+                    xs = [sx0 + cf + c // 2, sx1 - cf - c // 2]
+                else:
+                    xs = [(sx0 + sx1) // 2]
+                conts[band] = tuple(tuple(cell.contact_column(xc, y0, y1, node.rows)) for xc in xs)
+            self.nodes.append(NodeAt(i, sx0, sx1, n, p, conts["n"], conts["p"]))
+        self.gates = gates
+
+    @staticmethod
+    def _gap(t: Template, n: Node, p: Node) -> int:
+        gaps = set()
+        for node in (n, p):
+            if node.gap is not None:
+                gaps.add(node.gap)
+            else:
+                gaps.add(t.nm("gap.contacted") if node.contacted else t.nm("gap.plain"))
+        g = max(gaps)
+        least = t.nm("gap.contacted") if (n.contacted or p.contacted) else t.nm("gap.plain")
+        if g < least:
+            raise LayoutError(f"gap {g} nm below {least} nm")
+        return g
+
+    def _end(self, w: int, w_other: int, this: Column, other: Column) -> int:
+        """Where a gate's diffusion ends at the node it shares with a neighbouring gate: equal widths meet
+        in the middle; the narrower reaches the other gate; the wider stops Gat.d short of the narrower."""
+        gd = self.cell.t.nm("Gat.d")
+        if other.x0 < this.x0:  # the node on this gate's left
+            if w == w_other:
+                return (other.x1 + this.x0) // 2
+            return other.x1 if w < w_other else other.x1 + gd
+        if w == w_other:
+            return (this.x1 + other.x0) // 2
+        return other.x0 if w < w_other else other.x0 - gd
+
+    def node(self, i: int) -> NodeAt:
+        return self.nodes[i]
+
+    def col(self, i: int) -> Column:
+        return self.columns[i]

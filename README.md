@@ -1,0 +1,55 @@
+# clockless-bridge
+
+A standard-cell library for IHP SG13G2 that sits beside the kit's sg13g2_stdcell and gives NCL (Null
+Convention Logic) designers what the kit lacks: static threshold gates with hysteresis (TH_mn,
+TH_mnW_w), NCL registers with reset, a dual-rail isolation cell and double-height dual-rail level
+shifters from the 1.2 V core to 3.3 V logic, from -40 C to 125 C and on to 150 C, proven in a routed
+block. It is for physical-design teams who place NCL logic in rows of kit cells.
+
+The plan is the architecture and its design review (shared with the project); the cell template is
+spec/template.md, the cells spec/cells.md, the open items signoff/pending.
+
+State: TH22_1 (static C-element) is drawn, extracted and signed off in layout (DRC, abutment with kit
+cells, LVS, parasitics, LEF, originality); its Liberty and Verilog come next. Every other cell, the block
+ncl_fa1 and the studies are rows of signoff/pending.
+
+## Two commands
+
+    make          # builds the library from source (layout, LEF) and runs sign-off
+    make test     # runs the tests of the project's own code (pytest)
+
+Sign-off is the machine's `signoff` command: `make` ends with `signoff run signoff/clockless_bridge.toml`.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
+signoff/pending with its reason; no release is cut while that list holds a row.
+
+Other targets: `make setup` (the venv), `make layout CELLS="TH22_1"` (GDS of the named cells only),
+`make lef`, `make views` (copies the LEF just built to cells/CELL/CELL.lef: run it and commit the result
+after a layout change; `make` never copies, so a stale committed view fails signoff's rebuilt check),
+`make extract` (build/extracted/CELL.spice by `signoff extract`), `make spec` (spec/template.md from
+spec/template.toml).
+
+## Tools it needs
+
+- `signoff`, the project's sign-off (on PATH; never edited or wrapped by the project).
+- KLayout (the kit's DRC deck, and the klayout Python module for the LEF writer), Magic and Netgen
+  (extraction and LVS, run by signoff), ngspice 45 (characterisation, benches).
+- The kit ihp-sg13g2 under $PDK_ROOT.
+- The image's pyenv Python 3.12.1 (/root/.pyenv/versions/3.12.1); `make setup` makes build/venv with uv
+  and installs the pinned packages of pyproject.toml: gdsfactory 9.51.0, gplugins[sax] 2.1.5, pdk-schema
+  0.3.0, scikit-rf 1.13.0, pytest 9.2.0, then ihp-gdsfactory 2.0.1 with --no-deps. The layout generators
+  draw with gdsfactory on ihp-gdsfactory's layer map.
+- A missing tool stops the build with its name and what it is for (src/clockless_bridge/tools.py).
+
+## Layout
+
+    spec/template.toml     the template's numbers, each with its source or a check against a layout rule
+    spec/template.md       generated from it
+    spec/cells.md          function, pins, sizes and their reasons, nearest kit cell
+    cells/CELL/            CELL.cdl (schematic, written from the circuit), layout.py, CELL.lef (copied)
+    src/clockless_bridge/  template reader, layout primitives, LEF writer, tool check
+    signoff/               clockless_bridge.limits.toml (locked, a copy of the lock), clockless_bridge.toml, pending
+    tests/                 pytest; cases/ own inputs, fixtures/ files taken from elsewhere, faults/ patches
+    doc/, reports/         design review cases, review table
+    .ci/run                install, test, rebuild, sign off, print the open list
+
+Generated files never committed: build/ (GDS, LEF as built, extraction, signoff's run folders).
