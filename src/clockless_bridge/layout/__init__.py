@@ -68,13 +68,12 @@ class Gate:
 
 @dataclass(frozen=True)
 class Node:
-    """A diffusion node between gates. contacted: contacts (and so Metal1) here. gap: the distance between
-    the two gates' poly edges, default gap.contacted or gap.plain. cols: 1 contact column in the middle, or
-    2 at both sides of a wide gap. rows: keep only these contact rows (counted from the band's edge)."""
+    """A diffusion node between gates. contacted: a contact column (and so Metal1) here, in the middle of
+    the gap. gap: the distance between the two gates' poly edges, default gap.contacted or gap.plain.
+    rows: keep only these contact rows (counted from the bottom of the narrower band)."""
     net: str
     contacted: bool = True
     gap: int | None = None
-    cols: int = 1
     rows: tuple[int, ...] | None = None
 
 
@@ -333,8 +332,6 @@ class Stack:
                     xs = [sx1 - cf - c // 2]
                 elif i == len(gates):
                     xs = [sx0 + cf + c // 2]
-                elif node.cols == 2:
-                    xs = [sx0 + cf + c // 2, sx1 - cf - c // 2]
                 else:
                     xs = [(sx0 + sx1) // 2]
                 conts[band] = tuple(tuple(cell.contact_column(xc, y0, y1, node.rows)) for xc in xs)

@@ -182,7 +182,8 @@ spec/template.toml; this page is written from it.
 | value | um | from |
 |---|---|---|
 | double.height | 7.56 (= 2 * row.height) | plan: two rows, its own SITE in lef/clockless_bridge_sites.lef |
-| double.vdd_y | 3.78 (= row.height) | plan: VDD in the middle, VSS on both outer rails (y = 0 and height) |
+| double.vdd_y | 3.78 (= row.height) | plan: VDD in the middle, 0.44 um Metal1 as a row rail |
+| double.vss_y1 | 7.56 (= double.height) | plan: VSS on both outer rails, y = 0 and the top edge |
 | double.nw12_y0 | 1.75 (= nwell.y0) | kit: the 1.2 V NWell band around the middle VDD, lower edge as a kit row |
 | double.nw12_y1 | 5.81 (= double.height - nwell.y0) | kit: the same edge mirrored |
 | double.pwell_gap | 1.8 (= NW.b1) | rules: PWell between the 1.2 V band and the 3.3 V NWell, side by side |
@@ -194,6 +195,7 @@ spec/template.toml; this page is written from it.
 | double.l_hv_p | 0.4 (= Gat.a4) | rules: thick-oxide PMOS gate length |
 | double.tgo_activ | 0.27 (= TGO.a) | rules: ThickGateOx over Activ of every sg13_hv device |
 | double.tgo_poly | 0.34 (= TGO.c) | rules: ThickGateOx over gate poly over Activ |
+| double.tgo_width | 0.86 (= TGO.f) | rules: least ThickGateOx width |
 | double.nw33_enc | 0.62 (= NW.c1) | rules: 3.3 V NWell around thick-oxide P+Activ (no DigiBnd) |
 | double.nw33_nsp | 0.62 (= NW.d1) | rules: 3.3 V NWell to thick-oxide N+Activ (no DigiBnd) |
 | double.nw33_tie | 0.62 (= NW.e1) | rules: 3.3 V NWell around its thick-oxide ntap1 |
