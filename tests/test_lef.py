@@ -81,3 +81,42 @@ def test_schematic_without_pininfo_fails(tmp_path):
     p.write_text(".SUBCKT probe A Y VDD VSS\n*.PININFO A:I Y:Q VDD:B VSS:B\n.ENDS\n")
     with pytest.raises(LefError, match="unknown directions"):
         pininfo(p, "probe")
+
+
+def test_antenna_areas_of_a_drawn_probe(tmp_path):
+    # an input A whose Metal1 contacts a poly stripe crossing two Activ strips, and an output Y whose Metal1
+    # contacts one diffusion piece: gate area 0.13 x (0.5 + 0.8) um2, diffusion area 0.3 x 0.5 um2
+    gds, cdl = draw(tmp_path)
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell("probe")
+    act, poly, cont = ly.layer(1, 0), ly.layer(5, 0), ly.layer(6, 0)
+    c.shapes(act).insert(db.Box(100, 500, 900, 1000))       # NMOS strip 0.5 um wide
+    c.shapes(act).insert(db.Box(100, 2500, 900, 3300))      # PMOS strip 0.8 um wide
+    c.shapes(poly).insert(db.Box(400, 320, 530, 3480))      # one gate stripe, L = 0.13 um
+    c.shapes(poly).insert(db.Box(230, 1550, 530, 1850))     # its pad under A's Metal1
+    c.shapes(cont).insert(db.Box(240, 1620, 400, 1780))
+    c.shapes(ly.layer(8, 0)).insert(db.Box(600, 600, 800, 1000))      # Y's Metal1 down onto the NMOS strip
+    c.shapes(cont).insert(db.Box(620, 640, 780, 800))                # on the diffusion right of the gate
+    ly.write(str(gds))
+    text = write_lef(gds, cdl, "probe", T)
+    a = text.split("PIN A")[1].split("END A")[0]
+    y = text.split("PIN Y")[1].split("END Y")[0]
+    assert "ANTENNAGATEAREA 0.1690 LAYER Metal1" in a      # 0.13 x 1.3
+    assert "ANTENNADIFFAREA 0.1850 LAYER Metal1" in y      # (0.9 - 0.53) x 0.5
+
+
+def test_th22_antenna_areas_match_a_hand_calculation():
+    # committed LEF of TH22_1 against the devices of its schematic: each input drives two Set/Reset pairs
+    # (0.74 + 1.12 um) and one Hold pair (0.30 + 0.30 um) at L = 0.13 um; Y's diffusion is the strip's end,
+    # gap.end long, under the inverter's 0.74 and 1.12 um devices
+    from clockless_bridge.template import ROOT
+    lef = (ROOT / "cells/TH22_1/TH22_1.lef").read_text()
+    L = T.um("Gat.a1")
+    gate = (2 * (T.um("nmos.w_max") + T.um("pmos.w_max")) + 2 * T.um("hold.w")) * L
+    diff = T.um("gap.end") * (T.um("nmos.w_max") + T.um("pmos.w_max"))
+    for pin in ("A", "B"):
+        body = lef.split(f"PIN {pin}\n")[1].split(f"END {pin}")[0]
+        assert f"ANTENNAGATEAREA {gate:.4f} LAYER Metal1" in body
+    body = lef.split("PIN Y\n")[1].split("END Y")[0]
+    assert f"ANTENNADIFFAREA {diff:.4f} LAYER Metal1" in body

@@ -3,7 +3,9 @@
     python -m clockless_bridge.lef --gds build/gds/TH22_1.gds --cdl cells/TH22_1/TH22_1.cdl --out build/lef/TH22_1.lef
 
 Size from the prBoundary; each connected piece of Metal1 is a PIN if a Metal1 text label of a port lies on
-it, otherwise an OBS; port directions from the schematic's *.PININFO line. A piece with two port labels, a
+it, otherwise an OBS; port directions from the schematic's *.PININFO line. Antenna areas for the router:
+an input's ANTENNAGATEAREA is the gate area (GatPoly over Activ) of the poly its Metal1 contacts, an
+output's ANTENNADIFFAREA the area of the diffusion (Activ outside GatPoly) its Metal1 contacts. A piece with two port labels, a
 port with no piece, or a size off the site grid is an error: the writer stops and writes nothing.
 """
 
@@ -16,6 +18,7 @@ from pathlib import Path
 from clockless_bridge.template import Template
 
 M1, M1_TEXT, BOUNDARY = (8, 0), (8, 25), (189, 4)
+ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLY_USE = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
 
@@ -100,18 +103,37 @@ def write_lef(gds: Path, cdl: Path, cell: str, t: Template) -> str:
             if s.is_text():
                 labels.append((s.text_string, it.trans() * (db.Point() + s.text.trans.disp)))
     pins: dict[str, list] = {}
+    pin_metal: dict[str, db.Region] = {}
     obs = []
     for poly in region.each():
         names = {n for n, p in labels if poly.inside(db.Point(p.x, p.y)) and n in ports}
         if len(names) > 1:
             raise LefError(f"{cell}: one piece of Metal1 carries {sorted(names)}: a short")
         if names:
-            pins.setdefault(names.pop(), []).extend(_rects(poly, dbu))
+            name = names.pop()
+            pins.setdefault(name, []).extend(_rects(poly, dbu))
+            pin_metal.setdefault(name, db.Region()).insert(poly)
         else:
             obs.extend(_rects(poly, dbu))
     missing = [p for p in ports if p not in pins]
     if missing:
         raise LefError(f"{cell}: no labelled Metal1 for port(s) {missing}")
+
+    def region_of(ld):
+        li = layer(ld)
+        return db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+
+    act, gpoly, cont = region_of(ACTIV), region_of(GATPOLY), region_of(CONT)
+    diff = act - gpoly
+    antenna: dict[str, tuple[str, float]] = {}
+    for name, metal in pin_metal.items():
+        if name in SUPPLY_USE:
+            continue
+        conts = cont & metal
+        if ports[name] == "I":
+            antenna[name] = ("ANTENNAGATEAREA", (gpoly.interacting(conts) & act).area() * dbu * dbu)
+        else:
+            antenna[name] = ("ANTENNADIFFAREA", diff.interacting(conts).area() * dbu * dbu)
 
     f = lambda v: f"{v:.3f}".rstrip("0").rstrip(".")  # noqa: E731
     out = [
@@ -136,6 +158,11 @@ def write_lef(gds: Path, cdl: Path, cell: str, t: Template) -> str:
             out.append("    SHAPE ABUTMENT ;")
         else:
             out.append("    USE SIGNAL ;")
+        if name in antenna:
+            kind, area = antenna[name]
+            if kind == "ANTENNAGATEAREA":
+                out.append("    ANTENNAMODEL OXIDE1 ;")
+            out.append(f"      {kind} {area:.4f} LAYER Metal1 ;")
         out.append("    PORT")
         out.append("      LAYER Metal1 ;")
         for r in pins[name]:

@@ -23,4 +23,4 @@ signoff/pending that holds it.
 | case 3 | the flow may buffer 3.3 V outputs with 1.2 V cells | rule in spec/cells.md; routed-netlist check | pending: review:case3_hv_buffers |
 | W1 | the first template put the NMOS band at y = 0.40 um and the PMOS band to 3.38 um, closer than pSD.j and pSD.i (0.30 um) allow; the kit's deck found it on TH22_1 | spec/template.toml checks on pSD.i and pSD.j; tests/test_template.py cases 5 nm past them | answered |
 | W2 | two contacts in a node 0.65 um wide are 0.11 um apart (Cnt.b 0.18 um); found by the kit's deck | TH22_1 uses one contact column in such nodes; signoff drc | answered |
-| W3 | the LEF carries no antenna gate or diffusion areas | none yet: the kit's deck's antenna rules are not run by signoff, and the flow reads them for repair_antennas | pending: release1:lef_antenna |
+| W3 | the first LEF carried no antenna gate or diffusion areas, which the flow's repair_antennas reads | the LEF writer gives ANTENNAGATEAREA of inputs and ANTENNADIFFAREA of outputs from the GDS; tests/test_lef.py compares TH22_1's with a hand calculation from its devices (0.5616 and 0.6324 um2) | answered |
