@@ -177,9 +177,9 @@ class Cell:
         y0 = self.t.nm(f"channel.{name}")
         return y0, y0 + self.t.nm("M1.a")
 
-    def poly_pad(self, x0: int, x1: int, track: str, cx: int | None = None) -> Box:
-        """A poly pad [x0, x1] around a contact on a channel track; Metal1 with horizontal endcaps.
-        Returns the Metal1 over the contact."""
+    def poly_pad(self, x0: int, x1: int, track: str, cx: int | None = None, vertical: bool = False) -> Box:
+        """A poly pad [x0, x1] around a contact on a channel track; Metal1 with horizontal endcaps (or
+        vertical ones). Returns the Metal1 over the contact."""
         t = self.t
         c, enc, e = t.nm("Cnt.a"), t.nm("Cnt.d"), t.nm("M1.c1")
         ty0, ty1 = self.track(track)
@@ -188,11 +188,14 @@ class Cell:
             raise LayoutError(f"{self.name}: pad {x0}..{x1} does not enclose a contact at {cx} by Cnt.d")
         self.box("GatPoly", x0, ty0 - enc, x1, ty1 + enc)
         self.box("Cont", cx - c // 2, ty0, cx + c // 2, ty1)
+        if vertical:
+            return self.m1(cx - c // 2, ty0 - e, cx + c // 2, ty1 + e)
         return self.m1(cx - c // 2 - e, ty0, cx + c // 2 + e, ty1)
 
-    def poly_bridge(self, left: "Column", right: "Column", track: str) -> Box:
-        """Join two gate columns with poly across the node between them, contacted in the middle on a track."""
-        return self.poly_pad(left.x0, right.x1, track, cx=(left.x1 + right.x0) // 2)
+    def poly_bridge(self, left: "Column", right: "Column", track: str, cx: int | None = None) -> Box:
+        """Join two gate columns with poly across the node between them, contacted on a track (in the
+        middle, or at cx anywhere the bridge encloses the contact by Cnt.d)."""
+        return self.poly_pad(left.x0, right.x1, track, cx=(left.x1 + right.x0) // 2 if cx is None else cx)
 
     def pin(self, net: str, x: int, y: int, vertical: bool = False) -> Box:
         """Metal1 with room for a Via1 centred on (x, y), endcaps V1.c1 horizontal (or vertical), V1.c on the

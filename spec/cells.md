@@ -42,14 +42,16 @@ strip a band holds all 18 devices (cells/TH22_1/TH22_1.cdl; each device's term i
 | MP5-MP8 | Hold0 (B'.Y', A'.Y') | 0.30 | hold.w |
 | MN9, MP9 | output inverter | 0.74, 1.12 | sg13g2_inv_1 |
 
-Layout (cells/TH22_1/layout.py): 11 sites, 5.28 x 3.78 um = 19.958 um2 (signoff figure
+Layout (cells/TH22_1/layout.py): 10 sites, 4.80 x 3.78 um = 18.144 um2 (signoff figure
 TH22_1.area_um2 of `signoff run signoff/clockless_bridge.toml`). Nearest kit cell: sg13g2_and2_1,
-5 sites, 2.40 x 3.78 um = 9.072 um2 (SIZE in the kit's sg13g2_stdcell.lef): TH22_1 is 2.20 times its
-area, for 18 devices against 6. Why 11 sites and not 10: the kit's deck holds gates 0.30 um from the
-pSD edges (pSD.i, pSD.j), which leaves 0.96 um between the NMOS and PMOS bands and so two contacted
-channel tracks (spec/template.md); with A, B, Y and the inverter's YB all needing one, YB's NMOS and
-PMOS nodes are joined by a Metal1 column left of the strip, and B's pin takes the first site.
-Pins: B at (0.96, 1.68) um, A at (1.92, 2.10) um, Y at (4.80, 2.10) um, each with room for a Via1 on a
+5 sites, 2.40 x 3.78 um = 9.072 um2 (SIZE in the kit's sg13g2_stdcell.lef): TH22_1 is 2.00 times its
+area, for 18 devices against 6. The kit's deck holds gates 0.30 um from the pSD edges (pSD.i, pSD.j),
+which leaves 0.96 um between the NMOS and PMOS bands and so two contacted channel tracks
+(spec/template.md); the column order (inverter at the left end, the Hold pairs, then the Set and Reset
+stacks) lets A, B, Y and YB share them, with one node 0.65 um wide (gap.two_pads) and YB's NMOS and PMOS
+links joined by a Metal1 column right of the strip. An arrangement with the inverter at the right end
+took 11 sites.
+Pins: Y at (0.96, 2.10) um, A at (2.40, 1.68) um, B at (3.36, 2.10) um, each with room for a Via1 on a
 Metal2 x track and a Metal1 y track.
 
 ## TH23_1 (not built)
