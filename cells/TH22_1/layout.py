@@ -30,7 +30,6 @@ def build(t):
     wn, wp, wh = t.nm("nmos.w_max"), t.nm("pmos.w_max"), t.nm("hold.w")
     pw, m1w, m1s, e = t.nm("pad.w"), t.nm("M1.a"), t.nm("M1.b"), t.nm("M1.c1")
     cd, ca = t.nm("Cnt.d"), t.nm("Cnt.a")
-    L = t.nm("Gat.a1")
     xp, yp = t.nm("pin.x_pitch"), t.nm("pin.y_pitch")
 
     def g(net, n_w, p_w, n_term, p_term):

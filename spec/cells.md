@@ -16,8 +16,8 @@ LSUP_DR_1. Their entries below hold the rules that bind them already.
   band (nmos.w_max 0.74 um) the stack is drawn as parallel stacks of 0.74 um devices.
 - Hold1 and Hold0 devices only keep a state that Set or Reset made. Hold0 is the complement of Set and
   Hold1 that of Reset, so a Hold network never conducts against the opposite Set or Reset network; they
-  fight nothing and take the least width that holds a contact, hold.w = Cnt.a + 2 Cnt.c = 0.30 um. Whether that holds for 100 us at ss 125 C is the
-  keeper_hold row (pending).
+  fight nothing and take the least width that holds a contact, hold.w = Cnt.a + 2 Cnt.c = 0.30 um.
+  Whether that holds a state for 100 us at ss 125 C is the keeper_hold row (pending).
 - Gate length 0.13 um (Gat.a1, Gat.a2) for every sg13_lv device.
 
 ## TH22_1
