@@ -9,9 +9,9 @@ block. It is for physical-design teams who place NCL logic in rows of kit cells.
 The plan is the architecture and its design review (shared with the project); the cell template is
 spec/template.md, the cells spec/cells.md, the open items signoff/pending.
 
-State: TH22_1 (static C-element) is drawn and passes signoff's drc, abutment (with kit cells, every flip),
-lvs, pex, lef and original checks; its Liberty and Verilog come next, so the run ends SIGNOFF OPEN. Every other cell, the block
-ncl_fa1 and the studies are rows of signoff/pending.
+State: TH22_1 (static C-element) is drawn and passes signoff's drc, abutment (with kit cells, every
+flip), lvs, pex, lef and original checks; its Liberty and Verilog come next, so the run ends SIGNOFF OPEN.
+Every other cell, the block ncl_fa1 and the studies are rows of signoff/pending.
 
 ## Two commands
 
