@@ -128,9 +128,6 @@ class Template:
     def um(self, name: str) -> float:
         return self.nm(name) / 1000
 
-    def about(self, name: str) -> str:
-        return self._about[name]
-
     def names(self) -> list[str]:
         return list(self._raw)
 
@@ -222,10 +219,6 @@ class Template:
             out.append(f"| {c.about} | `{c.expr}` | {c.value_nm / 1000:g} | {c.rule} | {c.rule_nm / 1000:g} | "
                        f"{c.margin_nm / 1000:g} |")
         return "\n".join(out) + "\n"
-
-
-def load(path: Path | str = DEFAULT) -> Template:
-    return Template(path)
 
 
 def main(argv: list[str] | None = None) -> int:

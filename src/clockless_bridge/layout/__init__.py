@@ -257,10 +257,6 @@ class NodeAt:
     n_conts: tuple[tuple[Box, ...], ...]
     p_conts: tuple[tuple[Box, ...], ...]
 
-    @property
-    def xc(self) -> int:
-        return (self.x0 + self.x1) // 2
-
 
 class Stack:
     """NMOS and PMOS diffusion strips that share gate columns, starting at x0.
