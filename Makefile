@@ -6,6 +6,7 @@
 #   make extract          build/extracted/CELL.spice by `signoff extract`
 #   make spec             spec/template.md from spec/template.toml
 #   make signoff          signoff run signoff/clockless_bridge.toml, whole
+#   make sizing [J=]      reports/sizing_TH22_1.md: the TH22 sizing sweep, ngspice in build/sizing (J= fewer slots)
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 PY312 ?= /root/.pyenv/versions/3.12.1/bin/python3.12
@@ -15,7 +16,7 @@ CELLS ?= TH22_1
 CONFIG := signoff/clockless_bridge.toml
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all tools setup spec layout lef views extract signoff test
+.PHONY: all tools setup spec layout lef views extract signoff test sizing
 
 all: signoff
 
@@ -52,3 +53,6 @@ signoff: tools lef
 
 test: setup
 	$(PY) -m pytest -q
+
+sizing: setup
+	$(PY) -m clockless_bridge.sizing $(if $(J),-j $(J))

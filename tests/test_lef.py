@@ -107,16 +107,21 @@ def test_antenna_areas_of_a_drawn_probe(tmp_path):
 
 
 def test_th22_antenna_areas_match_a_hand_calculation():
-    # committed LEF of TH22_1 against the devices of its schematic: each input drives two Set/Reset pairs
-    # (0.74 + 1.12 um) and one Hold pair (0.30 + 0.30 um) at L = 0.13 um; Y's diffusion is the strip's end,
-    # gap.end long, under the inverter's 0.74 and 1.12 um devices
+    # committed LEF of TH22_1 against the devices of its schematic: each input's gate area is the sum of
+    # W x L of the schematic's devices whose gate it is (one Set/Reset pair and one Hold pair); Y's diffusion
+    # is the strip's end, gap.end long, under the inverter's 0.74 and 1.12 um devices
+    import re
+
     from clockless_bridge.template import ROOT
     lef = (ROOT / "cells/TH22_1/TH22_1.lef").read_text()
-    L = T.um("Gat.a1")
-    gate = (2 * (T.um("nmos.w_max") + T.um("pmos.w_max")) + 2 * T.um("hold.w")) * L
-    diff = T.um("gap.end") * (T.um("nmos.w_max") + T.um("pmos.w_max"))
+    cdl = (ROOT / "cells/TH22_1/TH22_1.cdl").read_text()
+    devices = re.findall(r"^M\w+ \S+ (\S+) \S+ \S+ sg13_lv_[np]mos w=([\d.]+)u l=([\d.]+)u", cdl, re.M)
+    assert len(devices) == 14
     for pin in ("A", "B"):
+        gate = sum(float(w) * float(l) for g, w, l in devices if g == pin)
+        assert gate > 0.2
         body = lef.split(f"PIN {pin}\n")[1].split(f"END {pin}")[0]
         assert f"ANTENNAGATEAREA {gate:.4f} LAYER Metal1" in body
+    diff = T.um("gap.end") * (T.um("nmos.w_max") + T.um("pmos.w_max"))
     body = lef.split("PIN Y\n")[1].split("END Y")[0]
     assert f"ANTENNADIFFAREA {diff:.4f} LAYER Metal1" in body

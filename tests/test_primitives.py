@@ -110,6 +110,16 @@ def test_poly_pad_encloses_its_contact():
         c.poly_pad(500, 500 + nm("pad.w") - 5, "t1")
 
 
+def test_poly_pad_on_a_row_of_its_own():
+    c = cell()
+    m1 = c.poly_pad(500, 500 + nm("pad.w"), 1310, vertical=True)
+    cont = c.on("Cont")[-1]
+    assert (cont.y0, cont.y1) == (1310, 1310 + nm("Cnt.a"))
+    assert cont.y0 - m1.y0 == nm("M1.c1") and m1.x0 == cont.x0
+    with pytest.raises(LayoutError, match="grid"):
+        c.poly_pad(500, 500 + nm("pad.w"), 1312)
+
+
 def test_pin_leaves_room_for_a_via_on_the_tracks():
     c = cell()
     b = c.pin("A", 2 * nm("pin.x_pitch"), 4 * nm("pin.y_pitch"))

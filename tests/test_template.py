@@ -86,6 +86,9 @@ def test_self_reference_fails(tmp_path):
     ("nw33_inset = {value = 0.39,", "nw33_inset = {value = 0.385,", "NW.f"),
     # ThickGateOx inset 5 nm smaller: mirrored shifters 0.85 um apart (TGO.e 0.86)
     ("tgo_inset = {value = 0.43,", "tgo_inset = {value = 0.425,", "TGO.e"),
+    # P+ Activ 5 nm nearer the side than edge.pactiv (the 0.105 um the first TH22_1 redraw kept): the pSD
+    # that reaches 0.07 um past the side encloses it by 0.175 um (pSD.c 0.18)
+    ('pactiv = {value = "pSD.c - psd.x_ext",', "pactiv = {value = 0.105,", "pSD.c"),
 ])
 def test_value_just_past_its_rule_fails(tmp_path, old, new, rule):
     p = variant(tmp_path, old, new)

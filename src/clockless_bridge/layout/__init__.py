@@ -172,14 +172,15 @@ class Cell:
                        conts[0].x1, max(hi, y1) if y1 is not None else hi)
 
     # -- channel pieces ------------------------------------------------------------------------------------
-    def track(self, name: str) -> tuple[int, int]:
-        """The y span of channel track t1, t2 or t3."""
-        y0 = self.t.nm(f"channel.{name}")
+    def track(self, name: str | int) -> tuple[int, int]:
+        """The y span of channel track t1 or t2, or of a contact row whose lower edge is at y = name (nm);
+        a cell that places a contact off the tracks says why its Cnt.e and Gat.d to the bands hold."""
+        y0 = name if isinstance(name, int) else self.t.nm(f"channel.{name}")
         return y0, y0 + self.t.nm("M1.a")
 
-    def poly_pad(self, x0: int, x1: int, track: str, cx: int | None = None, vertical: bool = False) -> Box:
-        """A poly pad [x0, x1] around a contact on a channel track; Metal1 with horizontal endcaps (or
-        vertical ones). Returns the Metal1 over the contact."""
+    def poly_pad(self, x0: int, x1: int, track: str | int, cx: int | None = None, vertical: bool = False) -> Box:
+        """A poly pad [x0, x1] around a contact on a channel track (or at a y of its own, see track());
+        Metal1 with horizontal endcaps (or vertical ones). Returns the Metal1 over the contact."""
         t = self.t
         c, enc, e = t.nm("Cnt.a"), t.nm("Cnt.d"), t.nm("M1.c1")
         ty0, ty1 = self.track(track)
@@ -192,7 +193,7 @@ class Cell:
             return self.m1(cx - c // 2, ty0 - e, cx + c // 2, ty1 + e)
         return self.m1(cx - c // 2 - e, ty0, cx + c // 2 + e, ty1)
 
-    def poly_bridge(self, left: "Column", right: "Column", track: str, cx: int | None = None) -> Box:
+    def poly_bridge(self, left: "Column", right: "Column", track: str | int, cx: int | None = None) -> Box:
         """Join two gate columns with poly across the node between them, contacted on a track (in the
         middle, or at cx anywhere the bridge encloses the contact by Cnt.d)."""
         return self.poly_pad(left.x0, right.x1, track, cx=(left.x1 + right.x0) // 2 if cx is None else cx)

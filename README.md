@@ -9,9 +9,10 @@ block. It is for physical-design teams who place NCL logic in rows of kit cells.
 The plan is the architecture and its design review (shared with the project); the cell template is
 spec/template.md, the cells spec/cells.md, the open items signoff/pending.
 
-State: TH22_1 (static C-element) is drawn and passes signoff's drc, abutment (with kit cells, every
-flip), lvs, pex, lef and original checks; its Liberty and Verilog come next, so the run ends SIGNOFF OPEN.
-Every other cell, the block ncl_fa1 and the studies are rows of signoff/pending.
+State: TH22_1 (static C-element, 14 devices in 8 sites, Set and Reset widths from the sizing sweep in
+reports/sizing_TH22_1.md) is drawn and passes signoff's drc, abutment (with kit cells, every flip), lvs,
+pex (with wire resistance), lef, original and goals checks; its Liberty and Verilog come next, so the run
+ends SIGNOFF OPEN. Every other cell, the block ncl_fa1 and the studies are rows of signoff/pending.
 
 ## Two commands
 
@@ -26,7 +27,8 @@ Other targets: `make setup` (the venv), `make layout CELLS="TH22_1"` (GDS of the
 `make lef`, `make views` (copies the LEF just built to cells/CELL/CELL.lef: run it and commit the result
 after a layout change; `make` never copies, so a stale committed view fails signoff's rebuilt check),
 `make extract` (build/extracted/CELL.spice by `signoff extract`), `make spec` (spec/template.md from
-spec/template.toml).
+spec/template.toml), `make sizing` (the TH22 sizing sweep: ngspice runs under build/sizing, one thread a
+run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time).
 
 ## Tools it needs
 
@@ -46,7 +48,8 @@ spec/template.toml).
     spec/template.md       generated from it
     spec/cells.md          function, pins, sizes and their reasons, nearest kit cell
     cells/CELL/            CELL.cdl (schematic, written from the circuit), layout.py, CELL.lef (copied)
-    src/clockless_bridge/  template reader, layout primitives, LEF writer, tool check
+    src/clockless_bridge/  template reader, layout primitives, LEF writer, sizing sweep, tool check
+    benches/sizing/        the sizing sweep's deck and its 18-device reference netlist
     signoff/               clockless_bridge.limits.toml (locked, a copy of the lock), clockless_bridge.toml, pending
     tests/                 pytest; cases/ own inputs, fixtures/ files taken from elsewhere, faults/ patches
     doc/, reports/         design review cases, review table

@@ -18,9 +18,13 @@ signoff/pending that holds it.
 | DR10 | saved stream waveforms fill the disk | stream size printed by the hysteresis run | pending: release1:hysteresis |
 | DR11 | `rebuilt` compares a view with itself | generators write only under build/ (build/gds, build/lef); `make views` copies; [[rebuilt]] cells/*/*.lef against build/lef/*.lef | answered for LEF; Liberty and Verilog pairs come with them |
 | DR12 | keeper_hold cannot tell a keeper from none | keeper_hold row at 100 us and the hold_removed fault | pending: release1:spec:keeper_hold, release1:fault:hold_removed |
+| DR13 | the sizing rule doubled every Set and Reset stack | the sizing sweep (reports/sizing_TH22_1.md, `make sizing`: 18 points and the 18-device reference at tt and ss, 4 and 20 fF) and its criterion in spec/cells.md; TH22_1 redrawn at its pick, 14 devices (Set 0.58 um, Reset 1.12 um, one stack each) in 8 sites, 14.515 um2, 1.60 x sg13g2_and2_1 (signoff figures TH22_1.area_um2 and TH22_1_area_per_and2_1; goals check against the lock's 15.12 um2) | answered; the speed cost is W6 |
 | case 1 | stacked or mirrored shifters break NW.b and TGO.e | template checks; the plan's numbers fail them in tests/test_template.py | template: answered; DRC pending review:case1_shifter_stack |
 | case 2 | ISO raised during traffic repeats a token | rule in spec/cells.md; stop-and-restart case of the handshake bench | pending: review:case2_iso_stop |
 | case 3 | the flow may buffer 3.3 V outputs with 1.2 V cells | rule in spec/cells.md; routed-netlist check | pending: review:case3_hv_buffers |
 | W1 | the first template put the NMOS band at y = 0.40 um and the PMOS band to 3.38 um, closer than pSD.j and pSD.i (0.30 um) allow; the kit's deck found it on TH22_1 | spec/template.toml checks on pSD.i and pSD.j; tests/test_template.py cases 5 nm past them | answered |
 | W2 | two contacts in a node 0.65 um wide are 0.11 um apart (Cnt.b 0.18 um); found by the kit's deck | TH22_1 uses one contact column in such nodes; signoff drc | answered |
-| W3 | the first LEF carried no antenna gate or diffusion areas, which the flow's repair_antennas reads | the LEF writer gives ANTENNAGATEAREA of inputs and ANTENNADIFFAREA of outputs from the GDS; tests/test_lef.py compares TH22_1's with a hand calculation from its devices (0.5616 and 0.6324 um2) | answered |
+| W3 | the first LEF carried no antenna gate or diffusion areas, which the flow's repair_antennas reads | the LEF writer gives ANTENNAGATEAREA of inputs and ANTENNADIFFAREA of outputs from the GDS; tests/test_lef.py compares TH22_1's with a sum over its schematic's devices (14-device gate: 0.2990 and 0.6324 um2; 18-device gate before it: 0.5616 and 0.6324 um2) | answered |
+| W4 | the first 8-site draw kept P+ Activ 0.105 um (edge.activ) from the sides, so the pSD that reaches 0.07 um past them enclosed it by 0.175 um (pSD.c 0.18); found by the kit's deck | edge.pactiv = pSD.c - psd.x_ext = 0.11 um in spec/template.toml with its checks; tests/test_template.py: 0.105 um fails pSD.c; tests/test_th22_layout.py: TH22_1's Activ keeps it; signoff drc | answered |
+| W5 | the thesis's 12-device TH22 (Hold as (A + B).Y) was the plan's gate, but in one strip its single YB node must be joined across the channel that A, B or m cross | the argument in spec/cells.md (TH22_1) and the sweep's site figure for it (a diffusion break: 9 sites at the least, no plan drawn); TH22_1 is the 14-device gate with Hold as two series pairs | answered by reasoning, no 12-device layout drawn |
+| W6 | the 8-site TH22_1 is slower than the 18-device gate by more than the bound first stated (1.10 x): 1.193 x its slower edge at tt 4 fF, 1.184 x at tt 20 fF, 1.176 x at ss 4 fF, 1.174 x at ss 20 fF (schematic netlists); the first review's probe (within 8%) was of the 12-device gate, which reaches 1.081 x | reports/sizing_TH22_1.md, column 'within 1.10' for every point; the criterion in spec/cells.md takes area first for a _1 cell | stated; a faster TH22 is release2:cell:TH22_4 |

@@ -11,14 +11,24 @@ LSUP_DR_1. Their entries below hold the rules that bind them already.
 
 - Output inverter of a _1 cell = sg13g2_inv_1: NMOS 0.74 um, PMOS 1.12 um, L 0.13 um (architecture
   section 3).
-- Set and Reset paths no weaker than one NMOS 0.74 um or PMOS 1.12 um device. A series stack of n
-  devices is sized n times wide (equal on-resistance, first-order); where n x 0.74 um exceeds the NMOS
-  band (nmos.w_max 0.74 um) the stack is drawn as parallel stacks of 0.74 um devices.
+- Set and Reset drive only the inner node YB, as the first stage of the kit's two-stage cells does: each
+  is one series stack, never parallel copies at _1, at widths from the committed sizing sweep
+  (reports/sizing_TH22_1.md, `make sizing`) between the kit's first-stage widths and the inverter's:
+  Set NMOS 0.42 to 0.74 um, Reset PMOS 0.60 to 1.12 um. The first rule (each path no weaker than one
+  0.74 / 1.12 um device, so two parallel stacks) made TH22_1 18 devices in 10 sites (design review DR13).
+- Criterion of the sweep, for every static gate: among the points whose strip has a drawn plan, the least
+  sites; then the least worst slower edge (the greatest ratio of max(rise, fall) delay to the 18-device
+  reference's over 4 fF and 20 fF at tt 27 C and ss 125 C); then the least energy a cycle at tt, 4 fF.
+  The bound stated first, a slower edge at most 1.10 x the reference's, is met by no point of 8 sites
+  (best: 1.193 x); the sweep reports it for every point. A _1 cell takes the area goal first; a faster
+  TH22 is TH22_4 (release 2).
 - Hold1 and Hold0 devices only keep a state that Set or Reset made. Hold0 is the complement of Set and
   Hold1 that of Reset, so a Hold network never conducts against the opposite Set or Reset network; they
   fight nothing and take the least width that holds a contact, hold.w = Cnt.a + 2 Cnt.c = 0.30 um.
   Whether that holds a state for 100 us at ss 125 C is the keeper_hold row (pending).
 - Gate length 0.13 um (Gat.a1, Gat.a2) for every sg13_lv device.
+- P+ Activ keeps edge.pactiv = pSD.c - psd.x_ext = 0.11 um from each side (spec/template.md): the kit's deck
+  found 0.105 um (edge.activ, half of Act.b) short of pSD.c on the first 8-site draw.
 
 ## TH22_1
 
@@ -31,28 +41,61 @@ Static NCL threshold gate, 2 of 2, with hysteresis (C-element); thesis section 2
 | VDD, VSS | supply | 1.2 V core |
 
 Set = AB, Hold1 = A + B, Reset = A'B', Hold0 = A' + B'. YB is pulled down by Set + Hold1.Y and up by
-Reset + Hold0.Y'; Y = not YB. Hold1.Y is drawn as B.Y + A.Y (two series pairs) so that one diffusion
-strip a band holds all 18 devices (cells/TH22_1/TH22_1.cdl; each device's term is beside it).
+Reset + Hold0.Y'; Y = not YB. Hold1.Y is drawn as A.Y + B.Y (two series pairs) and Hold0.Y' as
+A'.Y' + B'.Y': 14 devices (cells/TH22_1/TH22_1.cdl; each device's term is beside it).
 
 | devices | term | W um | reason |
 |---|---|---|---|
-| MN1-MN4 | Set, two parallel stacks A.B | 0.74 each | each stack 0.74/0.74 in series, two in parallel: 1.48/1.48 in series = one 0.74 um device |
-| MP1-MP4 | Reset, two parallel stacks A'.B' | 1.12 each | as above: one 1.12 um device |
-| MN5-MN8 | Hold1 (B.Y, A.Y) | 0.30 | hold.w: keeps a state, fights nothing |
-| MP5-MP8 | Hold0 (B'.Y', A'.Y') | 0.30 | hold.w |
-| MN9, MP9 | output inverter | 0.74, 1.12 | sg13g2_inv_1 |
+| MN1, MN2 | Set, one stack B.A (B at VSS) | 0.58 | sizing sweep, point pairs_s058_r112 |
+| MP1, MP2 | Reset, one stack B'.A' (B' at VDD) | 1.12 | sizing sweep, point pairs_s058_r112 |
+| MN3-MN6 | Hold1 (A.Y, B.Y) | 0.30 | hold.w: keeps a state, fights nothing |
+| MP3-MP6 | Hold0 (A'.Y', B'.Y') | 0.30 | hold.w |
+| MN7, MP7 | output inverter | 0.74, 1.12 | sg13g2_inv_1 |
 
-Layout (cells/TH22_1/layout.py): 10 sites, 4.80 x 3.78 um = 18.144 um2 (signoff figure
-TH22_1.area_um2 of `signoff run signoff/clockless_bridge.toml`). Nearest kit cell: sg13g2_and2_1,
-5 sites, 2.40 x 3.78 um = 9.072 um2 (SIZE in the kit's sg13g2_stdcell.lef): TH22_1 is 2.00 times its
-area, for 18 devices against 6. The kit's deck holds gates 0.30 um from the pSD edges (pSD.i, pSD.j),
-which leaves 0.96 um between the NMOS and PMOS bands and so two contacted channel tracks
-(spec/template.md); the column order (inverter at the left end, the Hold pairs, then the Set and Reset
-stacks) lets A, B, Y and YB share them, with one node 0.65 um wide (gap.two_pads) and YB's NMOS and PMOS
-links joined by a Metal1 column right of the strip. An arrangement with the inverter at the right end
-took 11 sites.
-Pins: Y at (0.96, 2.10) um, A at (2.40, 1.68) um, B at (3.36, 2.10) um, each with room for a Via1 on a
-Metal2 x track and a Metal1 y track.
+The sweep's chosen point against the 18-device reference, both on schematic netlists, inputs through
+sg13g2_inv_1 (reports/sizing_TH22_1.md, `make sizing`): slower edge 116.4 against 97.6 ps at tt 4 fF
+(1.193 x), 164.9 against 139.3 ps at tt 20 fF (1.184 x), 183.2 against 155.8 ps at ss 4 fF (1.176 x);
+energy a cycle 26.32 against 32.12 fJ at tt 4 fF (0.820 x); gate width on each input 2.30 against
+4.32 um (0.532 x).
+
+Why 14 devices and not the thesis's 12 (Hold1 = (A + B).Y in three devices): in one diffusion strip a
+band the 12-device gate has YB at one node. In each of its gate orders the two columns of A, or of B, or
+the two nodes of m (the middle of the Hold stack, which a link along the band joins) lie on both sides of
+that node, and the Metal1 that joins YB's NMOS and PMOS contacts (no signal on Metal2 in a single-height
+cell, architecture section 4) must leave them a way across. In the order YB B A Y A B, the one whose m
+nodes both lie on the Hold side: joined at the node, the join cuts the channel that A and B cross; led
+round the Hold columns, its arms pass outside the m and q links and leave two tracks for the three nets
+A, B and Y; led round the Set columns onto the inverter's gate, that poly between the inverter's bands
+(contacts from 1.36 to 2.04 um) takes two contacts but not the Y wire between them (0.84 um needed,
+0.68 um there). A diffusion break at YB costs 2 gap.end + Act.b - gap.contacted = 0.51 um: 4.06 um,
+9 sites at the least (not drawn). With the pairs, YB is a node twice (node 3 and the strip's right end);
+node 3 reaches the end along both bands and the channel stays open. The sweep reports the 12-device points
+(at best 1.081 x the reference) with no drawn plan.
+
+Layout (cells/TH22_1/layout.py): 8 sites, 3.84 x 3.78 um = 14.515 um2 (signoff figure TH22_1.area_um2 of
+`signoff run signoff/clockless_bridge.toml`, the run of the TH22_1 re-sizing commit; the lock's goal is at
+most 15.12 um2). Nearest kit cell: sg13g2_and2_1, 5 sites, 2.40 x 3.78 um = 9.072 um2 (SIZE in the kit's
+sg13g2_stdcell.lef): TH22_1 is 1.60 times its area (figure TH22_1_area_per_and2_1 of the same run), for
+14 devices against 6. The 18-device TH22_1 before it was 10 sites, 4.80 x 3.78 um = 18.144 um2, 2.00
+times (the same figure at commit 084df76).
+
+- Strip: seven gate columns YB A Y Y B B A; nodes Y, VSS, m1, YB, m2, VSS, n1, YB (PMOS: VDD, q1, q2, p1).
+  Gaps: gap.contacted at contacted nodes, gap.one_pad (0.35 um) at m1 and n1 where a pad reaches in,
+  gap.plain at m2, gap.end at both ends: 3.61 um, centred with 0.115 um of Activ margin (edge.pactiv
+  0.11 um).
+- Seven sites tried: the strip alone needs 3.61 + 2 x 0.11 = 3.83 um; 7 sites are 3.36 um. Even with no
+  pad gaps (all plain where uncontacted) it needs 3.27 + 0.22 = 3.49 um. The 12-device strip, unrouted,
+  needs 3.16 + 0.22 = 3.38 um, 0.02 um over 7 sites. tests/test_th22_layout.py builds the generator at 7
+  sites and shows the refusal.
+- Channel: Y on a row 0.05 um below t1 from the output column to the bridge of columns 2-3; A on t2
+  from column 1 to a jog, then on t1 to column 6; B on the bridge of columns 4-5 (t2); the inverter's gate
+  YB on t2, fed down from the PMOS link. The NMOS link joins YB's nodes 3 and 7 along the NMOS band
+  (link.n_y0), the PMOS link along the PMOS band (link.p_y0); YB's NMOS and PMOS contacts meet at the
+  strip's right end only.
+- Pins: Y at (0.48, 1.26) um, A at (1.44, 2.10) um, B at (2.88, 2.10) um, each with room for a Via1 on a
+  Metal2 x track and a Metal1 y track.
+- Extraction (`parasitics = "rc"` in signoff/clockless_bridge.toml): 3.944 fF and 39 resistors of wiring
+  (signoff figure TH22_1.wiring_fF of the same run).
 
 ## TH23_1 (not built)
 

@@ -140,6 +140,7 @@ spec/template.toml; this page is written from it.
 | gap.end | 0.34 (= Cnt.a + Cnt.c + Cnt.f) | rules: a contacted end of a strip |
 | gap.contact_pitch | 0.34 (= Cnt.a + Cnt.b) | rules: contacts in a column |
 | gap.two_pads | 0.65 (= 2 * pad.w + Gat.b - Gat.a1) | rules: a node with a poly pad reaching into it from each gate |
+| gap.one_pad | 0.35 (= pad.w - Gat.a1 + Gat.b) | rules: an uncontacted node with one gate's poly pad reaching wholly into it |
 
 ## pad
 
@@ -176,6 +177,7 @@ spec/template.toml; this page is written from it.
 | edge.activ | 0.105 | plan: half of Act.b (check) |
 | edge.poly | 0.09 | plan: half of Gat.b (check) |
 | edge.metal | 0.09 | plan: half of M1.b (check) |
+| edge.pactiv | 0.11 (= pSD.c - psd.x_ext) | rules: P+ Activ in the NWell, inside the pSD that reaches psd.x_ext past the side (check); found by the kit's deck on TH22_1 at 0.105 um |
 
 ## double
 
@@ -232,6 +234,8 @@ Each expression is at least its rule; the margin is what is kept.
 | PMOS link below the Metal1 of the top contact row of a wide PMOS node | `pmos.y1 - pmos.w_max + Cnt.c + 2 * gap.contact_pitch - M1.c1 - link.p_y0 - M1.a` | 0.18 | M1.b | 0.18 | 0 |
 | PMOS link below the Metal1 of a Hold device's contact | `(pmos.y1 - Cnt.c - Cnt.a - M1.c1) - link.p_y0 - M1.a` | 0.32 | M1.b | 0.18 | 0.14 |
 | two cells keeping edge.activ abut with Act.b between their Activ | `2 * edge.activ` | 0.21 | Act.b | 0.21 | 0 |
+| P+ Activ keeping edge.pactiv from a side stays inside the pSD that reaches psd.x_ext past it | `edge.pactiv + psd.x_ext` | 0.18 | pSD.c | 0.18 | 0 |
+| two cells keeping edge.pactiv abut with Act.b between their P+ Activ | `2 * edge.pactiv` | 0.22 | Act.b | 0.21 | 0.01 |
 | two cells keeping edge.poly abut with Gat.b between their poly | `2 * edge.poly` | 0.18 | Gat.b | 0.18 | 0 |
 | two cells keeping edge.metal abut with M1.b between their Metal1 | `2 * edge.metal` | 0.18 | M1.b | 0.18 | 0 |
 | double height: two shifters stacked, 3.3 V NWells a notch apart (review case 1) | `2 * double.nw33_inset` | 0.78 | NW.b | 0.62 | 0.16 |
