@@ -11,7 +11,7 @@ signoff/pending that holds it.
 | DR3 | nothing checks voltages across devices | own device-voltage check and its fault | pending: release1:device_voltage, release1:fault:thin_pmos_vddh |
 | DR4 | the hysteresis stream tests races | hysteresis streams, falling inputs first | pending: release1:hysteresis |
 | DR5 | double-height template leaves no place for the 3.3 V well | spec/template.toml section double and its checks (tests/test_template.py); DRC and abutment of LSUP_DR_1 | template: answered; cell: pending release1:cell:LSUP_DR_1 |
-| DR6 | CI cannot meet 60 minutes on 2 cores | .ci/run prints each stage's count and minutes | answered for the stages built so far: .ci/run on a clean clone of the TH22_1 re-sizing commit took 1.2 min on 8 cores (install 0.4, test 0.1, views 0.5, signoff run 0.2 min); the 2-core figures of that commit are in the next row's closing note of the issue, and the budget of characterisation is measured with it |
+| DR6 | CI cannot meet 60 minutes on 2 cores | .ci/run prints each stage's count and minutes | answered for the stages built so far: .ci/run on a clean clone of the TH22_1 re-sizing commits took 1.2 min on 8 cores and 1.6 min under `taskset -c 0,1` (install 0.4 and 0.3, test 0.1 and 0.1, views 0.5 and 0.6, signoff run 0.2 and 0.6 min); the 2-core budget of characterisation is measured with it |
 | DR7 | characterisation grid unbounded, threads oversubscribed | characteriser tests and stage counts | pending: clockless_bridge:liberty, clockless_bridge:arcs |
 | DR8 | hold-only windows seen from one start state | hysteresis report coverage | pending: release1:hysteresis |
 | DR9 | fault entries re-run whole checks | `make layout CELLS=...` remakes one cell; each fault names one CHECK:ITEM | build target answered; faults pending: release1:fault:* |
