@@ -73,8 +73,8 @@ node 3 reaches the end along both bands and the channel stays open. The sweep re
 (at best 1.081 x the reference) with no drawn plan.
 
 Layout (cells/TH22_1/layout.py): 8 sites, 3.84 x 3.78 um = 14.515 um2 (signoff figure TH22_1.area_um2 of
-`signoff run signoff/clockless_bridge.toml`, the run of the TH22_1 re-sizing commit; the lock's goal is at
-most 15.12 um2). Nearest kit cell: sg13g2_and2_1, 5 sites, 2.40 x 3.78 um = 9.072 um2 (SIZE in the kit's
+`signoff run signoff/clockless_bridge.toml` in `.ci/run` on a clean clone of b14a17c, its report.json;
+the lock's goal is at most 15.12 um2). Nearest kit cell: sg13g2_and2_1, 5 sites, 2.40 x 3.78 um = 9.072 um2 (SIZE in the kit's
 sg13g2_stdcell.lef): TH22_1 is 1.60 times its area (figure TH22_1_area_per_and2_1 of the same run), for
 14 devices against 6. The 18-device TH22_1 before it was 10 sites, 4.80 x 3.78 um = 18.144 um2, 2.00
 times (the same figure at commit 084df76).
@@ -95,7 +95,7 @@ times (the same figure at commit 084df76).
 - Pins: Y at (0.48, 1.26) um, A at (1.44, 2.10) um, B at (2.88, 2.10) um, each with room for a Via1 on a
   Metal2 x track and a Metal1 y track.
 - Extraction (`parasitics = "rc"` in signoff/clockless_bridge.toml): 3.944 fF and 39 resistors of wiring
-  (signoff figure TH22_1.wiring_fF of the same run).
+  (signoff figure TH22_1.wiring_fF, 3.94378 fF in the same report.json).
 
 ## TH23_1 (not built)
 
