@@ -2,8 +2,14 @@
 #   make setup            the venv under build/venv (uv, from the image's Python 3.12.1)
 #   make layout [CELLS=]  build/gds/CELL.gds from cells/CELL/layout.py (one process for all cells)
 #   make lef              build/lef/CELL.lef from the GDS and the schematic
-#   make views            copy the built views to their committed places (cells/CELL/CELL.lef); never part of `make`
+#   make views            copy the built views to their committed places (cells/CELL/CELL.lef, lib/*.lib,
+#                         cells/CELL/CELL.v); never part of `make`
 #   make extract          build/extracted/CELL.spice by `signoff extract`
+#   make characterise [J=]  Liberty build/lib/*.lib (tt, ss) and Verilog build/verilog/CELL.v from ngspice
+#                         runs on the extracted netlists of `make extract` (not remade here; a netlist older
+#                         than its GDS stops it), under build/char (J= fewer slots than nproc)
+#   make compare [J=]     after `make characterise`: the same benches on the kit's sg13g2_and2_1
+#                         (build/char_kit); writes reports/characterise_TH22_1.md
 #   make spec             spec/template.md from spec/template.toml
 #   make signoff          signoff run signoff/clockless_bridge.toml, whole
 #   make sizing [J=]      reports/sizing_TH22_1.md: the TH22 sizing sweep, ngspice in build/sizing (J= fewer slots)
@@ -16,7 +22,7 @@ CELLS ?= TH22_1
 CONFIG := signoff/clockless_bridge.toml
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all tools setup spec layout lef views extract signoff test sizing
+.PHONY: all tools setup spec layout lef views extract characterise compare signoff test sizing
 
 all: signoff
 
@@ -43,15 +49,28 @@ lef: layout
 	for c in $(CELLS); do $(PY) -m clockless_bridge.lef --gds build/gds/$$c.gds --cdl cells/$$c/$$c.cdl --out build/lef/$$c.lef; done
 
 views:
-	for c in $(CELLS); do cp build/lef/$$c.lef cells/$$c/$$c.lef; done
+	for c in $(CELLS); do cp build/lef/$$c.lef cells/$$c/$$c.lef; cp build/verilog/$$c.v cells/$$c/$$c.v; done
+	mkdir -p lib && cp build/lib/*.lib lib/
 
 extract: tools lef
 	signoff extract $(CONFIG) $(CELLS)
 
-signoff: tools lef
+characterise: setup
+	$(PY) -m clockless_bridge.characterise $(CELLS) $(if $(J),-j $(J))
+
+KIT_CELLS := sg13g2_and2_1
+compare: tools setup
+	signoff extract $(CONFIG) $(KIT_CELLS)
+	$(PY) -m clockless_bridge.characterise --kit $(KIT_CELLS) $(if $(J),-j $(J))
+	$(PY) -m clockless_bridge.characterise.compare --report reports/characterise_TH22_1.md
+
+signoff: tools
+	$(MAKE) extract
+	$(MAKE) characterise
 	signoff run $(CONFIG)
 
 test: setup
+	python3 src/clockless_bridge/tools.py ngspice iverilog
 	$(PY) -m pytest -q
 
 sizing: setup

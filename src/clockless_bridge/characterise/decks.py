@@ -1,0 +1,232 @@
+"""ngspice decks of the characteriser. A deck holds many copies of one extracted cell, each with its own
+supply source, input sources and load, all simulated in one transient, so the kit's models load once a
+deck and every copy is measured at the same corner.
+
+Kinds of deck, one each per corner:
+- grid: one arc (an input pin and the output's edge) at its chosen side state, at every point of the grid;
+- search: one arc's candidate side states at the two grid corners, where there are two or more;
+- pins: input capacitance (every input, both edges, from every stable state) and leakage (every stable
+  state, the power that every source gives the cell (supply and inputs: an input's gate current is the
+  cell's leakage too), at the DC operating point: inputs held at the state's vector from time 0, the output held at its
+  rail by .ic during the transient's operating point and read LEAK_AT_NS after it. A state reached by
+  input edges instead did not settle within 30 ns (hold states read up to 8 times the operating point), and
+  a plain op with .nodeset lost the state where ngspice fell back to gmin stepping (ss, 125 C).
+
+Time line of every copy: at 0 s the inputs hold a vector that forces the output (so the DC operating point
+is unique); each later vector of the copy's sequence (logic.sequence_to) comes PREP_NS apart from
+T_FIRST_NS, one input changing with a PREP_RAMP_NS straight ramp; the measured edge starts at T0, the same
+for every copy of the deck, a straight ramp whose 20 to 80 % time is the grid's slew (full ramp = slew /
+0.6, the driver waveform signoff's arcs check uses by default).
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from clockless_bridge.characterise.logic import Candidate, CellSpec, Vector, sequence_to
+from clockless_bridge.characterise.model import Corner, ModelError
+
+# The kit's grid (sg13g2_stdcell_typ_1p20V_25C.lib, template TIMING_DELAY_7x7ds1): 20-80 % slew in ns and
+# load in pF, so every table compares point for point with the kit's cells.
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# Where the pin capacitance is measured and the Verilog delays are taken: index (1, 1), 96.6 ps, 23.4 fF.
+PIN_ENTRY = (1, 1)
+
+T_FIRST_NS = 1.0        # first change of a copy's sequence
+PREP_NS = 4.0           # between changes of the sequence (checked: the output rests at its rail at T0)
+PREP_RAMP_NS = 0.031    # full ramp of a sequence's edges: the grid's least slew, 18.6 ps / 0.6
+SETTLE_NS = 6.0         # after the slowest measured ramp ends, before the run stops
+TRAN_STEP_NS = 0.01     # tran's print step
+TRAN_MAX_NS = 0.01      # tran's largest internal step
+MAX_POINTS = 3000       # time points a run, at most (design review DR7)
+RAIL_FRACTION = 0.05    # the output rests within 5 % of VDD of its rail at T0 and at the end
+LEAK_AT_NS = 1.0        # leakage copies: supply current and output read at this time
+END_NS = 0.1            # the end of the measurements, this long before the stop (ngspice finds nothing at it)
+
+
+@dataclass(frozen=True)
+class Copy:
+    """One copy of the cell in a deck: it reaches `cand`'s start state, then `cand.pin` makes its edge with
+    the grid's slew index i into the grid's load index j. For a leakage copy, cand.in_edge is 'none'."""
+    key: str
+    cand: Candidate
+    i: int
+    j: int
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str               # folder name: CELL_CORNER_KIND[_PIN_EDGE]
+    cell: CellSpec
+    corner: Corner
+    kind: str               # grid, search, pins
+    copies: tuple[Copy, ...]
+    t0_ns: float
+    tstop_ns: float
+
+
+def full_ramp_ns(slew_ns: float) -> float:
+    return slew_ns / 0.6
+
+
+def plan(cell: CellSpec, corner: Corner, kind: str, name: str, copies: list[Copy]) -> Deck:
+    if not copies:
+        raise ModelError(f"{name}: a deck with no copy")
+    keys = [c.key for c in copies]
+    if len(set(keys)) != len(keys):
+        raise ModelError(f"{name}: copy keys repeat")
+    k = max(len(sequence_to(cell, c.cand.vec0, c.cand.y0)) - 1 for c in copies)
+    t0 = T_FIRST_NS + k * PREP_NS
+    edges = [c for c in copies if c.cand.in_edge != "none"]
+    tstop = t0 + max((full_ramp_ns(SLEWS_NS[c.i]) for c in edges), default=0.0) + SETTLE_NS
+    return Deck(name, cell, corner, kind, tuple(copies), t0, tstop)
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def input_waves(d: Deck, cp: Copy) -> dict[str, list[tuple[float, float]]]:
+    """Time (ns) and level (V) of each input of a copy."""
+    vdd = d.corner.vdd
+    if cp.cand.in_edge == "none":          # leakage: the state's vector from time 0, no edge
+        return {pin: [(0.0, cp.cand.vec0[n] * vdd)] for n, pin in enumerate(d.cell.inputs)}
+    seq = sequence_to(d.cell, cp.cand.vec0, cp.cand.y0)
+    waves: dict[str, list[tuple[float, float]]] = {}
+    for n, pin in enumerate(d.cell.inputs):
+        pts = [(0.0, seq[0][n] * vdd)]
+        for m in range(1, len(seq)):
+            if seq[m][n] != seq[m - 1][n]:
+                t = T_FIRST_NS + (m - 1) * PREP_NS
+                pts += [(t, seq[m - 1][n] * vdd), (t + PREP_RAMP_NS, seq[m][n] * vdd)]
+        if cp.cand.in_edge != "none" and pin == cp.cand.pin:
+            v0 = cp.cand.vec0[n] * vdd
+            v1 = vdd - v0
+            pts += [(d.t0_ns, v0), (d.t0_ns + full_ramp_ns(SLEWS_NS[cp.i]), v1)]
+        waves[pin] = pts
+    return waves
+
+
+def measures(d: Deck, cp: Copy) -> dict[str, str]:
+    """Each measurement of a copy: name: kind ('trig', 'range' for integ and avg, 'find')."""
+    k = cp.key
+    if cp.cand.in_edge == "none":
+        return {f"lk_{k}": "find", f"yop_{k}": "find", **{f"li_{p.lower()}_{k}": "find" for p in d.cell.inputs}}
+    out = {f"ya_{k}": "find", f"yb_{k}": "find"}
+    if d.kind == "pins":
+        out[f"qin_{k}"] = "range"
+    else:
+        out.update({f"d_{k}": "trig", f"s_{k}": "trig", f"q_{k}": "range", f"la_{k}": "range",
+                    f"lb_{k}": "range"})
+    return out
+
+
+def meas_lines(d: Deck, cp: Copy) -> list[str]:
+    vdd = d.corner.vdd
+    k, t0, ts = cp.key, d.t0_ns, d.tstop_ns
+    y = f"y_{k}"
+    if cp.cand.in_edge == "none":
+        return [f".ic v({y})={cp.cand.y0 * vdd:g}",
+                f".meas tran lk_{k} find i(vdd_{k}) at={LEAK_AT_NS:g}n",
+                f".meas tran yop_{k} find v({y}) at={LEAK_AT_NS:g}n"] + [
+                f".meas tran li_{p.lower()}_{k} find i(vin_{p.lower()}_{k}) at={LEAK_AT_NS:g}n" for p in d.cell.inputs]
+    lines = [f".meas tran ya_{k} find v({y}) at={t0:.6g}n"]
+    te = ts - END_NS
+    lines.append(f".meas tran yb_{k} find v({y}) at={te:.6g}n")
+    pin = f"{cp.cand.pin.lower()}_{k}"
+    ramp_end = t0 + full_ramp_ns(SLEWS_NS[cp.i])
+    if d.kind == "pins":
+        lines.append(f".meas tran qin_{k} integ i(vin_{cp.cand.pin.lower()}_{k}) from={t0:.6g}n "
+                     f"to={ramp_end + SETTLE_NS:.6g}n")
+        return lines
+    ie, oe = cp.cand.in_edge, cp.cand.out_edge()
+    half = f"{vdd / 2:.6g}"
+    lo, hi = f"{0.2 * vdd:.6g}", f"{0.8 * vdd:.6g}"
+    a, b = (lo, hi) if oe == "rise" else (hi, lo)
+    lines += [
+        f".meas tran d_{k} trig v({pin}) val={half} {ie}=1 td={t0:.6g}n targ v({y}) val={half} {oe}=1 td={t0:.6g}n",
+        f".meas tran s_{k} trig v({y}) val={a} {oe}=1 td={t0:.6g}n targ v({y}) val={b} {oe}=1 td={t0:.6g}n",
+        f".meas tran q_{k} integ i(vdd_{k}) from={t0:.6g}n to={te:.6g}n",
+        f".meas tran la_{k} avg i(vdd_{k}) from={t0 - 0.5:.6g}n to={t0:.6g}n",
+        f".meas tran lb_{k} avg i(vdd_{k}) from={te - 0.5:.6g}n to={te:.6g}n",
+    ]
+    return lines
+
+
+def write(d: Deck, netlist: Path, ports: tuple[str, ...], pdk_root: str) -> str:
+    """The deck's text. `ports` is the subcircuit's port order in `netlist` (from its .subckt line)."""
+    c, corner = d.cell, d.corner
+    need = {*c.inputs, c.output, "VDD", "VSS"}
+    if set(ports) != need:
+        raise ModelError(f"{netlist}: ports {' '.join(ports)}, expected {' '.join(sorted(need))}")
+    models = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [
+        f"* {d.name}: {c.name} at {corner.name} (mos_{corner.process}, {corner.temp_c:g} C, VDD {corner.vdd:g} V), "
+        f"{d.kind} deck, {len(d.copies)} copies",
+        "* Written by clockless_bridge.characterise (src/clockless_bridge/characterise/decks.py); do not edit.",
+        f"* Every copy: its own supply vdd_K, inputs and load; edges measured from T0 = {d.t0_ns:g} ns, stop "
+        f"{d.tstop_ns:g} ns.",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+        f".include {netlist}",
+        f".temp {corner.temp_c:g}",
+        "",
+    ]
+    for cp in d.copies:
+        k = cp.key
+        side = cp.cand.side(c) if cp.cand.in_edge != "none" else "leakage"
+        load = LOADS_PF[cp.j] if cp.cand.in_edge != "none" else 0.0
+        edge = f"{cp.cand.pin} {cp.cand.in_edge}, slew {SLEWS_NS[cp.i]:g} ns" if cp.cand.in_edge != "none" else "no edge"
+        lines.append(f"* copy {k}: from {side}, {edge}, load {load * 1000:g} fF")
+        lines.append(f"vdd_{k} vdd_{k} 0 {corner.vdd:g}")
+        for pin, pts in input_waves(d, cp).items():
+            lines.append(f"vin_{pin.lower()}_{k} {pin.lower()}_{k} 0 {_pwl(pts)}")
+        nodes = {p: f"{p.lower()}_{k}" for p in c.inputs}
+        nodes[c.output] = f"y_{k}"
+        nodes["VDD"] = f"vdd_{k}"
+        nodes["VSS"] = "0"
+        lines.append(f"x_{k} " + " ".join(nodes[p] for p in ports) + f" {c.name}")
+        if load > 0:
+            lines.append(f"cl_{k} y_{k} 0 {load:.6g}p")
+        lines += meas_lines(d, cp)
+        lines.append("")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran {TRAN_STEP_NS:g}n {d.tstop_ns:.6g}n 0 {TRAN_MAX_NS:g}n",
+        "let npts = length(time)",
+        "print npts",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def subckt_ports(text: str, name: str, where: str) -> tuple[str, ...]:
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == name:
+            return tuple(f[2:])
+    raise ModelError(f"{where}: no .subckt {name}")
+
+
+def grid_copies(cand: Candidate) -> list[Copy]:
+    return [Copy(f"{i}_{j}", cand, i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
+
+
+GRID_CORNERS = ((0, 0), (len(SLEWS_NS) - 1, len(LOADS_PF) - 1))
+
+
+def search_copies(cands: list[Candidate]) -> list[Copy]:
+    return [Copy(f"c{n}_{i}_{j}", cd, i, j) for n, cd in enumerate(cands) for i, j in GRID_CORNERS]
+
+
+def nonzero(x: float, what: str) -> float:
+    if not math.isfinite(x):
+        raise ModelError(f"{what}: {x} is not finite")
+    return x

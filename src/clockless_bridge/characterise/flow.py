@@ -1,0 +1,294 @@
+"""The order of the characteriser's runs, and the tables made from their measurements.
+
+For each cell and corner:
+1. search: for an arc with two or more candidate side states, one deck holds each candidate at the two grid
+   corners (least slew and load, greatest slew and load); logic.slowest picks one. An arc with one candidate
+   needs no search run.
+2. grid: one deck per arc (input pin and output edge) holds the picked side state at every grid point:
+   delay (50 % to 50 %), slew (20 to 80 %) and energy. pins: one deck holds every input's capacitance (charge
+   over swing, at grid entry PIN_ENTRY, from every stable state) and the leakage of every stable state.
+All decks of a phase go through one pool of slots; runs.txt lists their commands, phase by phase.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from clockless_bridge.characterise import decks as dk
+from clockless_bridge.characterise.logic import (Candidate, CellSpec, candidates, fmt_state, slowest,
+                                                 stable_states, timing_sense)
+from clockless_bridge.characterise.model import (Arc, Cell, Corner, InputPin, Leakage, ModelError, Table)
+from clockless_bridge.characterise.run import Run, RunError, parse, pdk_root, run_all, write_list
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Job:
+    deck: dk.Deck
+    run: Run
+    kinds: dict[str, str]
+
+
+def job(deck: dk.Deck, build: Path, netlist: Path, ports: tuple[str, ...]) -> Job:
+    text = dk.write(deck, netlist, ports, pdk_root())
+    kinds: dict[str, str] = {}
+    for cp in deck.copies:
+        kinds.update(dk.measures(deck, cp))
+    return Job(deck, Run(build / deck.name, text), kinds)
+
+
+def netlist_of(cell: str, extracted: Path, gds: Path | None = None) -> tuple[Path, tuple[str, ...]]:
+    """The extracted netlist of `cell` and its port order; CharacteriseError when it is missing or older than
+    the cell's GDS `gds` (a layout changed since `make extract`)."""
+    path = extracted / f"{cell}.spice"
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing: run `make extract` (signoff extract) first")
+    if gds is not None:
+        if not gds.is_file():
+            raise CharacteriseError(f"{gds} is missing: run `make extract`, which draws the layout first")
+        if path.stat().st_mtime < gds.stat().st_mtime:
+            raise CharacteriseError(f"{path} is older than {gds}: run `make extract` again")
+    return path.resolve(), dk.subckt_ports(path.read_text(), cell, str(path))
+
+
+def area_um2(cell: str, lef: Path) -> float:
+    """SIZE W BY H of MACRO `cell` in a LEF file."""
+    if not lef.is_file():
+        raise CharacteriseError(f"{lef} is missing: the area of {cell} comes from its LEF")
+    text = lef.read_text()
+    m = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    if not m:
+        raise CharacteriseError(f"{lef}: no MACRO {cell}")
+    s = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(1), re.M)
+    if not s:
+        raise CharacteriseError(f"{lef}: MACRO {cell} has no SIZE")
+    return round(float(s.group(1)) * float(s.group(2)), 6)
+
+
+# ---------------------------------------------------------------------------------------------------------
+
+def check_rails(deck: dk.Deck, vals: dict[str, float], where: str) -> None:
+    """Every copy rests at its start rail at T0, and, after an edge, at the rail its state gives at the end (END_NS before the stop)."""
+    vdd, tol = deck.corner.vdd, dk.RAIL_FRACTION * deck.corner.vdd
+    for cp in deck.copies:
+        y0 = cp.cand.y0
+        v = vals[f"yop_{cp.key}" if cp.cand.in_edge == "none" else f"ya_{cp.key}"]
+        if abs(v - y0 * vdd) > tol:
+            raise RunError(f"{where}: copy {cp.key}: output {v:.4g} V at T0, expected {y0 * vdd:g} V "
+                           f"({fmt_state(deck.cell, cp.cand.vec0, y0)})")
+        if cp.cand.in_edge == "none":
+            continue
+        y1 = deck.cell.next(cp.cand.vec1(deck.cell), y0)
+        v = vals[f"yb_{cp.key}"]
+        if abs(v - y1 * vdd) > tol:
+            raise RunError(f"{where}: copy {cp.key}: output {v:.4g} V at the end, expected {y1 * vdd:g} V")
+
+
+def arc_figures(deck: dk.Deck, vals: dict[str, float], where: str) -> dict[str, dict[tuple[int, int], float]]:
+    """delay and slew (ns) and energy (pJ) of each copy of a grid or search deck, by (i, j)."""
+    vdd = deck.corner.vdd
+    out: dict[str, dict[tuple[int, int], float]] = {"delay": {}, "slew": {}, "energy": {}}
+    window_s = (deck.tstop_ns - dk.END_NS - deck.t0_ns) * 1e-9
+    for cp in deck.copies:
+        k = cp.key
+        d, s = vals[f"d_{k}"], vals[f"s_{k}"]
+        if not (d > 0 and s > 0):
+            raise RunError(f"{where}: copy {k}: delay {d:g} s, slew {s:g} s: not both positive")
+        supplied = -vals[f"q_{k}"] * vdd                  # J from vdd_K over [T0, end]
+        leak = -0.5 * (vals[f"la_{k}"] + vals[f"lb_{k}"]) * vdd * window_s
+        load = dk.LOADS_PF[cp.j] * 1e-12 * vdd * vdd if cp.cand.out_edge() == "rise" else 0.0
+        e = supplied - leak - load
+        if not math.isfinite(e):
+            raise RunError(f"{where}: copy {k}: energy is not finite")
+        out["delay"][(cp.i, cp.j)] = d * 1e9
+        out["slew"][(cp.i, cp.j)] = s * 1e9
+        out["energy"][(cp.i, cp.j)] = e * 1e12
+    return out
+
+
+def search_delays(deck: dk.Deck, vals: dict[str, float]) -> dict[str, tuple[Candidate, tuple[float, float]]]:
+    """Each candidate of a search deck, by its side state: (candidate, (delay at the least grid corner, delay
+    at the greatest)) in s."""
+    out: dict[str, tuple[Candidate, tuple[float, float]]] = {}
+    for cp in deck.copies:
+        side = cp.cand.side(deck.cell)
+        cand, pair = out.get(side, (cp.cand, (math.nan, math.nan)))
+        n = dk.GRID_CORNERS.index((cp.i, cp.j))
+        pair = (vals[f"d_{cp.key}"], pair[1]) if n == 0 else (pair[0], vals[f"d_{cp.key}"])
+        out[side] = (cand, pair)
+    return out
+
+
+def table(points: dict[tuple[int, int], float]) -> Table:
+    n, m = len(dk.SLEWS_NS), len(dk.LOADS_PF)
+    missing = [(i, j) for i in range(n) for j in range(m) if (i, j) not in points]
+    if missing:
+        raise ModelError(f"grid points {missing[:3]} missing")
+    return Table(dk.SLEWS_NS, dk.LOADS_PF, tuple(tuple(points[(i, j)] for j in range(m)) for i in range(n)))
+
+
+def pins_copies(c: CellSpec) -> list[dk.Copy]:
+    out = []
+    i, j = dk.PIN_ENTRY
+    for n, pin in enumerate(c.inputs):
+        for vec, y in stable_states(c):
+            edge = "rise" if vec[n] == 0 else "fall"
+            cand = Candidate(pin, edge, vec, y)
+            out.append(dk.Copy(f"{pin.lower()}{edge[0]}_{''.join(map(str, vec))}{y}", cand, i, j))
+    for vec, y in stable_states(c):
+        out.append(dk.Copy(f"s{''.join(map(str, vec))}{y}", Candidate("", "none", vec, y), i, j))
+    return out
+
+
+def when_of(c: CellSpec, vec: tuple[int, ...], y: int) -> str:
+    terms = [p if v else f"!{p}" for p, v in zip(c.inputs, vec)]
+    if c.sequential:
+        terms.append(c.output if y else f"!{c.output}")
+    return "&".join(terms)
+
+
+def leakage_pw(c: CellSpec, cp: dk.Copy, vals: dict[str, float], vdd: float) -> float:
+    """Power into the cell in a leakage copy's state, pW: from its supply and from each input held high.
+    A source's current flows into its + node, so a source that gives power has a negative current."""
+    p = -vals[f"lk_{cp.key}"] * vdd
+    p -= sum(vals[f"li_{pin.lower()}_{cp.key}"] * v * vdd for pin, v in zip(c.inputs, cp.cand.vec0))
+    return p * 1e12
+
+
+def pins_figures(c: CellSpec, deck: dk.Deck, vals: dict[str, float], where: str) -> tuple[tuple[InputPin, ...], tuple[Leakage, ...]]:
+    vdd = deck.corner.vdd
+    caps: dict[tuple[str, str], list[float]] = {}
+    leaks = []
+    for cp in deck.copies:
+        if cp.cand.in_edge == "none":
+            p = leakage_pw(c, cp, vals, vdd)
+            if not p > 0:
+                raise RunError(f"{where}: copy {cp.key}: leakage {p:g} pW is not positive")
+            leaks.append(Leakage(when_of(c, cp.cand.vec0, cp.cand.y0), p))
+            continue
+        q = vals[f"qin_{cp.key}"]
+        # The source's current flows into its + node: a rising input draws charge out of it (q < 0).
+        charge = -q if cp.cand.in_edge == "rise" else q
+        if not charge > 0:
+            raise RunError(f"{where}: copy {cp.key}: input charge {q:g} C has the wrong sign for a "
+                           f"{cp.cand.in_edge} edge")
+        caps.setdefault((cp.cand.pin, cp.cand.in_edge), []).append(charge / vdd * 1e12)
+    pins = []
+    for pin in c.inputs:
+        r, f = caps.get((pin, "rise")), caps.get((pin, "fall"))
+        if not r or not f:
+            raise RunError(f"{where}: pin {pin}: no capacitance for both edges")
+        rc, fc = sum(r) / len(r), sum(f) / len(f)
+        pins.append(InputPin(pin, (rc + fc) / 2, rc, fc))
+    return tuple(pins), tuple(leaks)
+
+
+# ---------------------------------------------------------------------------------------------------------
+
+@dataclass
+class Outcome:
+    cells: dict[tuple[str, str], Cell]      # (cell, corner): the model
+    decks: dict[str, int]                   # corner: decks run
+    cpu_s: dict[str, float]                 # corner: seconds of ngspice, summed over its runs
+    max_points: int
+    wall_s: float
+
+
+def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extracted: Path,
+                 lefs: dict[str, Path], slots: int, gds: dict[str, Path] | None = None) -> Outcome:
+    t_start = time.monotonic()
+    build.mkdir(parents=True, exist_ok=True)
+    runs_txt = build / "runs.txt"
+    runs_txt.write_text("")
+    nets = {c.name: netlist_of(c.name, extracted, (gds or {}).get(c.name)) for c in specs}
+    decks_run: dict[str, int] = {k.name: 0 for k in corners}
+    cpu: dict[str, float] = {k.name: 0.0 for k in corners}
+    max_pts = 0
+
+    def execute(jobs: list[Job]) -> dict[str, dict[str, float]]:
+        nonlocal max_pts
+        write_list([j.run for j in jobs], runs_txt, append=True)
+        secs = run_all([j.run for j in jobs], slots)
+        out = {}
+        for j in jobs:
+            where = str(j.run.folder)
+            vals, npts = parse(j.run.log.read_text(errors="replace"), j.kinds, where, dk.MAX_POINTS)
+            check_rails(j.deck, vals, where)
+            out[j.deck.name] = vals
+            max_pts = max(max_pts, npts)
+            decks_run[j.deck.corner.name] += 1
+            cpu[j.deck.corner.name] += secs[j.run.folder]
+            (j.run.folder / "figures.json").write_text(json.dumps({"npts": npts, "seconds": secs[j.run.folder],
+                                                                    "values": vals}, indent=1))
+        return out
+
+    # 1. search
+    picks: dict[tuple[str, str, str, str], Candidate] = {}
+    search: list[Job] = []
+    for c in specs:
+        for corner in corners:
+            for pin in c.inputs:
+                for edge, cands in candidates(c, pin).items():
+                    if not cands:
+                        raise CharacteriseError(f"{c.name}: no candidate for {pin} -> {c.output} {edge}")
+                    if len(cands) == 1:
+                        picks[(c.name, corner.name, pin, edge)] = cands[0]
+                        continue
+                    name = f"{c.name}_{corner.name}_search_{pin}_{edge}"
+                    d = dk.plan(c, corner, "search", name, dk.search_copies(cands))
+                    search.append(job(d, build, *nets[c.name]))
+    if search:
+        res = execute(search)
+        for j in search:
+            d = j.deck
+            arc_figures(d, res[d.name], str(j.run.folder))      # checks delays, slews and energies
+            by_side = search_delays(d, res[d.name])
+            best = slowest({side: v for side, (_, v) in by_side.items()})
+            c0 = by_side[best][0]
+            picks[(d.cell.name, d.corner.name, c0.pin, c0.out_edge())] = c0
+
+    # 2. grid and pins
+    grid: list[Job] = []
+    for c in specs:
+        for corner in corners:
+            for pin in c.inputs:
+                for edge in ("rise", "fall"):
+                    cand = picks[(c.name, corner.name, pin, edge)]
+                    d = dk.plan(c, corner, "grid", f"{c.name}_{corner.name}_grid_{pin}_{edge}", dk.grid_copies(cand))
+                    grid.append(job(d, build, *nets[c.name]))
+            d = dk.plan(c, corner, "pins", f"{c.name}_{corner.name}_pins", pins_copies(c))
+            grid.append(job(d, build, *nets[c.name]))
+    res = execute(grid)
+
+    cells: dict[tuple[str, str], Cell] = {}
+    for c in specs:
+        for corner in corners:
+            arcs = []
+            for pin in c.inputs:
+                f = {}
+                for edge in ("rise", "fall"):
+                    name = f"{c.name}_{corner.name}_grid_{pin}_{edge}"
+                    d = next(j.deck for j in grid if j.deck.name == name)
+                    f[edge] = arc_figures(d, res[name], str(build / name))
+                arcs.append(Arc(
+                    pin, timing_sense(c, pin),
+                    table(f["rise"]["delay"]), table(f["rise"]["slew"]),
+                    table(f["fall"]["delay"]), table(f["fall"]["slew"]),
+                    table(f["rise"]["energy"]), table(f["fall"]["energy"]),
+                    side_rise=picks[(c.name, corner.name, pin, "rise")].side(c),
+                    side_fall=picks[(c.name, corner.name, pin, "fall")].side(c)))
+            name = f"{c.name}_{corner.name}_pins"
+            d = next(j.deck for j in grid if j.deck.name == name)
+            pins, leaks = pins_figures(c, d, res[name], str(build / name))
+            cells[(c.name, corner.name)] = Cell(
+                c.name, area_um2(c.name, lefs[c.name]), pins, c.output, tuple(arcs), leaks,
+                function=c.function, statetable=c.statetable)
+    return Outcome(cells, decks_run, cpu, max_pts, time.monotonic() - t_start)

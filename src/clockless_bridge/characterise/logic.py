@@ -1,0 +1,264 @@
+"""What each characterised cell does, and what follows from it: stable states, the arcs with their side
+states, and the input sequence that brings a copy of the cell into a state from power-up.
+
+A cell is either a hysteresis gate (a statetable: Set, Reset, otherwise hold) or a combinational cell of the
+kit, characterised by the same benches for comparison (architecture section 5).
+"""
+
+from __future__ import annotations
+
+import itertools
+from collections import deque
+from dataclasses import dataclass
+
+from clockless_bridge.characterise.model import ModelError, StateTable
+
+Vector = tuple[int, ...]          # one level per input, in the cell's input order
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    inputs: tuple[str, ...]
+    output: str
+    statetable: StateTable | None = None
+    function: str | None = None     # Liberty syntax, combinational cells only
+    why: str = ""
+
+    def next(self, vec: Vector, state: int) -> int:
+        """The output once settled, for input vector `vec` from output `state`."""
+        levels = dict(zip(self.inputs, vec))
+        if self.statetable is not None:
+            return self.statetable.next(levels, state)
+        return evaluate(self.function or "", levels)
+
+    @property
+    def sequential(self) -> bool:
+        return self.statetable is not None
+
+
+def threshold_gate(name: str, inputs: tuple[str, ...], weights: tuple[int, ...], threshold: int,
+                   why: str) -> CellSpec:
+    """TH_mn / TH_mnW_w: Set when the weighted sum of the inputs reaches `threshold`, Reset when every input
+    is 0, otherwise hold (thesis section 2.2.3)."""
+    if len(weights) != len(inputs) or threshold < 1 or threshold > sum(weights):
+        raise ModelError(f"{name}: weights {weights} and threshold {threshold} for inputs {inputs}")
+    rows = []
+    for vec in itertools.product((0, 1), repeat=len(inputs)):
+        s = sum(w * v for w, v in zip(weights, vec))
+        nxt = "H" if s >= threshold else ("L" if not any(vec) else "N")
+        rows.append(("".join("H" if v else "L" for v in vec), nxt))
+    return CellSpec(name, inputs, "Y", StateTable(inputs, "IQ", tuple(rows)), why=why)
+
+
+def evaluate(expr: str, levels: dict[str, int]) -> int:
+    """A Liberty boolean over & | ! and parentheses (the subset the writers use)."""
+    tokens = tokenize(expr)
+    pos = 0
+
+    def peek() -> str | None:
+        return tokens[pos] if pos < len(tokens) else None
+
+    def take() -> str:
+        nonlocal pos
+        pos += 1
+        return tokens[pos - 1]
+
+    def orexpr() -> int:
+        v = andexpr()
+        while peek() == "|":
+            take()
+            v = andexpr() | v
+        return v
+
+    def andexpr() -> int:
+        v = unary()
+        while peek() == "&":
+            take()
+            v = unary() & v
+        return v
+
+    def unary() -> int:
+        t = peek()
+        if t == "!":
+            take()
+            return 1 - unary()
+        if t == "(":
+            take()
+            v = orexpr()
+            if peek() != ")":
+                raise ModelError(f"{expr!r}: ')' expected")
+            take()
+            return v
+        if t is None or t in "&|)":
+            raise ModelError(f"{expr!r}: a pin expected at token {pos}")
+        take()
+        if t not in levels:
+            raise ModelError(f"{expr!r}: {t} is not a pin")
+        return levels[t]
+
+    v = orexpr()
+    if pos != len(tokens):
+        raise ModelError(f"{expr!r}: unexpected {tokens[pos]!r}")
+    return v
+
+
+def tokenize(expr: str) -> list[str]:
+    out, name = [], ""
+    for ch in expr:
+        if ch.isalnum() or ch == "_":
+            name += ch
+            continue
+        if name:
+            out.append(name)
+            name = ""
+        if ch in "&|!()":
+            out.append(ch)
+        elif not ch.isspace():
+            raise ModelError(f"{expr!r}: unexpected character {ch!r}")
+    if name:
+        out.append(name)
+    return out
+
+
+# The cells of the library, and the kit cells characterised beside them.
+CELLS = {
+    "TH22_1": threshold_gate("TH22_1", ("A", "B"), (1, 1), 2, "C-element, thesis Table 7 row 2"),
+}
+KIT_CELLS = {
+    "sg13g2_and2_1": CellSpec("sg13g2_and2_1", ("A", "B"), "X", function="(A&B)",
+                              why="nearest kit cell of TH22_1 (spec/cells.md)"),
+}
+
+
+def spec(name: str) -> CellSpec:
+    if name in CELLS:
+        return CELLS[name]
+    if name in KIT_CELLS:
+        return KIT_CELLS[name]
+    raise ModelError(f"no cell {name!r}: the characteriser knows {', '.join([*CELLS, *KIT_CELLS])}")
+
+
+# ---------------------------------------------------------------------------------------------------------
+# States, sequences and arcs.
+
+def vectors(c: CellSpec) -> list[Vector]:
+    return list(itertools.product((0, 1), repeat=len(c.inputs)))
+
+
+def stable_states(c: CellSpec) -> list[tuple[Vector, int]]:
+    """Every (input vector, output) the cell can rest in: next(vec, y) == y."""
+    return [(v, y) for v in vectors(c) for y in (0, 1) if c.next(v, y) == y]
+
+
+def forced(c: CellSpec, vec: Vector) -> int | None:
+    """The output that `vec` gives whatever the state was, or None where the cell holds."""
+    a, b = c.next(vec, 0), c.next(vec, 1)
+    return a if a == b else None
+
+
+def sequence_to(c: CellSpec, vec: Vector, y: int) -> list[Vector]:
+    """The shortest list of input vectors, one input changing at a time, from a vector that forces the output
+    (the DC operating point at time 0 is then unique) to `vec` with the output at `y`. Ties: the first found
+    in order of forced vectors (binary order) and of inputs. ModelError when the state cannot be reached."""
+    if c.next(vec, y) != y:
+        raise ModelError(f"{c.name}: {fmt_state(c, vec, y)} is not a stable state")
+    starts = [(v, forced(c, v)) for v in vectors(c) if forced(c, v) is not None]
+    prev: dict[tuple[Vector, int], tuple[Vector, int] | None] = {}
+    queue: deque[tuple[Vector, int]] = deque()
+    for s in starts:
+        if s not in prev:
+            prev[s] = None
+            queue.append(s)
+    while queue:
+        cur = queue.popleft()
+        if cur == (vec, y):
+            path = []
+            node: tuple[Vector, int] | None = cur
+            while node is not None:
+                path.append(node[0])
+                node = prev[node]
+            return path[::-1]
+        v, s = cur
+        for k in range(len(v)):
+            nv = v[:k] + (1 - v[k],) + v[k + 1:]
+            nxt = (nv, c.next(nv, s))
+            if nxt not in prev:
+                prev[nxt] = cur
+                queue.append(nxt)
+    raise ModelError(f"{c.name}: {fmt_state(c, vec, y)} cannot be reached from a forced vector")
+
+
+@dataclass(frozen=True)
+class Candidate:
+    """One way an input edge switches the output: the pin moves from vec0 to vec1, the output from y0."""
+    pin: str
+    in_edge: str          # rise or fall
+    vec0: Vector
+    y0: int
+
+    def out_edge(self) -> str:
+        return "fall" if self.y0 else "rise"
+
+    def vec1(self, c: CellSpec) -> Vector:
+        k = c.inputs.index(self.pin)
+        return self.vec0[:k] + (int(self.in_edge == "rise"),) + self.vec0[k + 1:]
+
+    def side(self, c: CellSpec) -> str:
+        """The side state as signoff prints it and Liberty's comment holds: 'A=0 B=1 Y=0' (before the edge)."""
+        return fmt_state(c, self.vec0, self.y0)
+
+
+def fmt_state(c: CellSpec, vec: Vector, y: int) -> str:
+    return " ".join(f"{p}={v}" for p, v in zip(c.inputs, vec)) + f" {c.output}={y}"
+
+
+def candidates(c: CellSpec, pin: str) -> dict[str, list[Candidate]]:
+    """For each output edge (rise, fall), the candidates of input `pin` that make it: the pin's edge takes a
+    stable state (vec0, y0) to one where the output changes. For a hysteresis gate these are the pin rising
+    as the last to complete Set and falling as the last to leave Hold1."""
+    if pin not in c.inputs:
+        raise ModelError(f"{c.name}: no input {pin}")
+    k = c.inputs.index(pin)
+    out: dict[str, list[Candidate]] = {"rise": [], "fall": []}
+    for vec0, y0 in stable_states(c):
+        edge = "rise" if vec0[k] == 0 else "fall"
+        cand = Candidate(pin, edge, vec0, y0)
+        if c.next(cand.vec1(c), y0) != y0:
+            out[cand.out_edge()].append(cand)
+    return out
+
+
+def timing_sense(c: CellSpec, pin: str) -> str:
+    cands = candidates(c, pin)
+    same = {cd.in_edge == cd.out_edge() for e in ("rise", "fall") for cd in cands[e]}
+    if same == {True}:
+        return "positive_unate"
+    if same == {False}:
+        return "negative_unate"
+    if not same:
+        raise ModelError(f"{c.name}: input {pin} never switches the output")
+    return "non_unate"
+
+
+def slowest(delays: dict[str, tuple[float, float]]) -> str:
+    """The slowest side state from its delays at the two grid corners (least slew and load, greatest slew
+    and load): the one that is slowest at more of the two corners; on a tie, the greater sum of its delays,
+    each divided by the slowest at that corner; on an equal sum, the first given. ModelError when empty or a
+    delay is not positive."""
+    if not delays:
+        raise ModelError("no side state to pick from")
+    for k, (a, b) in delays.items():
+        if not (a > 0 and b > 0):
+            raise ModelError(f"side state {k}: delays {a}, {b} are not both positive")
+    top = [max(v[i] for v in delays.values()) for i in (0, 1)]
+
+    def rank(k: str) -> tuple[int, float]:
+        v = delays[k]
+        return (sum(v[i] == top[i] for i in (0, 1)), v[0] / top[0] + v[1] / top[1])
+
+    best = list(delays)[0]
+    for k in delays:
+        if rank(k) > rank(best):
+            best = k
+    return best

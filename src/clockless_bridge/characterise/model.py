@@ -1,0 +1,176 @@
+"""The characteriser's results, as the Liberty writer, the Liberty reader and the Verilog writer share them.
+
+Units are the kit's Liberty units (sg13g2_stdcell_typ_1p20V_25C, its header): time ns, capacitance pF,
+energy pJ (pF x V^2), leakage pW, area um2. Thresholds: delays at 50 % of VDD, slews 20 to 80 % of VDD.
+"""
+
+from __future__ import annotations
+
+import itertools
+import math
+from dataclasses import dataclass, field
+
+
+class ModelError(Exception):
+    """A cell's description or a table is inconsistent."""
+
+
+@dataclass(frozen=True)
+class Table:
+    """A table over input transition (index_1, ns, 20-80 %) and output load (index_2, pF).
+    values[i][j] belongs to slews_ns[i] and loads_pf[j]; unit ns for delays and slews, pJ for energies."""
+    slews_ns: tuple[float, ...]
+    loads_pf: tuple[float, ...]
+    values: tuple[tuple[float, ...], ...]
+
+    def __post_init__(self) -> None:
+        for name, idx in (("index_1", self.slews_ns), ("index_2", self.loads_pf)):
+            if not 5 <= len(idx) <= 7:
+                raise ModelError(f"{name} has {len(idx)} points; the grid is 5 to 7 points a side")
+            if any(b <= a for a, b in zip(idx, idx[1:])):
+                raise ModelError(f"{name} {idx} does not increase")
+            if not all(math.isfinite(x) for x in idx):
+                raise ModelError(f"{name} {idx} holds a value that is not finite")
+            if idx[0] <= 0:
+                raise ModelError(f"{name} {idx} starts at zero or below")
+        if len(self.values) != len(self.slews_ns) or any(len(r) != len(self.loads_pf) for r in self.values):
+            raise ModelError(f"values are {len(self.values)} rows of {[len(r) for r in self.values]}; "
+                             f"the indexes are {len(self.slews_ns)} x {len(self.loads_pf)}")
+        if not all(math.isfinite(v) for r in self.values for v in r):
+            raise ModelError("a table value is not finite")
+
+    def at(self, i: int, j: int) -> float:
+        return self.values[i][j]
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A combinational-style timing group of the output, related to one input pin.
+    cell_rise/rise_transition/rise_power belong to the output rising, the fall tables to the output
+    falling. side_rise and side_fall name the side state at which each was characterised (a comment in
+    Liberty, e.g. 'B=1 Y=0'), the slowest that the arc allows."""
+    related_pin: str
+    sense: str                      # positive_unate, negative_unate or non_unate
+    cell_rise: Table
+    rise_transition: Table
+    cell_fall: Table
+    fall_transition: Table
+    rise_power: Table               # pJ: energy from the supplies less leakage and the load's C V^2
+    fall_power: Table
+    side_rise: str = ""
+    side_fall: str = ""
+
+    def __post_init__(self) -> None:
+        if self.sense not in ("positive_unate", "negative_unate", "non_unate"):
+            raise ModelError(f"arc {self.related_pin}: unknown timing sense {self.sense!r}")
+
+
+@dataclass(frozen=True)
+class InputPin:
+    name: str
+    capacitance_pf: float           # mean of rise and fall
+    rise_capacitance_pf: float
+    fall_capacitance_pf: float
+
+
+@dataclass(frozen=True)
+class Leakage:
+    """Leakage power in one state. `when` is a Liberty boolean over the cell's pins, e.g. '!A&B&Y'."""
+    when: str
+    value_pw: float
+
+
+@dataclass(frozen=True)
+class StateTable:
+    """A hysteresis gate's next state. rows: (levels of `inputs` as a string of L/H, next state H, L or N
+    for 'no change'), one row per input vector, in binary order of the inputs (first input most
+    significant). The output pin follows the internal node `node`."""
+    inputs: tuple[str, ...]
+    node: str
+    rows: tuple[tuple[str, str], ...]
+
+    def __post_init__(self) -> None:
+        want = ["".join(v) for v in itertools.product("LH", repeat=len(self.inputs))]
+        got = [r[0] for r in self.rows]
+        if got != want:
+            raise ModelError(f"statetable rows {got} are not every vector of {self.inputs} in binary order")
+        bad = [r for r in self.rows if r[1] not in ("H", "L", "N")]
+        if bad:
+            raise ModelError(f"statetable rows {bad}: next state must be H, L or N")
+
+    def next(self, levels: dict[str, int], state: int) -> int:
+        """Next state for input levels (0/1 per input) from `state` (0/1)."""
+        key = "".join("H" if levels[p] else "L" for p in self.inputs)
+        for vec, nxt in self.rows:
+            if vec == key:
+                return state if nxt == "N" else int(nxt == "H")
+        raise ModelError(f"no statetable row for {key}")
+
+
+@dataclass(frozen=True)
+class Cell:
+    """One cell at one corner. Exactly one of `function` (a combinational output, Liberty syntax with
+    & | !) and `statetable` (the output is its node) is given."""
+    name: str
+    area_um2: float
+    inputs: tuple[InputPin, ...]
+    output: str
+    arcs: tuple[Arc, ...]
+    leakage: tuple[Leakage, ...]
+    function: str | None = None
+    statetable: StateTable | None = None
+
+    def __post_init__(self) -> None:
+        if (self.function is None) == (self.statetable is None):
+            raise ModelError(f"{self.name}: give exactly one of function and statetable")
+        names = [p.name for p in self.inputs]
+        if self.statetable is not None and tuple(names) != self.statetable.inputs:
+            raise ModelError(f"{self.name}: inputs {names} differ from the statetable's {self.statetable.inputs}")
+        related = [a.related_pin for a in self.arcs]
+        if sorted(related) != sorted(names):
+            raise ModelError(f"{self.name}: arcs from {related}, inputs {names}: one arc per input")
+        if not self.leakage:
+            raise ModelError(f"{self.name}: no leakage state")
+        whens = [l.when for l in self.leakage]
+        if len(set(whens)) != len(whens):
+            raise ModelError(f"{self.name}: a leakage state is listed twice: {whens}")
+
+    @property
+    def cell_leakage_pw(self) -> float:
+        """Mean over the listed states, as the kit's cell_leakage_power is (sg13g2_and2_1: 137.61 pW,
+        the mean of its four states)."""
+        return sum(l.value_pw for l in self.leakage) / len(self.leakage)
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A characterisation corner: the kit's MOS sections, temperature and supplies."""
+    name: str                       # tt, ss
+    process: str                    # tt, ss (the section mos_<process> of cornerMOSlv.lib and cornerMOShv.lib)
+    temp_c: float
+    vdd: float
+    vddh: float
+
+    @property
+    def library_name(self) -> str:
+        """clockless_bridge_tt_1p20V_3p30V_27C: process, VDD, VDDH, temperature, as the kit names its libs."""
+        def volts(v: float) -> str:
+            return f"{v:.2f}".replace(".", "p") + "V"
+        t = f"{self.temp_c:g}".replace("-", "m") + "C"
+        return f"clockless_bridge_{self.process}_{volts(self.vdd)}_{volts(self.vddh)}_{t}"
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 27.0, 1.20, 3.30),
+    "ss": Corner("ss", "ss", 125.0, 1.08, 3.00),
+}
+
+
+@dataclass(frozen=True)
+class Library:
+    corner: Corner
+    cells: tuple[Cell, ...] = field(default_factory=tuple)
+
+    @property
+    def name(self) -> str:
+        return self.corner.library_name

@@ -1,0 +1,147 @@
+"""Running the decks: one run folder a deck with the kit's .spiceinit, one ngspice thread a run, one pool of
+slots for every run; and reading each run's output back.
+
+The list of runs is also written as one shell command a line (runs.txt), so GNU parallel or a Slurm array
+could run it unchanged (architecture section 12). Nothing here is bounded by time: a run that never ends
+is the machine's time-out, and a run that ends without every measurement fails.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from clockless_bridge.tools import ToolError, require
+
+
+class RunError(Exception):
+    """A run failed, or its output lacks or garbles a measurement."""
+
+
+def pdk_root() -> str:
+    return os.environ.get("PDK_ROOT") or "/opt/pdk"
+
+
+def spiceinit() -> Path:
+    return Path(pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+@dataclass
+class Run:
+    folder: Path
+    deck: str               # text of deck.sp
+
+    @property
+    def log(self) -> Path:
+        return self.folder / "ngspice.log"
+
+
+def prepare(run: Run) -> None:
+    if run.folder.exists():
+        shutil.rmtree(run.folder)
+    run.folder.mkdir(parents=True)
+    src = spiceinit()
+    if not src.is_file():
+        raise RunError(f"{run.folder}: the kit's .spiceinit is missing: {src}")
+    shutil.copy(src, run.folder / ".spiceinit")
+    (run.folder / "deck.sp").write_text(run.deck)
+
+
+def command(run: Run) -> str:
+    """The shell command of one run, as runs.txt holds it."""
+    return (f"cd {shlex.quote(str(run.folder))} && PDK_ROOT={shlex.quote(pdk_root())} PDK=ihp-sg13g2 "
+            "ngspice -b deck.sp > ngspice.log 2>&1 < /dev/null")
+
+
+def write_list(runs: list[Run], path: Path, append: bool = False) -> None:
+    with open(path, "a" if append else "w") as f:
+        for r in runs:
+            f.write(command(r) + "\n")
+
+
+def run_all(runs: list[Run], slots: int, path: str | None = None) -> dict[Path, float]:
+    """Every run in one pool of `slots`; the seconds each took. RunError naming each run whose ngspice
+    exited non-zero; ToolError when ngspice is not on PATH."""
+    ngspice = require(["ngspice"], path=path if path is not None else os.environ.get("PATH"))["ngspice"]
+    env = dict(os.environ)
+    env["PDK_ROOT"] = pdk_root()
+    env["PDK"] = "ihp-sg13g2"       # the .spiceinit loads $PDK_ROOT/$PDK/libs.tech/ngspice/osdi/*.osdi
+    for r in runs:
+        prepare(r)
+
+    def one(r: Run) -> tuple[Path, float, str | None]:
+        t = time.monotonic()
+        with open(r.log, "w") as log:
+            rc = subprocess.run([ngspice, "-b", "deck.sp"], cwd=r.folder, env=env, stdin=subprocess.DEVNULL,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+        return r.folder, time.monotonic() - t, None if rc == 0 else f"{r.folder}: ngspice exited {rc} (log {r.log})"
+
+    with ThreadPoolExecutor(max_workers=max(1, slots)) as pool:
+        done = list(pool.map(one, runs))
+    failed = [m for _, _, m in done if m]
+    if failed:
+        raise RunError("\n".join(failed))
+    return {f: s for f, s, _ in done}
+
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_SHAPE = {
+    "trig": re.compile(rf"^(\w+)\s*=\s*({_NUM})\s+targ=\s*({_NUM})\s+trig=\s*({_NUM})\s*$"),
+    "range": re.compile(rf"^(\w+)\s*=\s*({_NUM})\s+from=\s*({_NUM})\s+to=\s*({_NUM})\s*$"),
+    "find": re.compile(rf"^(\w+)\s*=\s*({_NUM})\s*$"),
+}
+_NPTS = re.compile(rf"^npts\s*=\s*({_NUM})\s*$")
+
+
+def parse(text: str, kinds: dict[str, str], where: str, max_points: int) -> tuple[dict[str, float], int]:
+    """The measurements named in `kinds` (name: trig, range or find) and the count of time points from one
+    run's output. RunError naming `where` when ngspice reported an error or a failed measurement, when a
+    measurement is absent, repeated or garbled, when the count is absent or above `max_points`."""
+    found: dict[str, float] = {}
+    npts = None
+    for raw in text.splitlines():
+        line = raw.strip()
+        m = re.match(r"^Error: measure\s+(\w+)", line)
+        if m:
+            raise RunError(f"{where}: measurement {m.group(1)} failed: {line}")
+        if re.match(r"^\.meas\w*\s+\w+\s+\w+\b.*failed", line, re.I):
+            raise RunError(f"{where}: a measurement failed: {line}")
+        if re.match(r"^(Error|Fatal)\b", line, re.I) or "simulation(s) aborted" in line.lower():
+            raise RunError(f"{where}: ngspice error: {line}")
+        m = re.match(r"^(\w+)\s*=", line)
+        if not m:
+            continue
+        name = m.group(1)
+        if name == "npts":
+            n = _NPTS.match(line)
+            if not n:
+                raise RunError(f"{where}: garbled count of time points: {line!r}")
+            npts = int(float(n.group(1)))
+            continue
+        if name not in kinds:
+            continue
+        full = _SHAPE[kinds[name]].match(line)
+        if not full:
+            raise RunError(f"{where}: measurement {name}: garbled line {line!r}")
+        if name in found:
+            raise RunError(f"{where}: measurement {name} appears twice")
+        vals = [float(x) for x in full.groups()[1:]]
+        if kinds[name] == "trig" and abs(vals[0] - (vals[1] - vals[2])) > 1e-3 * abs(vals[0]) + 1e-15:
+            raise RunError(f"{where}: measurement {name}: {vals[0]:g} is not targ - trig in {line!r}")
+        found[name] = vals[0]
+    missing = [n for n in kinds if n not in found]
+    if missing:
+        more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
+        raise RunError(f"{where}: measurement {', '.join(missing[:3])}{more} absent from the output")
+    if npts is None:
+        raise RunError(f"{where}: count of time points (npts) absent from the output")
+    if npts > max_points:
+        raise RunError(f"{where}: {npts} time points, limit {max_points} (design review DR7)")
+    return found, npts

@@ -1,0 +1,368 @@
+"""Tests of the characteriser's logic, decks, runner and figures.
+
+The ngspice tests simulate TH22_1's schematic (cells/TH22_1/TH22_1.cdl, converted to X devices), since the
+extracted netlist exists only after `make extract`; each holds a few copies and takes a few seconds.
+"""
+
+from __future__ import annotations
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from clockless_bridge.characterise import decks as dk
+from clockless_bridge.characterise import flow
+from clockless_bridge.characterise.logic import (Candidate, CellSpec, candidates, evaluate, sequence_to, slowest,
+                                                 spec, stable_states, threshold_gate, timing_sense)
+from clockless_bridge.characterise.model import CORNERS, ModelError
+from clockless_bridge.characterise.run import Run, RunError, parse, pdk_root, run_all
+from clockless_bridge.tools import ToolError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "characterise"
+TH22 = spec("TH22_1")
+TH23 = threshold_gate("TH23_x", ("A", "B", "C"), (1, 1, 1), 2, "test: 2 of 3")
+AND2 = spec("sg13g2_and2_1")
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Logic
+
+def test_th22_statetable_rows():
+    assert TH22.statetable.rows == (("LL", "L"), ("LH", "N"), ("HL", "N"), ("HH", "H"))
+
+
+def test_th22_arcs_side_states():
+    a = candidates(TH22, "A")
+    assert [c.side(TH22) for c in a["rise"]] == ["A=0 B=1 Y=0"]
+    assert [c.side(TH22) for c in a["fall"]] == ["A=1 B=0 Y=1"]
+    assert a["rise"][0].in_edge == "rise" and a["fall"][0].in_edge == "fall"
+    assert timing_sense(TH22, "B") == "positive_unate"
+
+
+def test_th23_rise_has_two_side_states_and_fall_one():
+    a = candidates(TH23, "A")
+    assert sorted(c.side(TH23) for c in a["rise"]) == ["A=0 B=0 C=1 Y=0", "A=0 B=1 C=0 Y=0"]
+    assert [c.side(TH23) for c in a["fall"]] == ["A=1 B=0 C=0 Y=1"]
+
+
+def test_and2_combinational():
+    a = candidates(AND2, "A")
+    assert [c.side(AND2) for c in a["rise"]] == ["A=0 B=1 X=0"]
+    assert [c.side(AND2) for c in a["fall"]] == ["A=1 B=1 X=1"]
+    assert len(stable_states(AND2)) == 4
+
+
+def test_sequence_reaches_hold_states_from_a_forced_vector():
+    assert sequence_to(TH22, (0, 1), 0) == [(0, 0), (0, 1)]
+    assert sequence_to(TH22, (1, 0), 1) == [(1, 1), (1, 0)]
+    assert sequence_to(TH22, (1, 1), 1) == [(1, 1)]
+    with pytest.raises(ModelError, match="not a stable state"):
+        sequence_to(TH22, (1, 1), 0)
+
+
+def test_sequence_of_a_cell_that_never_forces_fails():
+    # A statetable that always holds has no forced vector, so no state can be reached from power-up.
+    from clockless_bridge.characterise.model import StateTable
+    hold = CellSpec("HOLD", ("A",), "Y", StateTable(("A",), "IQ", (("L", "N"), ("H", "N"))))
+    with pytest.raises(ModelError, match="cannot be reached"):
+        sequence_to(hold, (0,), 0)
+
+
+def test_evaluate_and_garbled_function():
+    assert evaluate("(A&B)|!C", {"A": 1, "B": 0, "C": 0}) == 1
+    assert evaluate("(A&B)|!C", {"A": 1, "B": 0, "C": 1}) == 0
+    for bad in ("A&", "(A", "A+B", "A&D"):
+        with pytest.raises(ModelError):
+            evaluate(bad, {"A": 1, "B": 1, "C": 0})
+
+
+# slowest: unequal values in both orders, ties, empty and non-positive input.
+
+def test_slowest_both_orders():
+    assert slowest({"x": (1.0, 5.0), "y": (2.0, 6.0)}) == "y"
+    assert slowest({"y": (2.0, 6.0), "x": (1.0, 5.0)}) == "y"
+
+
+def test_slowest_split_corners_takes_the_greater_normalised_sum():
+    # x slowest at the small corner by 10 %, y at the large corner by 50 %: y.
+    assert slowest({"x": (1.1, 4.0), "y": (1.0, 6.0)}) == "y"
+    assert slowest({"y": (1.0, 6.0), "x": (1.1, 4.0)}) == "y"
+
+
+def test_slowest_equal_takes_the_first():
+    assert slowest({"x": (1.0, 5.0), "y": (1.0, 5.0)}) == "x"
+    assert slowest({"y": (1.0, 5.0), "x": (1.0, 5.0)}) == "y"
+
+
+def test_slowest_refuses_empty_and_nonpositive():
+    with pytest.raises(ModelError):
+        slowest({})
+    with pytest.raises(ModelError):
+        slowest({"x": (0.0, 5.0)})
+    with pytest.raises(ModelError):
+        slowest({"x": (1.0, math.nan)})
+
+
+def test_search_delays_pairs_each_side_state_with_its_two_corners():
+    corner = CORNERS["tt"]
+    cands = candidates(TH23, "A")["rise"]
+    d = dk.plan(TH23, corner, "search", "t", dk.search_copies(cands))
+    vals = {f"d_{cp.key}": (1e-10 if (cp.i, cp.j) == (0, 0) else 1e-9) * (2 if cp.key.startswith("c1") else 1)
+            for cp in d.copies}
+    got = flow.search_delays(d, vals)
+    assert got[cands[0].side(TH23)][1] == (1e-10, 1e-9)
+    assert got[cands[1].side(TH23)][1] == (2e-10, 2e-9)
+    assert slowest({k: v for k, (_, v) in got.items()}) == cands[1].side(TH23)
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Decks
+
+def test_grid_deck_is_one_run_of_49_copies_with_own_supplies():
+    cand = candidates(TH22, "A")["rise"][0]
+    d = dk.plan(TH22, CORNERS["ss"], "grid", "g", dk.grid_copies(cand))
+    text = dk.write(d, Path("/x/TH22_1.spice"), ("A", "B", "Y", "VDD", "VSS"), "/pdk")
+    assert len(d.copies) == 49
+    assert text.count("\nvdd_") == 49
+    assert ".lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss" in text
+    assert ".lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss" in text
+    assert ".temp 125" in text and "vdd_0_0 vdd_0_0 0 1.08" in text
+    assert "set num_threads=1" in text
+    assert text.count("\ntran ") == 1
+    # B rises at 1 ns (the sequence 00 -> 01), A's edge starts at T0 = 5 ns; the full ramp of 96.6 ps is
+    # 161 ps; the stop is T0 + 2.5074 / 0.6 + 6 ns.
+    assert d.t0_ns == 5.0
+    assert math.isclose(d.tstop_ns, 5.0 + 2.5074 / 0.6 + 6.0)
+    assert "vin_a_1_1 a_1_1 0 pwl(0n 0 5n 0 5.161n 1.08)" in text
+    assert "vin_b_1_1 b_1_1 0 pwl(0n 0 1n 0 1.031n 1.08)" in text
+
+
+def test_deck_refuses_wrong_ports():
+    cand = candidates(TH22, "A")["rise"][0]
+    d = dk.plan(TH22, CORNERS["tt"], "grid", "g", dk.grid_copies(cand))
+    with pytest.raises(ModelError, match="ports"):
+        dk.write(d, Path("/x/n.spice"), ("A", "B", "Z", "VDD", "VSS"), "/pdk")
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Parsing ngspice's output (cases in tests/cases/characterise)
+
+KINDS = {"ya_0_0": "find", "yb_0_0": "find", "d_0_0": "trig", "s_0_0": "trig", "q_0_0": "range",
+         "la_0_0": "range", "lk_s000": "find", "yop_s000": "find"}
+
+
+def read(name: str) -> str:
+    return (CASES / name).read_text()
+
+
+def test_parse_ok_at_the_limit():
+    vals, npts = parse(read("ok.out"), KINDS, "ok", 3000)
+    assert npts == 3000
+    assert vals["d_0_0"] == pytest.approx(1.02515e-10)
+    assert vals["q_0_0"] == pytest.approx(-9.21e-15)
+    assert vals["lk_s000"] == pytest.approx(-1.19137e-10)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("too_many_points.out", "3001 time points, limit 3000"),
+    ("garbled.out", "d_0_0: garbled line"),
+    ("missing.out", "s_0_0 absent"),
+    ("failed.out", "measurement d_0_0 failed"),
+    ("no_count.out", "count of time points"),
+    ("repeated.out", "q_0_0 appears twice"),
+    ("not_targ_minus_trig.out", "is not targ - trig"),
+    ("empty.out", "absent from the output"),
+])
+def test_parse_refuses(case, says):
+    with pytest.raises(RunError, match=says):
+        parse(read(case), KINDS, case, 3000)
+
+
+def test_missing_ngspice_fails_clearly(tmp_path):
+    with pytest.raises(ToolError, match="missing tool: ngspice"):
+        run_all([Run(tmp_path / "r", "* nothing\n.end\n")], 1, path=str(tmp_path))
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Against ngspice: a second simulation and hand calculations, on the schematic netlist.
+
+def schematic(tmp_path: Path) -> Path:
+    """cells/TH22_1/TH22_1.cdl as ngspice reads it: M devices as X instances of the kit's subcircuits, the
+    '$' comments and *.PININFO dropped."""
+    out = []
+    for line in (ROOT / "cells" / "TH22_1" / "TH22_1.cdl").read_text().splitlines():
+        line = line.split("$", 1)[0].rstrip()
+        if line.startswith("M"):
+            line = "X" + line
+        out.append(line)
+    p = tmp_path / "TH22_1.spice"
+    p.write_text("\n".join(out) + "\n")
+    return p
+
+
+def need_ngspice():
+    assert shutil.which("ngspice"), "ngspice is not on PATH: these tests need it"
+
+
+def run_deck(d: dk.Deck, netlist: Path, folder: Path) -> dict[str, float]:
+    text = dk.write(d, netlist, ("A", "B", "Y", "VDD", "VSS"), pdk_root())
+    r = Run(folder, text)
+    run_all([r], 1)
+    kinds = {}
+    for cp in d.copies:
+        kinds.update(dk.measures(d, cp))
+    vals, _ = parse(r.log.read_text(), kinds, str(folder), dk.MAX_POINTS)
+    flow.check_rails(d, vals, str(folder))
+    return vals
+
+
+def crossing(t: list[float], v: list[float], level: float, rising: bool, after: float) -> float:
+    for k in range(1, len(t)):
+        if t[k] <= after:
+            continue
+        a, b = v[k - 1], v[k]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            return t[k - 1] + (level - a) / (b - a) * (t[k] - t[k - 1])
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+
+
+def test_delay_and_slew_against_a_second_simulation(tmp_path):
+    """The characteriser's delay and slew at entry (1, 1), tt, both edges of A, against a deck written here
+    by hand (1 ps fixed step, waveforms read back and crossed in Python). Rise and fall differ by more than
+    the tolerance here, so a swapped edge fails, and so does a factor of 2."""
+    need_ngspice()
+    net = schematic(tmp_path)
+    corner = CORNERS["tt"]
+    cands = candidates(TH22, "A")
+    got = {}
+    for edge in ("rise", "fall"):      # one deck per arc, as the grid decks are
+        d = dk.plan(TH22, corner, "grid", edge, [dk.Copy("1_1", cands[edge][0], 1, 1)])
+        fig = flow.arc_figures(d, run_deck(d, net, tmp_path / edge), edge)
+        got[edge] = (fig["delay"][(1, 1)], fig["slew"][(1, 1)])
+
+    # Second simulation: B rises at 1 ns, A rises at 5 ns (Y rises); B falls at 10 ns, A falls at 15 ns
+    # (Y falls); ramps of 0.0966 / 0.6 ns; 23.4 fF on Y.
+    vdd, ramp = corner.vdd, 0.0966 / 0.6
+    folder = tmp_path / "second"
+    folder.mkdir()
+    shutil.copy(Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    models = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
+    (folder / "deck.sp").write_text(f"""* second simulation of TH22_1 at tt
+.lib {models}/cornerMOSlv.lib mos_tt
+.include {net}
+.temp 27
+vdd vdd 0 {vdd}
+va a 0 pwl(0 0 5n 0 {5 + ramp}n {vdd} 15n {vdd} {15 + ramp}n 0)
+vb b 0 pwl(0 0 1n 0 1.031n {vdd} 10n {vdd} 10.031n 0)
+x1 a b y vdd 0 TH22_1
+c1 y 0 23.4f
+.control
+set num_threads=1
+tran 1p 20n 0 1p
+set wr_singlescale
+wrdata waves.txt v(a) v(y)
+quit
+.endc
+.end
+""")
+    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": pdk_root(), "PDK": "ihp-sg13g2"}
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, check=True, capture_output=True)
+    t, va, vy = [], [], []
+    for line in (folder / "waves.txt").read_text().split("\n"):
+        f = line.split()
+        if len(f) == 3:
+            t.append(float(f[0]) * 1e9)
+            va.append(float(f[1]))
+            vy.append(float(f[2]))
+    ref = {}
+    for edge, t0, up in (("rise", 5.0, True), ("fall", 15.0, False)):
+        ta = crossing(t, va, vdd / 2, up, t0 - 0.01)
+        ty = crossing(t, vy, vdd / 2, up, t0 - 0.01)
+        lo, hi = (0.2 * vdd, 0.8 * vdd) if up else (0.8 * vdd, 0.2 * vdd)
+        s = crossing(t, vy, hi, up, t0 - 0.01) - crossing(t, vy, lo, up, t0 - 0.01)
+        ref[edge] = (ty - ta, s)
+    for edge in ("rise", "fall"):
+        for n, what in ((0, "delay"), (1, "slew")):
+            a, b = got[edge][n], ref[edge][n]
+            assert abs(a - b) <= max(0.001, 0.01 * b), f"{edge} {what}: characteriser {a:.4f} ns, second {b:.4f} ns"
+    # rise and fall are told apart at this tolerance
+    for n in (0, 1):
+        assert abs(ref["rise"][n] - ref["fall"][n]) > 2 * max(0.001, 0.01 * ref["rise"][n])
+
+
+def test_energy_and_leakage_against_hand_calculation(tmp_path):
+    """Energy: between 1 fF and 300 fF, the charge from the supply on an output rise grows by delta C x VDD
+    (hand: 0.299 pF x 1.2 V = 0.3588 pC), and the internal energy, which subtracts C VDD^2, stays within
+    5 % of delta C VDD^2 (0.4306 pJ): a missing or doubled subtraction moves it by 100 %. Leakage: the
+    deck's forced state A=B=1 against a plain .op written here: the power from the supply and both inputs
+    (their gate current is a third of the total here, so leaving them out fails)."""
+    need_ngspice()
+    net = schematic(tmp_path)
+    corner = CORNERS["tt"]
+    cand = candidates(TH22, "A")["rise"][0]
+    copies = [dk.Copy("small", cand, 0, 0), dk.Copy("big", cand, 0, 6),
+              dk.Copy("s111", Candidate("", "none", (1, 1), 1), 0, 0)]
+    d = dk.plan(TH22, corner, "grid", "e", copies[:2])
+    vals = run_deck(d, net, tmp_path / "e")
+    dq = -(vals["q_big"] - vals["q_small"])
+    assert dq == pytest.approx(0.299e-12 * 1.2, rel=0.03)
+    e = {cp.key: None for cp in copies[:2]}
+    window = (d.tstop_ns - dk.END_NS - d.t0_ns) * 1e-9
+    for k in e:
+        supplied = -vals[f"q_{k}"] * 1.2
+        leak = -0.5 * (vals[f"la_{k}"] + vals[f"lb_{k}"]) * 1.2 * window
+        cl = {"small": 0.001e-12, "big": 0.3e-12}[k]
+        e[k] = supplied - leak - cl * 1.44
+    assert abs(e["big"] - e["small"]) < 0.05 * 0.299e-12 * 1.44
+    # the same through arc_figures, in pJ
+    fig = flow.arc_figures(d, vals, "e")
+    assert fig["energy"][(0, 6)] == pytest.approx(e["big"] * 1e12, rel=1e-9)
+
+    pd = dk.plan(TH22, corner, "pins", "p", [copies[2]])
+    pv = run_deck(pd, net, tmp_path / "p")
+    folder = tmp_path / "op"
+    folder.mkdir()
+    shutil.copy(Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    models = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
+    (folder / "deck.sp").write_text(f"""* plain operating point of TH22_1, A = B = 1
+.lib {models}/cornerMOSlv.lib mos_tt
+.include {net}
+.temp 27
+vdd vdd 0 1.2
+va a 0 1.2
+vb b 0 1.2
+x1 a b y vdd 0 TH22_1
+.control
+op
+print i(vdd) i(va) i(vb)
+quit
+.endc
+.end
+""")
+    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": pdk_root(), "PDK": "ihp-sg13g2"}
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, check=True, capture_output=True,
+                         text=True).stdout
+    cur = {n: float(next(l for l in out.splitlines() if l.startswith(f"i({n})")).split("=")[1])
+           for n in ("vdd", "va", "vb")}
+    p_op = -1.2 * (cur["vdd"] + cur["va"] + cur["vb"]) * 1e12
+    assert flow.leakage_pw(TH22, copies[2], pv, 1.2) == pytest.approx(p_op, rel=0.01)
+    assert -1.2 * cur["vdd"] * 1e12 < 0.8 * p_op
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Model
+
+def test_table_refuses_nan_and_a_short_grid():
+    from clockless_bridge.characterise.model import Table
+    ok = tuple(tuple(1.0 for _ in dk.LOADS_PF) for _ in dk.SLEWS_NS)
+    Table(dk.SLEWS_NS, dk.LOADS_PF, ok)
+    with pytest.raises(ModelError, match="not finite"):
+        Table(dk.SLEWS_NS, dk.LOADS_PF, ok[:-1] + ((math.nan,) + ok[-1][1:],))
+    with pytest.raises(ModelError, match="not finite"):
+        Table((math.nan,) + dk.SLEWS_NS[1:], dk.LOADS_PF, ok)
+    with pytest.raises(ModelError, match="4 points"):
+        Table(dk.SLEWS_NS[:4], dk.LOADS_PF, ok[:4])

@@ -1,0 +1,231 @@
+"""The Verilog model writer, on cells built here: a TH22_1-like and a TH23-like statetable cell and a
+combinational cell, compiled with iverilog -g2012 and run with vvp in tmp_path. The UDP against
+StateTable.next (every sequence of 4 input vectors from output 0 and from output 1) and over x; the
+specify delays to the ps (-gspecify); the header; refusals. A missing iverilog fails the tests."""
+
+import itertools
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from clockless_bridge.characterise.model import Arc, Cell, InputPin, Leakage, StateTable, Table
+from clockless_bridge.characterise.verilog import ENTRY, VerilogError, module_ports, udp_rows, write_verilog
+
+# The kit's TIMING_DELAY_7x7ds1 grid (sg13g2_stdcell_typ_1p20V_25C.lib): slews ns, loads pF.
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+RISE, FALL = 0.123, 0.0456       # ns at ENTRY; FALL is written 0.046 (1 ps)
+
+TH22 = StateTable(inputs=("A", "B"), node="IQ", rows=(("LL", "L"), ("LH", "N"), ("HL", "N"), ("HH", "H")))
+TH23 = StateTable(inputs=("A", "B", "C"), node="IQ", rows=tuple(
+    ("".join(v), "H" if v.count("H") >= 2 else "L" if v.count("H") == 0 else "N")
+    for v in itertools.product("LH", repeat=3)))
+
+
+def table(at_entry):
+    """7x7 on the grid, `at_entry` at ENTRY, other entries growing with slew and load."""
+    i0, j0 = ENTRY
+    return Table(SLEWS, LOADS, tuple(tuple(at_entry + 0.01 * (i - i0) + 0.002 * (j - j0) for j in range(7))
+                                     for i in range(7)))
+
+
+class SmallTable:
+    """Table-like, 1 x 1 points, smaller than ENTRY (1, 1): model.Table itself refuses fewer than 5 points
+    a side, and a 4 x 4 table would still hold ENTRY."""
+    slews_ns = (0.0966,)
+    loads_pf = (0.0234,)
+    values = ((0.1,),)
+
+    def at(self, i, j):
+        return self.values[i][j]
+
+
+def arc(pin, rise=RISE, fall=FALL, rise_table=None, fall_table=None):
+    t = table(0.05)
+    return Arc(pin, "positive_unate", rise_table or table(rise), t, fall_table or table(fall), t, t, t)
+
+
+def make_cell(name="TH22_1", st=TH22, function=None, inputs=None, arcs=None):
+    inputs = inputs or (st.inputs if st else ())
+    return Cell(name=name, area_um2=5.0, inputs=tuple(InputPin(p, 0.002, 0.002, 0.002) for p in inputs),
+                output="Y", arcs=arcs if arcs is not None else tuple(arc(p) for p in inputs),
+                leakage=(Leakage("!A&!B", 100.0),), function=function, statetable=None if function else st)
+
+
+def simulate(tmp_path, cell, bench, specify=False, files=()):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog and vvp (Icarus Verilog 13) are not on PATH; the Verilog tests need them"
+    (tmp_path / f"{cell.name}.v").write_text(write_verilog(cell))
+    (tmp_path / "tb.v").write_text(bench)
+    for fname, text in files:
+        (tmp_path / fname).write_text(text)
+    cmd = [iverilog, "-g2012", *(["-gspecify"] if specify else []), "-o", "sim", f"{cell.name}.v", "tb.v"]
+    r = subprocess.run(cmd, cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0 and not r.stderr.strip(), r.stdout + r.stderr
+    r = subprocess.run([vvp, "-n", "sim"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return r.stdout
+
+
+def run_scenarios(tmp_path, cell, scenarios):
+    """One fresh instance (output x) per scenario; each step sets the inputs, waits 1 ns, prints Y.
+    Returns the printed values, scenario by scenario."""
+    n = len(cell.inputs)
+    bits = ", ".join(f"v{{k}}[{n - 1 - b}]" for b in range(n))
+    text = ["`timescale 1ns/1ps", "module tb;"]
+    for k, steps in enumerate(scenarios):
+        text += [f"reg [{n - 1}:0] v{k};", f"wire y{k};", f"{cell.name} d{k} (y{k}, {bits.format(k=k)});",
+                 "initial begin"]
+        text += [f"v{k} = {n}'b{vec}; #1 $display(\"{k} %b\", y{k});" for vec in steps]
+        text += ["end"]
+    text += ["endmodule", ""]
+    out = simulate(tmp_path, cell, "\n".join(text))
+    got = [[] for _ in scenarios]
+    for line in out.splitlines():
+        k, y = line.split()
+        got[int(k)].append(y)
+    return got
+
+
+def test_th22_from_x_hold_and_x_inputs(tmp_path):
+    """One input changes at a time after the first vector: iverilog evaluates a UDP once per changed
+    input, so 10 -> 01 would pass through 11 or 00, a race in the gate too."""
+    scenarios = {                      # input vectors A B -> Y after each
+        ("11",): "1", ("00",): "0",
+        ("11", "10"): "11", ("11", "01"): "11", ("00", "10"): "00", ("00", "01"): "00",
+        ("10",): "x", ("01",): "x", ("10", "11"): "x1", ("x1",): "x",
+        ("11", "1x"): "11", ("11", "01", "0x"): "11x", ("00", "0x", "00", "x0"): "0000",
+    }
+    got = run_scenarios(tmp_path, make_cell(), list(scenarios))
+    assert {s: "".join(g) for s, g in zip(scenarios, got)} == scenarios
+
+
+def reference_rows(st):
+    """(vector, Y) rows: for start 0 and 1, the vector that sets it, then every sequence of 4 vectors,
+    Y from StateTable.next. Between two vectors the inputs that differ change one at a time, first input
+    first, each step a row: iverilog evaluates a UDP once per changed input, and in the gate a change
+    of two inputs at once is a race."""
+    n = len(st.inputs)
+    vectors = list(itertools.product((0, 1), repeat=n))
+    rows = []
+    for start in (0, 1):
+        reset = (start,) * n
+        assert st.next(dict(zip(st.inputs, reset)), 1 - start) == start
+        for seq in itertools.product(vectors, repeat=4):
+            rows.append((reset, start))
+            y, now = start, list(reset)
+            for vec in seq:
+                for b in range(n):
+                    if now[b] != vec[b]:
+                        now[b] = vec[b]
+                        y = st.next(dict(zip(st.inputs, now)), y)
+                        rows.append((tuple(now), y))
+    return rows
+
+
+@pytest.mark.parametrize("name, st", [("TH22_1", TH22), ("TH23_1", TH23)])
+def test_udp_against_statetable(tmp_path, name, st):
+    cell = make_cell(name, st)
+    n = len(st.inputs)
+    rows = reference_rows(st)
+    mem = "".join("".join(map(str, vec)) + str(y) + "\n" for vec, y in rows)
+    bits = ", ".join(f"v[{n - 1 - b}]" for b in range(n))
+    bench = f"""`timescale 1ns/1ps
+module tb;
+reg [{n - 1}:0] v;
+reg [{n}:0] mem [0:{len(rows) - 1}];
+wire y;
+integer k, bad;
+{name} dut (y, {bits});
+initial begin
+	bad = 0;
+	$readmemb("vectors.mem", mem);
+	for (k = 0; k < {len(rows)}; k = k + 1) begin
+		v = mem[k][{n}:1];
+		#1;
+		if (y !== mem[k][0]) begin
+			bad = bad + 1;
+			if (bad <= 10) $display("MISMATCH row %0d inputs %b got %b want %b", k, v, y, mem[k][0]);
+		end
+	end
+	$display("CHECKED %0d BAD %0d", k, bad);
+end
+endmodule
+"""
+    out = simulate(tmp_path, cell, bench, files=[("vectors.mem", mem)])
+    assert out.splitlines()[-1] == f"CHECKED {len(rows)} BAD 0", out
+    assert len(udp_rows(st)) <= 3 ** (n + 1)
+
+
+def test_delays_at_entry(tmp_path):
+    """Y's edges after A's, to the ps: rise 0.123 ns, fall 0.0456 ns written as 0.046."""
+    bench = """`timescale 1ps/1ps
+module tb;
+reg A, B;
+wire Y;
+TH22_1 dut (Y, A, B);
+always @(Y) $display("%0d %b", $time, Y);
+initial begin
+	A = 0; B = 0;
+	#5000 B = 1;
+	#5000 A = 1;
+	#10000 B = 0;
+	#10000 A = 0;
+	#10000 $finish;
+end
+endmodule
+"""
+    out = simulate(tmp_path, make_cell(), bench, specify=True)
+    events = [tuple(line.split()) for line in out.splitlines() if not line.startswith("tb.v")]
+    assert events[1:] == [("10123", "1"), ("30046", "0")], out
+
+
+def test_header_ports_and_form():
+    text = write_verilog(make_cell())
+    head = "\n".join(text.splitlines()[:5])
+    assert head.startswith("// TH22_1: Verilog model. Generated by clockless_bridge.characterise")
+    for part in ("src/clockless_bridge/characterise/verilog.py", "lib/clockless_bridge_tt_1p20V_3p30V_27C.lib",
+                 "do not edit", "`make characterise`", "`make views`", f"entry {ENTRY}", "input slew 96.6 ps",
+                 "load 23.4 fF"):
+        assert part in head, part
+    assert text == write_verilog(make_cell())
+    assert "`timescale 1ns/1ps" in text and "`celldefine" in text and text.endswith("`endcelldefine\n")
+    assert "primitive TH22_1_udp (IQ, A, B);" in text and not re.search(r"^\s*initial\b", text, re.M)
+    assert "(posedge A => (Y +: A)) = (0.123, 0.046);" in text
+    assert "(negedge B => (Y +: B)) = (0.123, 0.046);" in text
+    assert module_ports(text) == ("Y", "A", "B")
+    assert module_ports("module sg13g2_and2_1 (X, A, B);") == ("X", "A", "B")
+    assert module_ports("module m (output Y, input wire A);") == ("Y", "A")
+    with pytest.raises(VerilogError):
+        module_ports("primitive p (Q, D);")
+
+
+def test_combinational(tmp_path):
+    cell = make_cell("AO21", st=None, function="(A&B) | !C", inputs=("A", "B", "C"))
+    text = write_verilog(cell)
+    assert "\tassign Y = (A & B) | ~C;" in text
+    vectors = ["".join(v) for v in itertools.product("01", repeat=3)]
+    got = run_scenarios(tmp_path, cell, [vectors])
+    assert got == [[str(int((v[0] == v[1] == "1") or v[2] == "0")) for v in vectors]]
+
+
+@pytest.mark.parametrize("kwargs", [
+    {"arcs": ()},
+    {"arcs": (arc("A", rise_table=SmallTable()), arc("B"))},
+    {"arcs": (arc("A"), arc("B", fall=0.0))},
+    {"arcs": (arc("A", rise=-0.01), arc("B"))},
+    {"arcs": (arc("A"), arc("B", fall=0.0004))},          # 0.000 at 1 ps
+])
+def test_refuses_arcs(kwargs):
+    if not kwargs["arcs"]:
+        kwargs = {"st": None, "function": "1", "inputs": ()}  # Cell wants one arc per input: no inputs
+    with pytest.raises(VerilogError):
+        write_verilog(make_cell(**kwargs))
+
+
+@pytest.mark.parametrize("function", ["A + B", "A ^ B", "A'", "A & D", "A & & B", "(A & B", "A B", "1"])
+def test_refuses_function(function):
+    with pytest.raises(VerilogError):
+        write_verilog(make_cell("F", st=None, function=function, inputs=("A", "B")))

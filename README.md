@@ -10,9 +10,10 @@ The plan is the architecture and its design review (shared with the project); th
 spec/template.md, the cells spec/cells.md, the open items signoff/pending.
 
 State: TH22_1 (static C-element, 14 devices in 8 sites, Set and Reset widths from the sizing sweep in
-reports/sizing_TH22_1.md) is drawn and passes signoff's drc, abutment (with kit cells, every flip), lvs,
-pex (with wire resistance), lef, original and goals checks; its Liberty and Verilog come next, so the run
-ends SIGNOFF OPEN. Every other cell, the block ncl_fa1 and the studies are rows of signoff/pending.
+reports/sizing_TH22_1.md) is drawn and characterised. It passes signoff's drc, abutment (with kit cells,
+every flip), lvs, pex (with wire resistance), lef, original, liberty, logic (tt and ss), arcs, rebuilt and
+goals checks. The run ends SIGNOFF OPEN on its routed check: no block is placed and routed yet. Every other
+cell, the block ncl_fa1 and the studies are rows of signoff/pending.
 
 ## Two commands
 
@@ -26,7 +27,10 @@ signoff/pending with its reason; no release is cut while that list holds a row.
 Other targets: `make setup` (the venv), `make layout CELLS="TH22_1"` (GDS of the named cells only),
 `make lef`, `make views` (copies the LEF just built to cells/CELL/CELL.lef: run it and commit the result
 after a layout change; `make` never copies, so a stale committed view fails signoff's rebuilt check),
-`make extract` (build/extracted/CELL.spice by `signoff extract`), `make spec` (spec/template.md from
+`make extract` (build/extracted/CELL.spice by `signoff extract`), `make characterise` (Liberty and
+Verilog from ngspice runs on the extracted netlists, written under build/lib and build/verilog; `make
+views` copies them to lib/ and cells/CELL/CELL.v), `make compare` (after `make characterise`: the same
+benches on the kit's sg13g2_and2_1, reports/characterise_TH22_1.md), `make spec` (spec/template.md from
 spec/template.toml), `make sizing` (the TH22 sizing sweep: ngspice runs under build/sizing, one thread a
 run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time).
 
@@ -34,7 +38,8 @@ run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time
 
 - `signoff`, the project's sign-off (on PATH; never edited or wrapped by the project).
 - KLayout (the kit's DRC deck, and the klayout Python module for the LEF writer), Magic and Netgen
-  (extraction and LVS, run by signoff), ngspice 45 (characterisation, benches).
+  (extraction and LVS, run by signoff), ngspice 45 (characterisation, benches), Icarus Verilog 13 (the
+  tests of the Verilog models).
 - The kit ihp-sg13g2 under $PDK_ROOT.
 - The image's pyenv Python 3.12.1 (/root/.pyenv/versions/3.12.1); `make setup` makes build/venv with uv
   and installs the pinned packages of pyproject.toml: gdsfactory 9.51.0, gplugins[sax] 2.1.5, pdk-schema
@@ -47,12 +52,36 @@ run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time
     spec/template.toml     the template's numbers, each with its source or a check against a layout rule
     spec/template.md       generated from it
     spec/cells.md          function, pins, sizes and their reasons, nearest kit cell
-    cells/CELL/            CELL.cdl (schematic, written from the circuit), layout.py, CELL.lef (copied)
-    src/clockless_bridge/  template reader, layout primitives, LEF writer, sizing sweep, tool check
+    cells/CELL/            CELL.cdl (schematic, written from the circuit), layout.py, CELL.lef and CELL.v (copied)
+    lib/                   Liberty at tt (27 C, 1.20 V) and ss (125 C, 1.08 V), copied from build/lib
+    src/clockless_bridge/  template reader, layout primitives, LEF writer, sizing sweep, tool check,
+                           characterise/ (the characteriser: decks, runner, Liberty and Verilog writers)
     benches/sizing/        the sizing sweep's deck and its 18-device reference netlist
     signoff/               clockless_bridge.limits.toml (locked, a copy of the lock), clockless_bridge.toml, pending
     tests/                 pytest; cases/ own inputs, fixtures/ files taken from elsewhere, faults/ patches
-    doc/, reports/         design review cases, review table
+    doc/, reports/         design review cases, review table, sizing and characterisation reports
     .ci/run                install, test, rebuild, sign off, print the open list
 
 Generated files never committed: build/ (GDS, LEF as built, extraction, signoff's run folders).
+
+## Characterisation
+
+`make characterise` runs ngspice 45 on build/extracted/CELL.spice (`signoff extract`, wire R and C), with
+the kit's cornerMOSlv.lib and cornerMOShv.lib at the locked corners: mos_tt at 27 C and 1.20 V, mos_ss
+at 125 C and 1.08 V. Thresholds and units are the kit's Liberty's: delays 50 % to 50 % of VDD, slews 20
+to 80 %, ns, pF, pJ, pW. The grid is the kit's 7 x 7 (slews 18.6 to 2507.4 ps, loads 1 to 300 fF), so
+tables compare point for point with sg13g2_stdcell; inputs are straight ramps.
+
+- Arcs: each input rising as the last to complete Set and falling as the last to leave Hold1, at the
+  slowest side state the arc allows. With two or more side states, a search deck holds each at the two
+  grid corners first; TH22_1 has one side state an arc, so it has no search deck.
+- Decks: one deck per arc and corner holds all 49 grid points as copies of the cell, each with its own
+  supply, so the models load once. A pins deck a corner holds input capacitance (charge over swing at
+  96.6 ps and 23.4 fF, from every stable state) and leakage. Leakage is the power from the supply and
+  the inputs at the DC operating point of every stable state.
+- Run rules: one ngspice thread a run, one run folder a deck, one pool of nproc slots (J= fewer), at
+  most 3,000 time points a run (checked on every run), no random draw. build/char/runs.txt lists the
+  runs as one shell command a line, so GNU parallel or a Slurm array can run them unchanged.
+- Outputs: build/char/summary.json gives decks and ngspice minutes per corner. The Liberty files are
+  statetable cells with Y on the internal node IQ. Each Verilog model is a UDP with specify delays from
+  the tt Liberty at entry (1, 1): 96.6 ps, 23.4 fF.
