@@ -12,11 +12,11 @@ signoff/pending that holds it.
 | DR4 | the hysteresis stream tests races | hysteresis streams, falling inputs first | pending: release1:hysteresis |
 | DR5 | double-height template leaves no place for the 3.3 V well | spec/template.toml section double and its checks (tests/test_template.py); DRC and abutment of LSUP_DR_1 | template: answered; cell: pending release1:cell:LSUP_DR_1 |
 | DR6 | CI cannot meet 60 minutes on 2 cores | .ci/run prints each stage's count and minutes | answered for the stages built so far: .ci/run on a clean clone of the TH22_1 re-sizing commits took 1.2 min on 8 cores and 1.6 min under `taskset -c 0,1` (install 0.4 and 0.3, test 0.1 and 0.1, views 0.5 and 0.6, signoff run 0.2 and 0.6 min); the 2-core budget of characterisation is measured with it |
-| DR7 | characterisation grid unbounded, threads oversubscribed | characteriser tests and stage counts | pending: clockless_bridge:liberty, clockless_bridge:arcs |
+| DR7 | characterisation grid unbounded, threads oversubscribed | the characteriser (src/clockless_bridge/characterise): the kit's 7 x 7 grid; one deck per arc and corner holds its 49 points; every run's count of time points is checked against 3,000 (tests/test_characterise.py: 3,000 passes, 3,001 fails); one ngspice thread a run, one pool of nproc slots; the `characterise` stage line of .ci/run. `make characterise` on e281bd9: 5 decks a corner, at most 1,556 time points a run, 4.1 min of ngspice a corner, 1.2 min wall on 8 slots | answered |
 | DR8 | hold-only windows seen from one start state | hysteresis report coverage | pending: release1:hysteresis |
 | DR9 | fault entries re-run whole checks | `make layout CELLS=...` remakes one cell; each fault names one CHECK:ITEM | build target answered; faults pending: release1:fault:* |
 | DR10 | saved stream waveforms fill the disk | stream size printed by the hysteresis run | pending: release1:hysteresis |
-| DR11 | `rebuilt` compares a view with itself | generators write only under build/ (build/gds, build/lef); `make views` copies; [[rebuilt]] cells/*/*.lef against build/lef/*.lef | answered for LEF; Liberty and Verilog pairs come with them |
+| DR11 | `rebuilt` compares a view with itself | generators write only under build/ (build/gds, build/lef, build/lib, build/verilog); `make views` copies; [[rebuilt]] pairs cells/*/*.lef, lib/*.lib and cells/*/*.v against the built ones | answered for LEF, Liberty and Verilog |
 | DR12 | keeper_hold cannot tell a keeper from none | keeper_hold row at 100 us and the hold_removed fault | pending: release1:spec:keeper_hold, release1:fault:hold_removed |
 | DR13 | the sizing rule doubled every Set and Reset stack | the sizing sweep (reports/sizing_TH22_1.md, `make sizing`: 18 points and the 18-device reference at tt and ss, 4 and 20 fF) and its criterion in spec/cells.md; TH22_1 redrawn at its pick, 14 devices (Set 0.58 um, Reset 1.12 um, one stack each) in 8 sites, 14.515 um2, 1.60 x sg13g2_and2_1 (signoff figures TH22_1.area_um2 and TH22_1_area_per_and2_1; goals check against the lock's 15.12 um2) | answered; the speed cost is W6 |
 | case 1 | stacked or mirrored shifters break NW.b and TGO.e | template checks; the plan's numbers fail them in tests/test_template.py | template: answered; DRC pending review:case1_shifter_stack |
@@ -28,3 +28,9 @@ signoff/pending that holds it.
 | W4 | the first 8-site draw kept P+ Activ 0.105 um (edge.activ) from the sides, so the pSD that reaches 0.07 um past them enclosed it by 0.175 um (pSD.c 0.18); found by the kit's deck | edge.pactiv = pSD.c - psd.x_ext = 0.11 um in spec/template.toml with its checks; tests/test_template.py: 0.105 um fails pSD.c; tests/test_th22_layout.py: TH22_1's Activ keeps it; signoff drc | answered |
 | W5 | the thesis's 12-device TH22 (Hold as (A + B).Y) was the plan's gate, but in one strip its single YB node must be joined across the channel that A, B or m cross | the argument in spec/cells.md (TH22_1) and the sweep's site figure for it (a diffusion break: 9 sites at the least, no plan drawn); TH22_1 is the 14-device gate with Hold as two series pairs | answered by reasoning, no 12-device layout drawn |
 | W6 | the 8-site TH22_1 is slower than the 18-device gate by more than the bound first stated (1.10 x): 1.193 x its slower edge at tt 4 fF, 1.184 x at tt 20 fF, 1.176 x at ss 4 fF, 1.174 x at ss 20 fF (schematic netlists); the first review's probe (within 8%) was of the 12-device gate, which reaches 1.081 x | reports/sizing_TH22_1.md, column 'within 1.10' for every point; the criterion in spec/cells.md takes area first for a _1 cell | stated; a faster TH22 is release2:cell:TH22_4 |
+| W7 | leakage read from a transient did not settle: 30 ns after the last edge, a hold state of TH22_1 read up to 8 times its operating point (1,055 against 136 pW, tt, A=1 B=0 Y=0), a slow node charging through subthreshold current | leakage at the DC operating point of every stable state (decks.py); tests/test_characterise.py compares the forced state A=B=1 with a plain .op deck within 1 % | answered |
+| W8 | an .op with .nodeset on Y lost the hold state at ss 125 C, where ngspice fell back to gmin stepping (both hold states read Y = 1) | .ic on Y for the transient's operating point instead; every copy's output is checked at its rail (within 5 % of VDD) before its edge and at the end, and a copy off its rail fails the run | answered |
+| W9 | leakage first counted the supply only; at tt the inputs' gate current is a third of the cell's power with A = B = 1 (77.6 pW from the supply, 125.4 pW from all sources in signoff's arcs run) | leakage is the power from the supply and every input; tests/test_characterise.py fails if the inputs are left out | answered |
+| W10 | with ngspice's largest step at 50 ps, TH22_1's rise slew at 96.6 ps and 23.4 fF read 118.0 ps against 113.3 ps at a 1 ps fixed step (4 %, most of arcs' 5 %) | largest step 10 ps; tests/test_characterise.py holds delay and slew of both edges within 1 ps or 1 % of a second simulation at 1 ps (at 10 ps: within 0.3 ps) | answered |
+| W11 | the kit comparison is unequal: `signoff extract` of a kit cell is C-only, TH22_1's netlist has wire R and C | reports/characterise_TH22_1.md says so in its header; the kit's own tables of sg13g2_and2_1 at 25 C lie 7 to 11 % above this bench's at the two smallest entries, slower input (171.4 against 159.7 ps rising and 155.0 against 142.9 ps falling at 96.6 ps, 23.4 fF) | stated, not closed |
+| W12 | the Verilog UDP takes two inputs that change in one time step one after the other, in the order the simulator evaluates them; in the transistors that is a race | the models assume one input change at a time (NCL's monotonic inputs); tests/test_verilog.py steps one input at a time | stated; the hysteresis run of release1:hysteresis steps inputs apart as well |

@@ -97,6 +97,15 @@ times (the same figure at commit 084df76).
 - Extraction (`parasitics = "rc"` in signoff/clockless_bridge.toml): 3.944 fF and 39 resistors of wiring
   (signoff figure TH22_1.wiring_fF, 3.94378 fF in the same report.json).
 
+Timing and power (lib/, cells/TH22_1/TH22_1.v; reports/characterise_TH22_1.md, `make characterise` and
+`make compare` on the clean tree of e281bd9): at tt 27 C, 96.6 ps input slew and 23.4 fF, the slower input
+gives delays of 200.2 ps rising and 192.6 ps falling, slews of 117.3 and 93.5 ps, and energies of 8.2 and
+13.8 fJ per output edge. sg13g2_and2_1 through the same benches gives 159.7 and 142.9 ps, 104.5 and 79.2
+ps, and 3.8 and 9.1 fJ: TH22_1 is 1.25 and 1.35 times slower. Input capacitance is 3.84 fF on A against
+2.40 fF. Mean leakage is 150.7 against 134.8 pW. The kit cell's netlist is C-only (`signoff extract` of a
+kit cell); TH22_1's has wire R and C. Arcs have one side state each: A or B rising with the other at 1
+and Y at 0; falling with the other at 0 and Y at 1.
+
 ## TH23_1 (not built)
 
 Table 7 row 4; inputs A, B, C; Set = AB + AC + BC, Hold1 = A + B + C. Nearest kit cell sg13g2_a21o_1.
