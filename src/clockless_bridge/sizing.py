@@ -22,10 +22,10 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from clockless_bridge.characterise.run import RunError, execute, parse, pdk_root, spiceinit
 from clockless_bridge.template import ROOT, Template, TemplateError
 from clockless_bridge.tools import ToolError, require
 
@@ -92,7 +92,7 @@ LOADS_FF = (4, 20)
 EDGE_SPACING_NS = 2.0
 TSTOP_NS = 17.0
 TSTEP = "7p"                   # tran step and its upper bound (1p moves delays < 0.5 %, slews < 1.5 %)
-MAX_POINTS = 3000              # time points a run, at most
+MAX_POINTS = 3000              # time points a run: the sweep's runs stay below it
 ENERGY_WINDOW_NS = (0.9, 8.9)  # before B rises (1 ns) to after Y settled low with A last (7 ns)
 # name: (pin that switched last, Y edge, edge start ns)
 DELAYS = {
@@ -295,10 +295,6 @@ def measure_names() -> dict[str, str]:
     return out
 
 
-def pdk_root() -> str:
-    return os.environ.get("PDK_ROOT") or "/opt/pdk"
-
-
 def fill(template: str, values: dict[str, str], where: str) -> str:
     for k, v in values.items():
         template = template.replace(f"@{k}@", v)
@@ -329,10 +325,6 @@ class Run:
         return self.folder / "ngspice.log"
 
 
-def spiceinit() -> Path:
-    return Path(pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-
-
 def write_run(p: Point, c: Corner, build: Path, netlist_path: Path, wrdata: str = "") -> Run:
     folder = build / f"{p.name}_{c.name}"
     if folder.exists():
@@ -346,13 +338,6 @@ def write_run(p: Point, c: Corner, build: Path, netlist_path: Path, wrdata: str 
     return Run(p, c, folder)
 
 
-def run_env() -> dict[str, str]:
-    env = dict(os.environ)
-    env["PDK_ROOT"] = pdk_root()
-    env["PDK"] = "ihp-sg13g2"     # the .spiceinit loads $PDK_ROOT/$PDK/libs.tech/ngspice/osdi/*.osdi
-    return env
-
-
 def command(r: Run) -> str:
     """The shell command of one run, as written to runs.txt."""
     return (f"cd {shlex.quote(str(r.folder))} && PDK_ROOT={shlex.quote(pdk_root())} PDK=ihp-sg13g2 "
@@ -360,31 +345,12 @@ def command(r: Run) -> str:
 
 
 def run_all(runs: list[Run], slots: int | None = None, path: str | None = None) -> None:
-    """Run every deck in one pool of `slots` (os.cpu_count() by default); SizingError naming each run whose
-    ngspice exited non-zero. No time limit: the pool is bounded by count only."""
-    ngspice = require(["ngspice"], path=path if path is not None else os.environ.get("PATH"))["ngspice"]
-    slots = max(1, slots or os.cpu_count() or 1)
-    env = run_env()
-
-    def one(r: Run) -> str | None:
-        with open(r.log, "w") as log:
-            rc = subprocess.run([ngspice, "-b", "deck.sp"], cwd=r.folder, env=env, stdin=subprocess.DEVNULL,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-        return None if rc == 0 else f"{r.folder}: ngspice exited {rc} (log {r.log})"
-
-    with ThreadPoolExecutor(max_workers=slots) as pool:
-        failed = [m for m in pool.map(one, runs) if m]
-    if failed:
-        raise SizingError("\n".join(failed))
-
-
-_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_LINE = {
-    "trig": re.compile(rf"^(\w+)\s+=\s+({_NUM})\s+targ=\s+({_NUM})\s+trig=\s+({_NUM})\s*$"),
-    "integ": re.compile(rf"^(\w+)\s+=\s+({_NUM})\s+from=\s+({_NUM})\s+to=\s+({_NUM})\s*$"),
-    "param": re.compile(rf"^(\w+)\s+=\s+({_NUM})\s*$"),
-}
-_NPTS = re.compile(rf"^npts\s+=\s+({_NUM})\s*$")
+    """Every deck (already written) in one pool of `slots` (os.cpu_count() by default); SizingError naming
+    each run whose ngspice exited non-zero. No time limit: the pool is bounded by count only."""
+    try:
+        execute([r.folder for r in runs], max(1, slots or os.cpu_count() or 1), path)
+    except RunError as e:
+        raise SizingError(str(e)) from e
 
 
 def parse_log(text: str, where: str, kinds: dict[str, str] | None = None) -> tuple[dict[str, float], int]:
@@ -394,52 +360,12 @@ def parse_log(text: str, where: str, kinds: dict[str, str] | None = None) -> tup
     checked to be plausible."""
     bench = kinds is None
     kinds = measure_names() if kinds is None else kinds
-    found: dict[str, float] = {}
-    npts = None
-    for raw in text.splitlines():
-        line = raw.strip()
-        m = re.match(r"^Error: measure\s+(\w+)", line)
-        if m:
-            raise SizingError(f"{where}: measurement {m.group(1)} failed: {line}")
-        m = re.match(r"^\.meas\w*\s+\w+\s+(\w+)\b.*failed", line, re.I)
-        if m:
-            raise SizingError(f"{where}: measurement {m.group(1)} failed: {line}")
-        if re.match(r"^Error\b", line, re.I):
-            raise SizingError(f"{where}: ngspice error: {line}")
-        m = re.match(r"^(\w+)\s*=", line)
-        if not m:
-            continue
-        name = m.group(1)
-        if name == "npts":
-            n = _NPTS.match(line)
-            if not n:
-                raise SizingError(f"{where}: garbled count of time points: {line!r}")
-            npts = int(float(n.group(1)))
-            continue
-        if name not in kinds:
-            continue
-        if "failed" in line:
-            raise SizingError(f"{where}: measurement {name} failed: {line}")
-        full = _LINE[kinds[name]].match(line)
-        if not full:
-            raise SizingError(f"{where}: measurement {name}: garbled line {line!r}")
-        if name in found:
-            raise SizingError(f"{where}: measurement {name} appears twice")
-        try:
-            vals = [float(x) for x in full.groups()[1:]]
-        except ValueError as e:     # the pattern admits only numbers; kept so nothing slips through
-            raise SizingError(f"{where}: measurement {name}: unparsable value in {line!r}") from e
-        if kinds[name] == "trig":
-            value, targ, trig = vals
-            if abs(value - (targ - trig)) > 1e-3 * abs(value) + 1e-15:
-                raise SizingError(f"{where}: measurement {name}: {value:g} is not targ - trig in {line!r}")
-        found[name] = vals[0]
-    missing = [n for n in kinds if n not in found]
-    if missing:
-        raise SizingError(f"{where}: measurement {', '.join(missing)} absent from the output")
-    if npts is None:
-        raise SizingError(f"{where}: count of time points (npts) absent from the output")
-    if npts >= MAX_POINTS:
+    shapes = {"trig": "trig", "integ": "range", "param": "find"}
+    try:
+        found, npts = parse(text, {k: shapes[v] for k, v in kinds.items()}, where, MAX_POINTS)
+    except RunError as e:
+        raise SizingError(str(e)) from e
+    if npts >= MAX_POINTS:      # the sweep keeps its runs below MAX_POINTS: 3,000 fails here
         raise SizingError(f"{where}: {npts} time points, limit {MAX_POINTS}")
     if not bench:
         return found, npts

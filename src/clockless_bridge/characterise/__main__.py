@@ -44,7 +44,7 @@ def main(argv: list[str] | None = None) -> int:
     build = ROOT / "build"
     try:
         specs = [spec(c) for c in a.cells]
-        if a.kit != all(c in KIT_CELLS for c in a.cells) or (not a.kit and any(c in KIT_CELLS for c in a.cells)):
+        if any((c in KIT_CELLS) != a.kit for c in a.cells):
             raise CharacteriseError("give --kit with kit cells only, and library cells without it")
         unknown = [c for c in a.corners if c not in CORNERS]
         if unknown:

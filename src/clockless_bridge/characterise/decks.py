@@ -21,11 +21,10 @@ for every copy of the deck, a straight ramp whose 20 to 80 % time is the grid's 
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from clockless_bridge.characterise.logic import Candidate, CellSpec, Vector, sequence_to
+from clockless_bridge.characterise.logic import Candidate, CellSpec, sequence_to
 from clockless_bridge.characterise.model import Corner, ModelError
 
 # The kit's grid (sg13g2_stdcell_typ_1p20V_25C.lib, template TIMING_DELAY_7x7ds1): 20-80 % slew in ns and
@@ -225,8 +224,3 @@ GRID_CORNERS = ((0, 0), (len(SLEWS_NS) - 1, len(LOADS_PF) - 1))
 def search_copies(cands: list[Candidate]) -> list[Copy]:
     return [Copy(f"c{n}_{i}_{j}", cd, i, j) for n, cd in enumerate(cands) for i, j in GRID_CORNERS]
 
-
-def nonzero(x: float, what: str) -> float:
-    if not math.isfinite(x):
-        raise ModelError(f"{what}: {x} is not finite")
-    return x

@@ -66,29 +66,43 @@ def write_list(runs: list[Run], path: Path, append: bool = False) -> None:
             f.write(command(r) + "\n")
 
 
-def run_all(runs: list[Run], slots: int, path: str | None = None) -> dict[Path, float]:
-    """Every run in one pool of `slots`; the seconds each took. RunError naming each run whose ngspice
-    exited non-zero; ToolError when ngspice is not on PATH."""
-    ngspice = require(["ngspice"], path=path if path is not None else os.environ.get("PATH"))["ngspice"]
+def run_env() -> dict[str, str]:
     env = dict(os.environ)
     env["PDK_ROOT"] = pdk_root()
     env["PDK"] = "ihp-sg13g2"       # the .spiceinit loads $PDK_ROOT/$PDK/libs.tech/ngspice/osdi/*.osdi
-    for r in runs:
-        prepare(r)
+    return env
 
-    def one(r: Run) -> tuple[Path, float, str | None]:
+
+def execute(folders: list[Path], slots: int, path: str | None = None) -> dict[Path, float]:
+    """`ngspice -b deck.sp` in each prepared folder (output in its ngspice.log), in one pool of `slots`; the
+    seconds each took. RunError naming each run whose ngspice exited non-zero; ToolError when ngspice is not
+    on PATH (or on `path`)."""
+    ngspice = require(["ngspice"], path=path if path is not None else os.environ.get("PATH"))["ngspice"]
+    env = run_env()
+
+    def one(folder: Path) -> tuple[Path, float, str | None]:
         t = time.monotonic()
-        with open(r.log, "w") as log:
-            rc = subprocess.run([ngspice, "-b", "deck.sp"], cwd=r.folder, env=env, stdin=subprocess.DEVNULL,
+        log_path = folder / "ngspice.log"
+        with open(log_path, "w") as log:
+            rc = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
-        return r.folder, time.monotonic() - t, None if rc == 0 else f"{r.folder}: ngspice exited {rc} (log {r.log})"
+        return folder, time.monotonic() - t, None if rc == 0 else f"{folder}: ngspice exited {rc} (log {log_path})"
 
     with ThreadPoolExecutor(max_workers=max(1, slots)) as pool:
-        done = list(pool.map(one, runs))
+        done = list(pool.map(one, folders))
     failed = [m for _, _, m in done if m]
     if failed:
         raise RunError("\n".join(failed))
     return {f: s for f, s, _ in done}
+
+
+def run_all(runs: list[Run], slots: int, path: str | None = None) -> dict[Path, float]:
+    """Every run prepared (folder, .spiceinit, deck) and executed in one pool of `slots`; the seconds each
+    took. ToolError before any folder is touched when ngspice is missing."""
+    require(["ngspice"], path=path if path is not None else os.environ.get("PATH"))
+    for r in runs:
+        prepare(r)
+    return execute([r.folder for r in runs], slots, path)
 
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -127,6 +141,8 @@ def parse(text: str, kinds: dict[str, str], where: str, max_points: int) -> tupl
             continue
         if name not in kinds:
             continue
+        if "failed" in line:
+            raise RunError(f"{where}: measurement {name} failed: {line}")
         full = _SHAPE[kinds[name]].match(line)
         if not full:
             raise RunError(f"{where}: measurement {name}: garbled line {line!r}")
