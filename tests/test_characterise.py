@@ -366,3 +366,59 @@ def test_table_refuses_nan_and_a_short_grid():
         Table((math.nan,) + dk.SLEWS_NS[1:], dk.LOADS_PF, ok)
     with pytest.raises(ModelError, match="4 points"):
         Table(dk.SLEWS_NS[:4], dk.LOADS_PF, ok[:4])
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Checks on each run's figures, just inside and just past their limits (synthetic measurements)
+
+def one_copy_deck():
+    cand = candidates(TH22, "A")["rise"][0]          # A rises with B = 1: Y from 0 to 1
+    return dk.plan(TH22, CORNERS["tt"], "grid", "g", [dk.Copy("0_0", cand, 0, 0)])
+
+
+def test_rails_at_five_percent():
+    d = one_copy_deck()
+    vdd = 1.2
+    flow.check_rails(d, {"ya_0_0": 0.049 * vdd, "yb_0_0": 0.951 * vdd}, "ok")
+    with pytest.raises(RunError, match="at T0"):
+        flow.check_rails(d, {"ya_0_0": 0.051 * vdd, "yb_0_0": vdd}, "start")
+    with pytest.raises(RunError, match="at the end"):
+        flow.check_rails(d, {"ya_0_0": 0.0, "yb_0_0": 0.949 * vdd}, "end")
+
+
+def test_arc_figures_refuse_a_nonpositive_delay_or_slew():
+    d = one_copy_deck()
+    good = {"d_0_0": 1e-10, "s_0_0": 3e-11, "q_0_0": -1e-14, "la_0_0": -1e-10, "lb_0_0": -1e-10}
+    fig = flow.arc_figures(d, good, "ok")
+    # hand, in pJ: 1e-14 C x 1.2 V = 12 fJ from the supply, less 1.2 V x 0.1 nA over the window, less
+    # 1 fF x 1.44 V^2 (the load charged on a rise): 10.56 fJ
+    window = d.tstop_ns - dk.END_NS - d.t0_ns
+    assert fig["energy"][(0, 0)] == pytest.approx(1e12 * (12e-15 - 1.2e-10 * window * 1e-9 - 1.44e-15), rel=1e-9)
+    assert fig["energy"][(0, 0)] == pytest.approx(0.01056, abs=1e-5)
+    assert fig["delay"][(0, 0)] == pytest.approx(0.1)
+    for bad in ({"d_0_0": 0.0}, {"s_0_0": -1e-12}):
+        with pytest.raises(RunError, match="not both positive"):
+            flow.arc_figures(d, {**good, **bad}, "bad")
+
+
+def test_pin_figures_refuse_a_wrong_sign_and_a_nonpositive_leakage():
+    corner = CORNERS["tt"]
+    copies = flow.pins_copies(TH22)
+    d = dk.plan(TH22, corner, "pins", "p", copies)
+    vals = {}
+    for cp in copies:
+        if cp.cand.in_edge == "none":
+            vals[f"lk_{cp.key}"] = -1e-10
+            for p in TH22.inputs:
+                vals[f"li_{p.lower()}_{cp.key}"] = 0.0
+        else:
+            vals[f"qin_{cp.key}"] = -4e-15 if cp.cand.in_edge == "rise" else 4e-15
+    pins, leaks = flow.pins_figures(TH22, d, vals, "ok")
+    assert pins[0].capacitance_pf == pytest.approx(4e-15 / 1.2 * 1e12)
+    assert leaks[0].value_pw == pytest.approx(120.0)
+    rise = next(cp.key for cp in copies if cp.cand.in_edge == "rise")
+    with pytest.raises(RunError, match="wrong sign"):
+        flow.pins_figures(TH22, d, {**vals, f"qin_{rise}": 4e-15}, "sign")
+    leak = next(cp.key for cp in copies if cp.cand.in_edge == "none")
+    with pytest.raises(RunError, match="not positive"):
+        flow.pins_figures(TH22, d, {**vals, f"lk_{leak}": 0.0}, "leak")
