@@ -231,9 +231,9 @@ def crossing(t: list[float], v: list[float], level: float, rising: bool, after: 
 
 
 def test_delay_and_slew_against_a_second_simulation(tmp_path):
-    """The characteriser's delay and slew at entry (1, 1), tt, both edges of A, against a deck written here
-    by hand (1 ps fixed step, waveforms read back and crossed in Python). Rise and fall differ by more than
-    the tolerance here, so a swapped edge fails, and so does a factor of 2."""
+    """The characteriser's delay and slew at entry (1, 1), tt, both edges of A, against a deck of the test's
+    own, not written by decks.py (1 ps fixed step, waveforms read back and crossed in Python). Rise and fall
+    differ by more than the tolerance here, so a swapped edge fails, and so does a factor of 2."""
     need_ngspice()
     net = schematic(tmp_path)
     corner = CORNERS["tt"]
@@ -298,7 +298,7 @@ def test_energy_and_leakage_against_hand_calculation(tmp_path):
     """Energy: between 1 fF and 300 fF, the charge from the supply on an output rise grows by delta C x VDD
     (hand: 0.299 pF x 1.2 V = 0.3588 pC), and the internal energy, which subtracts C VDD^2, stays within
     5 % of delta C VDD^2 (0.4306 pJ): a missing or doubled subtraction moves it by 100 %. Leakage: the
-    deck's forced state A=B=1 against a plain .op written here: the power from the supply and both inputs
+    deck's forced state A=B=1 against a plain .op deck of the test's own: the power from the supply and both inputs
     (their gate current is a third of the total here, so leaving them out fails)."""
     need_ngspice()
     net = schematic(tmp_path)
@@ -422,3 +422,9 @@ def test_pin_figures_refuse_a_wrong_sign_and_a_nonpositive_leakage():
     leak = next(cp.key for cp in copies if cp.cand.in_edge == "none")
     with pytest.raises(RunError, match="not positive"):
         flow.pins_figures(TH22, d, {**vals, f"lk_{leak}": 0.0}, "leak")
+
+
+def test_pool_follows_the_cpus_this_process_may_use():
+    import os
+    from clockless_bridge.characterise.run import nproc
+    assert nproc() == len(os.sched_getaffinity(0))

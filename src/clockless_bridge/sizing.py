@@ -6,7 +6,7 @@ simulated with ngspice at tt and ss, two loads each; writes reports/sizing_TH22_
 Each point is a subcircuit netlist (ports A B Y VDD VSS, X-instances of the kit's sg13_lv_nmos /
 sg13_lv_pmos) under build/sizing/; each point and corner is one deck (benches/sizing/TH22_bench.sp, both
 loads) run by `ngspice -b` in its own folder build/sizing/<point>_<corner>/ with the kit's .spiceinit.
-The runs go through one pool of os.cpu_count() slots (-j lowers it); build/sizing/runs.txt holds the same
+The runs go through one pool of nproc slots (-j lowers it); build/sizing/runs.txt holds the same
 runs, one shell command a line (GNU parallel can run it). Anything that fails raises SizingError naming
 the run folder and the measurement; the command line then exits non-zero.
 """
@@ -15,7 +15,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import shlex
 import shutil
@@ -25,7 +24,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from clockless_bridge.characterise.run import RunError, execute, parse, pdk_root, spiceinit
+from clockless_bridge.characterise.run import RunError, execute, nproc, parse, pdk_root, spiceinit
 from clockless_bridge.template import ROOT, Template, TemplateError
 from clockless_bridge.tools import ToolError, require
 
@@ -345,10 +344,10 @@ def command(r: Run) -> str:
 
 
 def run_all(runs: list[Run], slots: int | None = None, path: str | None = None) -> None:
-    """Every deck (already written) in one pool of `slots` (os.cpu_count() by default); SizingError naming
+    """Every deck (already written) in one pool of `slots` (nproc by default); SizingError naming
     each run whose ngspice exited non-zero. No time limit: the pool is bounded by count only."""
     try:
-        execute([r.folder for r in runs], max(1, slots or os.cpu_count() or 1), path)
+        execute([r.folder for r in runs], max(1, slots or nproc()), path)
     except RunError as e:
         raise SizingError(str(e)) from e
 
@@ -528,7 +527,7 @@ def sweep(build: Path = BUILD, slots: int | None = None, t: Template | None = No
         for c in CORNERS:
             runs.append(write_run(p, c, build, path))
     (build / "runs.txt").write_text("".join(command(r) + "\n" for r in runs))
-    slots = min(slots or os.cpu_count() or 1, os.cpu_count() or 1)
+    slots = min(slots or nproc(), nproc())
     t0 = time.monotonic()
     run_all(runs, slots)
     seconds = time.monotonic() - t0
@@ -666,7 +665,7 @@ def report(s: Sweep, chosen: Row | None, failure: str | None, t: Template) -> st
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", type=int, default=None, help="pool slots, at most os.cpu_count() (the default)")
+    ap.add_argument("-j", type=int, default=None, help="pool slots, at most nproc (the default)")
     ap.add_argument("--build", default=str(BUILD), help="run folders, netlists and runs.txt")
     ap.add_argument("--report", default=str(REPORT))
     a = ap.parse_args(argv)

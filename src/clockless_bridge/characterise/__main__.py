@@ -15,7 +15,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -24,7 +23,7 @@ from clockless_bridge.characterise.flow import CharacteriseError, characterise
 from clockless_bridge.characterise.liberty import LibertyError, read_library, write_library
 from clockless_bridge.characterise.logic import KIT_CELLS, spec
 from clockless_bridge.characterise.model import CORNERS, Library, ModelError
-from clockless_bridge.characterise.run import RunError, pdk_root
+from clockless_bridge.characterise.run import RunError, nproc, pdk_root
 from clockless_bridge.characterise.verilog import VerilogError, write_verilog
 from clockless_bridge.template import ROOT
 from clockless_bridge.tools import ToolError
@@ -38,7 +37,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m clockless_bridge.characterise")
     ap.add_argument("cells", nargs="+")
     ap.add_argument("--kit", action="store_true", help="kit cells, for comparison")
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 1, help="slots of the pool (default: nproc)")
+    ap.add_argument("-j", type=int, default=nproc(), help="slots of the pool (default: nproc)")
     ap.add_argument("--corners", nargs="+", default=["tt", "ss"])
     a = ap.parse_args(argv)
     build = ROOT / "build"

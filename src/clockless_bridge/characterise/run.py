@@ -25,6 +25,15 @@ class RunError(Exception):
     """A run failed, or its output lacks or garbles a measurement."""
 
 
+def nproc() -> int:
+    """The CPUs this process may run on, as `nproc` counts them (taskset narrows it; os.cpu_count() does not
+    see that)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:          # no affinity call on this platform
+        return max(1, os.cpu_count() or 1)
+
+
 def pdk_root() -> str:
     return os.environ.get("PDK_ROOT") or "/opt/pdk"
 
