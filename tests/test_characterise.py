@@ -428,3 +428,36 @@ def test_pool_follows_the_cpus_this_process_may_use():
     import os
     from clockless_bridge.characterise.run import nproc
     assert nproc() == len(os.sched_getaffinity(0))
+
+
+def test_search_phase_on_the_kits_xor(tmp_path, monkeypatch):
+    """The search phase, run whole: sg13g2_xor2_1 (the kit's schematic netlist, copied into tmp_path at run
+    time) has two side states for each output edge of each input, so each arc gets a search deck at the
+    two grid corners before its grid deck. A 5 x 5 grid keeps it short."""
+    need_ngspice()
+    from clockless_bridge.characterise.liberty import read_library, write_library
+    from clockless_bridge.characterise.model import Library
+    from clockless_bridge.characterise.run import nproc
+    monkeypatch.setattr(dk, "SLEWS_NS", dk.SLEWS_NS[:5])
+    monkeypatch.setattr(dk, "LOADS_PF", dk.LOADS_PF[:5])
+    monkeypatch.setattr(dk, "GRID_CORNERS", ((0, 0), (4, 4)))
+    kit = Path(pdk_root()) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    text = (kit / "spice" / "sg13g2_stdcell.spice").read_text()
+    start = text.index(".subckt sg13g2_xor2_1 ")
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "sg13g2_xor2_1.spice").write_text(text[start:text.index(".ends", start) + 5] + "\n")
+    xor = CellSpec("sg13g2_xor2_1", ("A", "B"), "X", function="(A&!B)|(!A&B)")
+    assert [len(v) for v in candidates(xor, "A").values()] == [2, 2]
+    out = flow.characterise([xor], [CORNERS["tt"]], tmp_path / "char", tmp_path / "extracted",
+                            {"sg13g2_xor2_1": kit / "lef" / "sg13g2_stdcell.lef"}, nproc())
+    assert out.decks["tt"] == 4 + 4 + 1                 # search, grid, pins
+    runs = (tmp_path / "char" / "runs.txt").read_text().splitlines()
+    assert len(runs) == 9 and all("_search_" in r for r in runs[:4])
+    cell = out.cells[("sg13g2_xor2_1", "tt")]
+    sides = {c.side(xor) for e in ("rise", "fall") for c in candidates(xor, "A")[e]}
+    for arc in cell.arcs:
+        assert arc.sense == "non_unate"
+        if arc.related_pin == "A":
+            assert arc.side_rise in sides and arc.side_fall in sides
+    text = write_library(Library(CORNERS["tt"], (cell,)))       # non_unate arcs write and read back
+    assert write_library(read_library(text, "xor")) == text
