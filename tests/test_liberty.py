@@ -1,14 +1,15 @@
 """The Liberty writer and reader, on a small library built here (a TH22-like statetable cell and a
 combinational AND, 7x7 tables on the kit's grid): the round trip keeps every value in its place, the header
 has the kit's units and thresholds, the statetable is written as the kit writes sg13g2_lgcp_1's, garbled
-texts fail naming the line, the writer refuses values it cannot write, table_entry takes (i, j) in order."""
+texts fail naming the line, the writer refuses values it cannot write, a table read back gives
+values[i][j] at (i, j), not (j, i)."""
 
 import dataclasses
 import math
 
 import pytest
 
-from clockless_bridge.characterise.liberty import LibertyError, read_library, table_entry, write_library
+from clockless_bridge.characterise.liberty import LibertyError, read_library, write_library
 from clockless_bridge.characterise.model import (
     CORNERS, Arc, Cell, InputPin, Leakage, Library, StateTable, Table,
 )
@@ -174,13 +175,10 @@ def test_writer_refuses():
             write_library(library(cell))
 
 
-def test_table_entry_order_and_range():
+def test_table_read_back_at_i_j_not_j_i():
     lib = read_library(write_library(library()), WHERE)
-    assert table_entry(lib, "TH22_1", "A", "cell_rise", 1, 4) == 1 + 1 + 40
-    assert table_entry(lib, "TH22_1", "A", "cell_rise", 4, 1) == 1 + 4 + 10
-    assert table_entry(lib, "TH22_1", "B", "cell_fall", 0, 6) == 800 + 1 + 60
-    for args in (("TH22_1", "A", "cell_rise", 7, 0), ("TH22_1", "A", "cell_rise", 0, -1),
-                 ("TH33_1", "A", "cell_rise", 0, 0), ("TH22_1", "C", "cell_rise", 0, 0),
-                 ("TH22_1", "A", "rise_constraint", 0, 0)):
-        with pytest.raises(LibertyError):
-            table_entry(lib, *args)
+    arcs = {a.related_pin: a for a in lib.cells[0].arcs}
+    assert lib.cells[0].name == "TH22_1"
+    assert arcs["A"].cell_rise.at(1, 4) == 1 + 1 + 40
+    assert arcs["A"].cell_rise.at(4, 1) == 1 + 4 + 10
+    assert arcs["B"].cell_fall.at(0, 6) == 800 + 1 + 60

@@ -11,7 +11,7 @@ import subprocess
 import pytest
 
 from clockless_bridge.characterise.model import Arc, Cell, InputPin, Leakage, StateTable, Table
-from clockless_bridge.characterise.verilog import ENTRY, VerilogError, module_ports, udp_rows, write_verilog
+from clockless_bridge.characterise.verilog import ENTRY, VerilogError, udp_rows, write_verilog
 
 # The kit's TIMING_DELAY_7x7ds1 grid (sg13g2_stdcell_typ_1p20V_25C.lib): slews ns, loads pF.
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -45,6 +45,20 @@ class SmallTable:
 def arc(pin, rise=RISE, fall=FALL, rise_table=None, fall_table=None):
     t = table(0.05)
     return Arc(pin, "positive_unate", rise_table or table(rise), t, fall_table or table(fall), t, t, t)
+
+
+def module_ports(text: str) -> tuple[str, ...]:
+    """Port names of the first module in `text`, in order (a list of names or ANSI declarations)."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    m = re.search(r"\bmodule\s+[A-Za-z_][A-Za-z0-9_$]*\s*(\(([^)]*)\))?\s*;", text)
+    if m is None:
+        raise AssertionError("no module header in the text")
+    ports = []
+    for part in (m.group(2) or "").split(","):
+        words = re.findall(r"[A-Za-z_][A-Za-z0-9_$]*", part)
+        if words:
+            ports.append(words[-1])
+    return tuple(ports)
 
 
 def make_cell(name="TH22_1", st=TH22, function=None, inputs=None, arcs=None):
@@ -196,10 +210,6 @@ def test_header_ports_and_form():
     assert "(posedge A => (Y +: A)) = (0.123, 0.046);" in text
     assert "(negedge B => (Y +: B)) = (0.123, 0.046);" in text
     assert module_ports(text) == ("Y", "A", "B")
-    assert module_ports("module sg13g2_and2_1 (X, A, B);") == ("X", "A", "B")
-    assert module_ports("module m (output Y, input wire A);") == ("Y", "A")
-    with pytest.raises(VerilogError):
-        module_ports("primitive p (Q, D);")
 
 
 def test_combinational(tmp_path):

@@ -1,4 +1,4 @@
-"""Liberty of one corner: the writer, a reader of what the writer writes, and one table value.
+"""Liberty of one corner: the writer, and a reader of what the writer writes.
 
 Form as the kit's sg13g2_stdcell_typ_1p20V_25C.lib: its header units (time 1ns, capacitance 1pF, current
 1uA, leakage 1pW, resistance 1kohm, voltage 1V) and thresholds (delays 50 %, slews 20-80 % of VDD), its
@@ -787,22 +787,3 @@ def read_library(text: str, where: str) -> Library:
         first[cname] = cg.line
         cells.append(_cell(cg, where, templates))
     return Library(corner, tuple(cells))
-
-
-# ---------------------------------------------------------------------------------------------- lookup
-
-def table_entry(lib: Library, cell: str, related_pin: str, table: str, i: int, j: int) -> float:
-    """values[i][j] of one table: i indexes the input slew (index_1), j the output load (index_2)."""
-    cells = [c for c in lib.cells if c.name == cell]
-    if not cells:
-        raise LibertyError(f"{lib.name}: no cell {cell}")
-    arcs = [a for a in cells[0].arcs if a.related_pin == related_pin]
-    if not arcs:
-        raise LibertyError(f"{cell}: no arc from pin {related_pin}")
-    if table not in TABLES:
-        raise LibertyError(f"unknown table {table!r}; the tables are {', '.join(TABLES)}")
-    t = getattr(arcs[0], table)
-    for what, k, n in (("index_1", i, len(t.slews_ns)), ("index_2", j, len(t.loads_pf))):
-        if isinstance(k, bool) or not isinstance(k, int) or not 0 <= k < n:
-            raise LibertyError(f"{cell} {related_pin} {table}: {what} {k!r} out of range 0..{n - 1}")
-    return t.at(i, j)

@@ -22,7 +22,8 @@ from __future__ import annotations
 import itertools
 import re
 
-from clockless_bridge.characterise.model import CORNERS, Cell, StateTable
+from clockless_bridge.characterise.logic import evaluate, tokenize
+from clockless_bridge.characterise.model import CORNERS, Cell, ModelError, StateTable
 
 ENTRY = (1, 1)                    # (index_1 i, index_2 j) of cell_rise and cell_fall for the specify block
 MAX_UDP_INPUTS = 9                # this writer's bound (the widest planned gate, TH34W2 with RESET_B, has 5);
@@ -68,45 +69,15 @@ def _delay(cell: Cell, pin: str, kind: str, value: float) -> str:
 
 
 def _function(cell: Cell) -> str:
-    """The Liberty function (names, & | ! and parentheses) as a Verilog expression."""
-    pins = {p.name for p in cell.inputs}
+    """The Liberty function (input pins, & | ! and parentheses) as a Verilog expression. It is parsed by
+    logic.evaluate, the same reader the characteriser's benches use."""
+    pins = [p.name for p in cell.inputs]
     text = cell.function or ""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|\S", text)
-    for tok in tokens:
-        if tok not in pins and tok not in ("&", "|", "!", "(", ")"):
-            raise VerilogError(f"{cell.name}: function {text!r}: token {tok!r} is not an input pin, &, |, !, ( or )")
-    pos = 0
-
-    def peek() -> str | None:
-        return tokens[pos] if pos < len(tokens) else None
-
-    def factor() -> None:              # ! factor | ( expr ) | pin
-        nonlocal pos
-        tok = peek()
-        if tok == "!":
-            pos += 1
-            factor()
-        elif tok == "(":
-            pos += 1
-            expr()
-            if peek() != ")":
-                raise VerilogError(f"{cell.name}: function {text!r}: ')' missing")
-            pos += 1
-        elif tok in pins:
-            pos += 1
-        else:
-            raise VerilogError(f"{cell.name}: function {text!r}: pin, ! or ( expected, found {tok!r}")
-
-    def expr() -> None:                # factor (& factor)* (| factor (& factor)*)*
-        nonlocal pos
-        factor()
-        while peek() in ("&", "|"):
-            pos += 1
-            factor()
-
-    expr()
-    if pos != len(tokens):
-        raise VerilogError(f"{cell.name}: function {text!r}: {tokens[pos]!r} after the end of the expression")
+    try:
+        tokens = tokenize(text)
+        evaluate(text, {p: 0 for p in pins})        # parses the whole expression; refuses names not pins
+    except ModelError as e:
+        raise VerilogError(f"{cell.name}: function {text!r}: {e}") from e
     # ! & | bind as ~ & | do in Verilog: the tokens translate one for one.
     out = {"!": "~", "&": " & ", "|": " | "}
     return "".join(out.get(tok, tok) for tok in tokens)
@@ -205,16 +176,3 @@ def write_verilog(cell: Cell) -> str:
     ]
     return "\n".join(lines) + "\n"
 
-
-def module_ports(text: str) -> tuple[str, ...]:
-    """Port names of the first module in `text`, in order (a list of names or ANSI declarations)."""
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
-    m = re.search(r"\bmodule\s+[A-Za-z_][A-Za-z0-9_$]*\s*(\(([^)]*)\))?\s*;", text)
-    if m is None:
-        raise VerilogError("no module header in the text")
-    ports = []
-    for part in (m.group(2) or "").split(","):
-        words = re.findall(r"[A-Za-z_][A-Za-z0-9_$]*", part)
-        if words:
-            ports.append(words[-1])
-    return tuple(ports)

@@ -28,9 +28,9 @@ signoff/pending that holds it.
 | W4 | the first 8-site draw kept P+ Activ 0.105 um (edge.activ) from the sides, so the pSD that reaches 0.07 um past them enclosed it by 0.175 um (pSD.c 0.18); found by the kit's deck | edge.pactiv = pSD.c - psd.x_ext = 0.11 um in spec/template.toml with its checks; tests/test_template.py: 0.105 um fails pSD.c; tests/test_th22_layout.py: TH22_1's Activ keeps it; signoff drc | answered |
 | W5 | the thesis's 12-device TH22 (Hold as (A + B).Y) was the plan's gate, but in one strip its single YB node must be joined across the channel that A, B or m cross | the argument in spec/cells.md (TH22_1) and the sweep's site figure for it (a diffusion break: 9 sites at the least, no plan drawn); TH22_1 is the 14-device gate with Hold as two series pairs | answered by reasoning, no 12-device layout drawn |
 | W6 | the 8-site TH22_1 is slower than the 18-device gate by more than the bound first stated (1.10 x): 1.193 x its slower edge at tt 4 fF, 1.184 x at tt 20 fF, 1.176 x at ss 4 fF, 1.174 x at ss 20 fF (schematic netlists); the first review's probe (within 8%) was of the 12-device gate, which reaches 1.081 x | reports/sizing_TH22_1.md, column 'within 1.10' for every point; the criterion in spec/cells.md takes area first for a _1 cell | stated; a faster TH22 is release2:cell:TH22_4 |
-| W7 | leakage read from a transient did not settle: 30 ns after the last edge, a hold state of TH22_1 read up to 8 times its operating point (1,055 against 136 pW, tt, A=1 B=0 Y=0), a slow node charging through subthreshold current | leakage at the DC operating point of every stable state (decks.py); tests/test_characterise.py compares the forced state A=B=1 with a plain .op deck within 1 % | answered |
-| W8 | an .op with .nodeset on Y lost the hold state at ss 125 C, where ngspice fell back to gmin stepping (both hold states read Y = 1) | .ic on Y for the transient's operating point instead; every copy's output is checked at its rail (within 5 % of VDD) before its edge and at the end, and a copy off its rail fails the run | answered |
-| W9 | leakage first counted the supply only; at tt the inputs' gate current is a third of the cell's power with A = B = 1 (77.6 pW from the supply, 125.4 pW from all sources in signoff's arcs run) | leakage is the power from the supply and every input; tests/test_characterise.py fails if the inputs are left out | answered |
-| W10 | with ngspice's largest step at 50 ps, TH22_1's rise slew at 96.6 ps and 23.4 fF read 118.0 ps against 113.3 ps at a 1 ps fixed step (4 %, most of arcs' 5 %) | largest step 10 ps; tests/test_characterise.py holds delay and slew of both edges within 1 ps or 1 % of a second simulation at 1 ps (at 10 ps: within 0.3 ps) | answered |
+| W7 | leakage read from a transient did not settle: 30 ns after the last edge, a hold state of TH22_1 read up to 8 times its operating point (1,055 against 136 pW, tt, A=1 B=0 Y=0, in a run of the characteriser's first pins deck during this build, before e281bd9, against an .op of the same netlist), a slow node charging through subthreshold current | leakage at the DC operating point of every stable state (decks.py); tests/test_characterise.py compares the forced state A=B=1 with a plain .op deck within 1 % | answered |
+| W8 | an .op with .nodeset on Y lost the hold state at ss 125 C, where ngspice fell back to gmin stepping (both hold states read Y = 1 in the ss pins deck of a characteriser run during this build, before e281bd9) | .ic on Y for the transient's operating point instead; every copy's output is checked at its rail (within 5 % of VDD) before its edge and at the end, and a copy off its rail fails the run | answered |
+| W9 | leakage first counted the supply only; at tt the inputs' gate current is a third of the cell's power with A = B = 1 (77.6 pW from the supply in the first Liberty, 125.4 pW from all sources in signoff's arcs run on it, both during this build, before e281bd9; the committed Liberty gives 125.446 pW) | leakage is the power from the supply and every input; tests/test_characterise.py fails if the inputs are left out | answered |
+| W10 | with ngspice's largest step at 50 ps, TH22_1's rise slew at 96.6 ps and 23.4 fF read 118.0 ps against 113.3 ps at a 1 ps fixed step (4 %, most of arcs' 5 %), in tests/test_characterise.py's second-simulation test run during this build, before e281bd9 | largest step 10 ps; tests/test_characterise.py holds delay and slew of both edges within 1 ps or 1 % of a second simulation at 1 ps (the same test's figures at 10 ps, printed in a run during this build: within 0.3 ps) | answered |
 | W11 | the kit comparison is unequal: `signoff extract` of a kit cell is C-only, TH22_1's netlist has wire R and C | reports/characterise_TH22_1.md says so in its header; the kit's own tables of sg13g2_and2_1 at 25 C lie 7 to 11 % above this bench's at the two smallest entries, slower input (171.4 against 159.7 ps rising and 155.0 against 142.9 ps falling at 96.6 ps, 23.4 fF) | stated, not closed |
 | W12 | the Verilog UDP takes two inputs that change in one time step one after the other, in the order the simulator evaluates them; in the transistors that is a race | the models assume one input change at a time (NCL's monotonic inputs); tests/test_verilog.py steps one input at a time | stated; the hysteresis run of release1:hysteresis steps inputs apart as well |
