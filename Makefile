@@ -8,8 +8,8 @@
 #   make characterise [J=]  Liberty build/lib/*.lib (tt, ss) and Verilog build/verilog/CELL.v from ngspice
 #                         runs on the extracted netlists of `make extract` (not remade here; a netlist older
 #                         than its GDS stops it), under build/char (J= fewer slots than nproc)
-#   make compare [J=]     after `make characterise`: the same benches on the kit's sg13g2_and2_1
-#                         (build/char_kit); writes reports/characterise_TH22_1.md
+#   make compare [J=]     after `make characterise`: the same benches on each cell's nearest kit cell
+#                         (build/char_kit); writes reports/characterise_CELL.md, one a pair of PAIRS
 #   make spec             spec/template.md from spec/template.toml
 #   make signoff          signoff run signoff/clockless_bridge.toml, whole
 #   make sizing [J=]      reports/sizing_TH22_1.md: the TH22 sizing sweep, ngspice in build/sizing (J= fewer slots)
@@ -58,11 +58,13 @@ extract: tools lef
 characterise: setup
 	$(PY) -m clockless_bridge.characterise $(CELLS) $(if $(J),-j $(J))
 
-KIT_CELLS := sg13g2_and2_1
+# Each built cell and its nearest kit cell (spec/cells.md).
+PAIRS := TH22_1:sg13g2_and2_1
+KIT_CELLS = $(foreach p,$(PAIRS),$(word 2,$(subst :, ,$(p))))
 compare: tools setup
 	signoff extract $(CONFIG) $(KIT_CELLS)
 	$(PY) -m clockless_bridge.characterise --kit $(KIT_CELLS) $(if $(J),-j $(J))
-	$(PY) -m clockless_bridge.characterise.compare --report reports/characterise_TH22_1.md
+	$(PY) -m clockless_bridge.characterise.compare $(foreach p,$(PAIRS),--pair $(subst :, ,$(p)))
 
 signoff: tools
 	$(MAKE) extract

@@ -6,6 +6,7 @@ extracted netlist exists only after `make extract`; each holds a few copies and 
 
 from __future__ import annotations
 
+import itertools
 import math
 import shutil
 import subprocess
@@ -54,6 +55,64 @@ def test_and2_combinational():
     assert [c.side(AND2) for c in a["rise"]] == ["A=0 B=1 X=0"]
     assert [c.side(AND2) for c in a["fall"]] == ["A=1 B=1 X=1"]
     assert len(stable_states(AND2)) == 4
+
+
+def test_th23_1_statetable_rows():
+    # Set when two or more inputs are 1, Reset at 000, otherwise hold.
+    assert spec("TH23_1").statetable.rows == (
+        ("LLL", "L"), ("LLH", "N"), ("LHL", "N"), ("LHH", "H"),
+        ("HLL", "N"), ("HLH", "H"), ("HHL", "H"), ("HHH", "H"))
+
+
+def test_th34w2_1_statetable_rows():
+    # A weighs 2, threshold 3: A with any one other sets, B C D sets; A alone and two of B C D hold.
+    th = spec("TH34W2_1")
+    assert th.statetable.rows == (
+        ("LLLL", "L"), ("LLLH", "N"), ("LLHL", "N"), ("LLHH", "N"),
+        ("LHLL", "N"), ("LHLH", "N"), ("LHHL", "N"), ("LHHH", "H"),
+        ("HLLL", "N"), ("HLLH", "H"), ("HLHL", "H"), ("HLHH", "H"),
+        ("HHLL", "H"), ("HHLH", "H"), ("HHHL", "H"), ("HHHH", "H"))
+    assert [th.next((1, 0, 0, 0), y) for y in (0, 1)] == [0, 1]        # A alone holds
+    assert [th.next((0, 1, 1, 0), y) for y in (0, 1)] == [0, 1]        # B C alone holds
+    assert th.next((0, 1, 1, 1), 0) == 1                               # B C D sets
+    assert all(th.next(v, 0) == 1 for v in ((1, 1, 0, 0), (1, 0, 1, 0), (1, 0, 0, 1)))
+
+
+def test_th34w2_1_a_rise_has_six_side_states_so_it_is_searched():
+    th = spec("TH34W2_1")
+    a = candidates(th, "A")
+    assert sorted(c.side(th) for c in a["rise"]) == [
+        "A=0 B=0 C=0 D=1 Y=0", "A=0 B=0 C=1 D=0 Y=0", "A=0 B=0 C=1 D=1 Y=0",
+        "A=0 B=1 C=0 D=0 Y=0", "A=0 B=1 C=0 D=1 Y=0", "A=0 B=1 C=1 D=0 Y=0"]
+    assert [c.side(th) for c in a["fall"]] == ["A=1 B=0 C=0 D=0 Y=1"]
+    assert [len(candidates(th, p)["rise"]) for p in ("B", "C", "D")] == [2, 2, 2]
+
+
+def test_new_cells_senses_and_every_stable_state_is_reachable():
+    for name, sense in (("TH23_1", "positive_unate"), ("TH34W2_1", "positive_unate"),
+                        ("sg13g2_a21o_1", "positive_unate"), ("sg13g2_a221oi_1", "negative_unate")):
+        c = spec(name)
+        assert {timing_sense(c, p) for p in c.inputs} == {sense}, name
+        for vec, y in stable_states(c):
+            seq = sequence_to(c, vec, y)
+            assert seq[-1] == vec and all(sum(a != b for a, b in zip(u, w)) == 1 for u, w in zip(seq, seq[1:]))
+    assert len(stable_states(spec("TH23_1"))) == 11 and len(stable_states(spec("TH34W2_1"))) == 23
+
+
+def test_kit_functions_on_every_vector():
+    # Truth tables of the kit's Liberty functions, inputs in binary order (first input most significant).
+    a21o = "01010111"                      # X = (A1*A2)+B1 over A1 A2 B1
+    a221oi = ("10101000"                   # A1 A2 = 00, over B1 B2 C1: Y = !((A1*A2)+(B1*B2)+C1)
+              "10101000"                   # 01
+              "10101000"                   # 10
+              "00000000")                  # 11
+    for name, output, table in (("sg13g2_a21o_1", "X", a21o), ("sg13g2_a221oi_1", "Y", a221oi)):
+        c = spec(name)
+        assert c.output == output and not c.sequential
+        got = "".join(str(c.next(v, 0)) for v in itertools.product((0, 1), repeat=len(c.inputs)))
+        assert got == table, name
+    assert spec("sg13g2_a21o_1").inputs == ("A1", "A2", "B1")
+    assert spec("sg13g2_a221oi_1").inputs == ("A1", "A2", "B1", "B2", "C1")
 
 
 def test_sequence_reaches_hold_states_from_a_forced_vector():

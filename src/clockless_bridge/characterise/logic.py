@@ -124,10 +124,20 @@ def tokenize(expr: str) -> list[str]:
 # The cells of the library, and the kit cells characterised beside them.
 CELLS = {
     "TH22_1": threshold_gate("TH22_1", ("A", "B"), (1, 1), 2, "C-element, thesis Table 7 row 2"),
+    "TH23_1": threshold_gate("TH23_1", ("A", "B", "C"), (1, 1, 1), 2,
+                             "carry gate of the full adder, thesis Table 7 row 4"),
+    "TH34W2_1": threshold_gate("TH34W2_1", ("A", "B", "C", "D"), (2, 1, 1, 1), 3,
+                               "sum gate of the full adder, thesis Table 7 row 13; A carries weight 2"),
 }
 KIT_CELLS = {
     "sg13g2_and2_1": CellSpec("sg13g2_and2_1", ("A", "B"), "X", function="(A&B)",
                               why="nearest kit cell of TH22_1 (spec/cells.md)"),
+    # The kit's Liberty writes ((A1*A2)+B1) and !((A1*A2)+(B1*B2)+C1); the same in & | ! here.
+    "sg13g2_a21o_1": CellSpec("sg13g2_a21o_1", ("A1", "A2", "B1"), "X", function="((A1&A2)|B1)",
+                              why="nearest kit cell of TH23_1 (spec/cells.md)"),
+    "sg13g2_a221oi_1": CellSpec("sg13g2_a221oi_1", ("A1", "A2", "B1", "B2", "C1"), "Y",
+                                function="!((A1&A2)|(B1&B2)|C1)",
+                                why="nearest kit cell of TH34W2_1 (spec/cells.md)"),
 }
 
 

@@ -30,7 +30,8 @@ after a layout change; `make` never copies, so a stale committed view fails sign
 `make extract` (build/extracted/CELL.spice by `signoff extract`), `make characterise` (Liberty and
 Verilog from ngspice runs on the extracted netlists, written under build/lib and build/verilog; `make
 views` copies them to lib/ and cells/CELL/CELL.v), `make compare` (after `make characterise`: the same
-benches on the kit's sg13g2_and2_1, reports/characterise_TH22_1.md), `make spec` (spec/template.md from
+benches on each built cell's nearest kit cell, the Makefile's PAIRS, one report reports/characterise_CELL.md
+a pair), `make spec` (spec/template.md from
 spec/template.toml), `make sizing` (the TH22 sizing sweep: ngspice runs under build/sizing, one thread a
 run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time).
 
