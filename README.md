@@ -13,7 +13,9 @@ State: TH22_1 (static C-element, 14 devices in 8 sites, Set and Reset widths fro
 reports/sizing_TH22_1.md) is drawn and characterised. It passes signoff's drc, abutment (with kit cells,
 every flip), lvs, pex (with wire resistance), lef, original, liberty, logic (tt and ss), arcs, rebuilt and
 goals checks. The run ends SIGNOFF OPEN on its routed check: no block is placed and routed yet. Every other
-cell, the block ncl_fa1 and the studies are rows of signoff/pending.
+cell, the block ncl_fa1 and the studies are rows of signoff/pending. The characteriser knows TH23_1 and
+TH34W2_1 and their nearest kit cells; their layouts wait on the layout study in spec/cells.md (in the
+planner's model no gate order of their networks routes on one strip's six Metal1 levels).
 
 ## Two commands
 
@@ -56,7 +58,8 @@ run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time
     cells/CELL/            CELL.cdl (schematic, written from the circuit), layout.py, CELL.lef and CELL.v (copied)
     lib/                   Liberty at tt (27 C, 1.20 V) and ss (125 C, 1.08 V), copied from build/lib
     src/clockless_bridge/  template reader, layout primitives, LEF writer, sizing sweep, tool check,
-                           characterise/ (the characteriser: decks, runner, Liberty and Verilog writers)
+                           characterise/ (the characteriser: decks, runner, Liberty and Verilog writers),
+                           layout/plan.py (gate orders and their Metal1 levels: a design aid, no check)
     benches/sizing/        the sizing sweep's deck and its 18-device reference netlist
     signoff/               clockless_bridge.limits.toml (locked, a copy of the lock), clockless_bridge.toml, pending
     tests/                 pytest; cases/ own inputs, fixtures/ files taken from elsewhere, faults/ patches

@@ -106,14 +106,66 @@ ps, and 3.8 and 9.1 fJ: TH22_1 is 1.25 and 1.35 times slower. Input capacitance 
 kit cell); TH22_1's has wire R and C. Arcs have one side state each: A or B rising with the other at 1
 and Y at 0; falling with the other at 0 and Y at 1.
 
+## Layout study of TH23_1 and TH34W2_1 (not drawn yet)
+
+Run during this build with `python -m clockless_bridge.layout.plan NETWORK` (src/clockless_bridge/layout/
+plan.py, tests/test_plan.py): every order of columns that is an Euler trail of the NMOS and the PMOS network
+at once, one diffusion strip a band as TH22_1, the output inverter at the left end, each order's wiring
+tried on the Metal1 levels below under the planner's rules (listed in plan.py: one step to a contact's level
+next to each column, discrete x positions). It is a design aid, not a proof: a "no route" holds for those
+rules only, and it checks no layout.
+
+- Levels: the NMOS contacts' Metal1 ends at 0.76 um (nmos.y0 + Cnt.c + Cnt.a + M1.c1), the PMOS contacts'
+  Metal1 starts at 3.02 um (pmos.y1 - Cnt.c - Cnt.a - M1.c1). At pitch M1.a + M1.b = 0.34 um six levels fit,
+  0.94 um (link.n_y0) to 2.64 um, the last 0.22 um below 3.02 um; a seventh would end at 3.14 um. Only
+  Metal1 carries signals in a single-height cell (architecture section 4); poly joins only adjacent columns.
+- Pins: a pin's Metal1 is 0.21 um tall (pin.via + 2 V1.c) on a row y = 0.42 k um (pin.y_pitch). On any level
+  it comes within 0.135 to 0.175 um of the next level (M1.b 0.18 um), so each pin needs a neighbour level
+  free where it sits. TH22_1's pins (Y at 1.26 um, A and B at 2.10 um) sit where the links leave room.
+- Counts, six levels, no diffusion break, pins left out (`--no-pins`); 0 undecided in each:
+
+| network | devices | orders | routed |
+|---|---|---|---|
+| TH23_sep_factored: Set A(B + C) + BC, Hold1.Y = Y(A + B + C), Reset A'B'C', Hold0.Y' = Y'.maj(A', B', C') in three forms | 20 | 558 | 0 |
+| TH23_sep_pairs: the same with Set = AB + AC + BC | 22 | 2,688 | 0 |
+| TH23_sep_pos: the same with Set = (A + B)(A + C)(B + C) | 22 | 2,664 | 0 |
+| TH23_merged: Table 7's optimised networks (2 of A, B, C, Y and its dual) | 18 | 128 | 0 |
+| TH23_sop: every branch one series stack from YB to a rail (TH22_1's pairs, and triples) | 26 | not counted | the first three tried |
+| TH34W2_merged: Table 7's optimised networks (thesis count 22) | 22 | 864 | 0 |
+
+- Not finished within this build, so not counted: TH23_sop's whole count (`--orders 200`), TH34W2_sep
+  (Set A(B + C + D) + BCD, Hold1.Y = Y(A + B + C + D), Reset, Hold0.Y'; 26 devices), and the one-break
+  runs of TH23_sep_factored and TH34W2_merged.
+- Why the separate networks fail: their inner nodes of three or four branches (the node of Y and A + B + C,
+  the node of Y' and the majority) appear twice in a band and need a link of their own beside YB's, and
+  the three inputs with Y cross most of the strip. TH23_Q (tests/test_plan.py; 22 devices, 11 columns) has
+  no route on six levels with any feed; drawn by hand, its column Y needs seven.
+- The sum-of-stacks form routes without pins. A draft of one of its orders, drawn during this build and not
+  kept, was 13 columns in 15 sites (7.20 um, three gaps widened to gap.one_pad for pads), 2.14 times
+  sg13g2_a21o_1's 7 sites; its A and B found no pin place. In its routed orders YB's NMOS and PMOS links
+  take levels 0 and 5 over most of the strip. With pins modelled (route(..., pins=True, budget=400000) in
+  plan.py, on the first order that `plan TH23_sop --no-pins` prints): no route with a folded inverter (F),
+  undecided with the inverter fed from either band (N, P).
+- Open ways: a diffusion break (`--breaks 1`; one break widens the strip by 2 gap.end + Act.b -
+  gap.contacted = 0.51 um; `plan TH23_merged --breaks 1 --no-pins`: 17,264 orders, none routed, 0
+  undecided), pins as tall strips across two levels where both are free (the kit's pins of
+  sg13g2_a21o_1 are 0.475 um tall), or a Metal2 jumper drawn as an obstruction, as the kit's
+  sg13g2_sdfbbp_1 has (Metal2 from x 8.635 to 13.32 um at y 1.58 to 1.78 um in the kit's
+  sg13g2_stdcell.lef; the only one of its 84 cells with Metal2). Architecture section 4 keeps Metal2 free
+  in a single-height cell, so the last needs the plan changed first.
+
 ## TH23_1 (not built)
 
-Table 7 row 4; inputs A, B, C; Set = AB + AC + BC, Hold1 = A + B + C. Nearest kit cell sg13g2_a21o_1.
+Table 7 row 4; inputs A, B, C; Set = AB + AC + BC, Hold1 = A + B + C. Nearest kit cell sg13g2_a21o_1
+(7 sites, 3.36 x 3.78 um, SIZE in the kit's sg13g2_stdcell.lef). The characteriser knows both
+(src/clockless_bridge/characterise/logic.py); no layout routes yet in the planner's model (study above).
 
 ## TH34W2_1 (not built)
 
 Table 7 row 13; A carries weight 2; Set = AB + AC + AD + BCD, Hold1 = A + B + C + D. Nearest kit cell
-sg13g2_a221oi_1. Area goal: at most 14 sites (6.72 um).
+sg13g2_a221oi_1 (8 sites, 3.84 x 3.78 um). Area goal: at most 14 sites (6.72 um). The thesis's 22-device
+gate needs 11 columns, about 5.3 um of strip, but no order of it routes on six levels in the planner's
+model (study above).
 
 ## TH22R_1 (not built)
 
