@@ -21,7 +21,7 @@ M1.a + M1.b = 0.34 um; a sixth does not fit under the PMOS contacts' Metal1 at 3
   to its link, a step, a feed) may not cross another net's piece.
 - Pins (with pins=True): a pin box is 0.21 um tall on a row y = 0.42 k, so beside a level it reaches into
   the next one; each input needs one x where its piece sits on a level whose neighbour is free of other nets
-  from x - 1 to x + 1: level 1 with 0 free (row 1.26 um), 3 with 4 free (2.10 um), 4 with 5 or 3 free, 2
+  from x - 1 to x + 1, reserved as soon as the net is placed so that later nets keep off it: level 1 with 0 free (row 1.26 um), 3 with 4 free (2.10 um), 4 with 5 or 3 free, 2
   with 1 and 3, 3 and 4, or 0 and 1 free, 0 with 1 free, 5 with 4 free. Y's pin sits on its vertical at x 0.
 
 Outcomes a order: routed, no route (every assignment tried), or undecided (the search's step budget ran
@@ -261,6 +261,8 @@ def solve(st, feed: str, levels: int = 6, budget: int = 200000, pins: bool = Tru
         for x in sorted(cols_of[net]):
             var.append(("c", x))
             var += [("s", s) for s in segs if s[0] == net and s[2] == x]
+        if pins and net in pin_nets:
+            var.append(("pin", net))   # a place for the net's pin, kept free of later nets
     band.sort(key=lambda it: it["name"] != "YBn")
     undecided = [False]
     contlv = {}
@@ -273,6 +275,20 @@ def solve(st, feed: str, levels: int = 6, budget: int = 200000, pins: bool = Tru
         if k == len(var):
             return not pins or _pins_ok(pieces, pin_nets)
         kind, v = var[k]
+        if kind == "pin":
+            spots = sorted({(x, lv) for x0, x1, lv, n in pieces if n == v for x in range(x0, x1 + 1)})
+            for x, lv in spots:
+                for need in PIN_NEIGHBOURS.get(lv, ()):
+                    if any(l > top for l in need):
+                        continue
+                    ps = [(x - 1, x + 1, l, v) for l in need]
+                    if push(ps, []):
+                        res[f"pin {v}"] = f"x {x}, level {lv}"
+                        if rec_var(k + 1):
+                            return True
+                        del res[f"pin {v}"]
+                        pop(ps, [])
+            return False
         if kind == "c":
             net, lvs = conts[v]
             for lv in sorted(l for l in lvs if l <= top):

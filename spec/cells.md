@@ -144,8 +144,8 @@ rules only, and it checks no layout.
   kept, was 13 columns in 15 sites (7.20 um, three gaps widened to gap.one_pad for pads), 2.14 times
   sg13g2_a21o_1's 7 sites; its A and B found no pin place. In its routed orders YB's NMOS and PMOS links
   take levels 0 and 5 over most of the strip. With pins modelled (route(..., pins=True, budget=400000) in
-  plan.py, on the first order that `plan TH23_sop --no-pins` prints): no route with a folded inverter (F),
-  undecided with the inverter fed from either band (N, P).
+  plan.py, on the first order that `plan TH23_sop --no-pins` prints): undecided with each feed (N, P, F);
+  the search runs out of its 400,000 steps, so this order's pins are neither shown possible nor impossible.
 - Open ways: a diffusion break (`--breaks 1`; one break widens the strip by 2 gap.end + Act.b -
   gap.contacted = 0.51 um; `plan TH23_merged --breaks 1 --no-pins`: 17,264 orders, none routed, 0
   undecided), pins as tall strips across two levels where both are free (the kit's pins of
