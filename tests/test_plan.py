@@ -69,3 +69,16 @@ def test_unknown_network_and_garbled_label_fail():
             study("garbled", out=io.StringIO())
     finally:
         del plan.NETWORKS["garbled"]
+
+
+# A TH22 order whose wiring fits but leaves an input no pin place (found by trying every TH22_pairs order
+# with and without pins): columns YB B A Y A Y B.
+TH22_NO_PIN = (("I", "Y", "S", "Y", "D", "I"), ("B.s", "S", "n1", "D", "p2", "B.r"),
+               ("A.s", "n1", "YB", "p2", "YB", "A.r"), ("Y.h", "YB", "n4", "YB", "p3", "Y.h"),
+               ("A.h", "n4", "S", "p3", "D", "A.h"), ("Y.h", "S", "n5", "D", "p6", "Y.h"),
+               ("B.h", "n5", "YB", "p6", "YB", "B.h"))
+
+
+def test_pins_can_take_away_a_route():
+    assert [o.routed for o in route(TH22_NO_PIN, pins=False)] == [True, True, False]
+    assert [o.routed for o in route(TH22_NO_PIN, pins=True)] == [False, False, False]
