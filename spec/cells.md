@@ -139,7 +139,7 @@ rules only, and it checks no layout.
 - Why the separate networks fail: their inner nodes of three or four branches (the node of Y and A + B + C,
   the node of Y' and the majority) appear twice in a band and need a link of their own beside YB's, and
   the three inputs with Y cross most of the strip. TH23_Q (tests/test_plan.py; 22 devices, 11 columns) has
-  no route on six levels with any feed; drawn by hand, its column Y needs seven.
+  no route on six levels with any feed; laid out level by level during this build, its column Y needs seven.
 - The sum-of-stacks form routes without pins. A draft of one of its orders, drawn during this build and not
   kept, was 13 columns in 15 sites (7.20 um, three gaps widened to gap.one_pad for pads), 2.14 times
   sg13g2_a21o_1's 7 sites; its A and B found no pin place. In its routed orders YB's NMOS and PMOS links
