@@ -162,3 +162,24 @@ def test_cell_absent_from_a_liberty_fails(root, capsys):
 
 def test_cell_absent_from_the_run_fails(root, capsys):
     fails(capsys, ["--pair", "TH34W2_1", "sg13g2_a221oi_1"], "not TH34W2_1", root)
+
+
+def test_summary_missing_a_key_fails(root, capsys):
+    path = root / "build" / "char" / "summary.json"
+    s = json.loads(path.read_text())
+    del s["wall_minutes"]
+    path.write_text(json.dumps(s))
+    fails(capsys, ["--pair", "TH22_1", "sg13g2_and2_1"], "no wall_minutes", root)
+
+
+def test_missing_summary_names_the_target_that_writes_it(root, capsys):
+    (root / "build" / "char" / "summary.json").unlink()
+    fails(capsys, ["--pair", "TH22_1", "sg13g2_and2_1"], "run `make characterise`", root)
+
+
+def test_zero_kit_figure_fails_instead_of_dividing(root):
+    ours, kit = model("TH22_1"), model("sg13g2_and2_1", {"A": (0.0, 0.0), "B": (0.0, 0.0)})
+    with pytest.raises(compare.CompareError, match="no ratio"):
+        compare.rows(ours, kit)
+    # just inside: a kit figure above zero gives its ratio
+    assert compare.ratio(0.2, 0.1, "x") == "2.00"

@@ -41,9 +41,14 @@ def commit() -> str:
     return head + ("-dirty" if dirty else "")
 
 
+def hint(path: Path) -> str:
+    """Which target writes a missing file: build/char_kit is `make compare`'s, the rest `make characterise`'s."""
+    return "make compare" if "char_kit" in path.parts else "make characterise"
+
+
 def load(path: Path) -> Library:
     if not path.is_file():
-        raise CompareError(f"{path} is missing: run `make compare`")
+        raise CompareError(f"{path} is missing: run `{hint(path)}`")
     return read_library(path.read_text(), str(path))
 
 
@@ -69,26 +74,43 @@ def rows(ours: Cell, kit: Cell) -> list[str]:
                 ("rise_transition", "slew, rise", 1000, "ps"), ("fall_transition", "slew, fall", 1000, "ps"),
                 ("rise_power", "energy, output rise", 1000, "fJ"), ("fall_power", "energy, output fall", 1000, "fJ")):
             x, y = worst(ours, table, i, j) * scale, worst(kit, table, i, j) * scale
-            out.append(f"| {at} | {label} (slowest input) | {x:.1f} {unit} | {y:.1f} {unit} | {x / y:.2f} |")
+            out.append(f"| {at} | {label} (slowest input) | {x:.1f} {unit} | {y:.1f} {unit} | "
+                       f"{ratio(x, y, f'{kit.name} {label} at {at}')} |")
     return out
 
 
 def pin_rows(ours: Cell, kit: Cell) -> list[str]:
     cap = lambda c: max(p.capacitance_pf for p in c.inputs) * 1000
     return [f"| figure | {ours.name} | {kit.name} | ratio |", "|---|---|---|---|",
-            f"| input capacitance, greatest pin | {cap(ours):.2f} fF | {cap(kit):.2f} fF | {cap(ours) / cap(kit):.2f} |",
+            f"| input capacitance, greatest pin | {cap(ours):.2f} fF | {cap(kit):.2f} fF | "
+            f"{ratio(cap(ours), cap(kit), kit.name + ' input capacitance')} |",
             f"| leakage, mean of states | {ours.cell_leakage_pw:.1f} pW | {kit.cell_leakage_pw:.1f} pW | "
-            f"{ours.cell_leakage_pw / kit.cell_leakage_pw:.2f} |",
-            f"| area | {ours.area_um2:.3f} um2 | {kit.area_um2:.3f} um2 | {ours.area_um2 / kit.area_um2:.2f} |"]
+            f"{ratio(ours.cell_leakage_pw, kit.cell_leakage_pw, kit.name + ' leakage')} |",
+            f"| area | {ours.area_um2:.3f} um2 | {kit.area_um2:.3f} um2 | {ratio(ours.area_um2, kit.area_um2, kit.name + ' area')} |"]
+
+
+SUMMARY_KEYS = ("cells", "slots", "decks", "ngspice_minutes", "wall_minutes", "max_time_points",
+                "limit_time_points")
 
 
 def summary(path: Path) -> dict:
     if not path.is_file():
-        raise CompareError(f"{path} is missing: run `make compare`")
+        raise CompareError(f"{path} is missing: run `{hint(path)}`")
     try:
-        return json.loads(path.read_text())
+        s = json.loads(path.read_text())
     except json.JSONDecodeError as e:
         raise CompareError(f"{path}: {e}") from e
+    missing = [k for k in SUMMARY_KEYS if not isinstance(s, dict) or k not in s]
+    if missing:
+        raise CompareError(f"{path}: no {', '.join(missing)}")
+    return s
+
+
+def ratio(x: float, y: float, what: str) -> str:
+    """x / y to two places; CompareError when the kit's figure is not positive."""
+    if not y > 0:
+        raise CompareError(f"{what}: the kit cell's figure is {y}, no ratio")
+    return f"{x / y:.2f}"
 
 
 def run_label(s: dict, name: str, path: Path) -> str:
