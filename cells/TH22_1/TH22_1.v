@@ -6,43 +6,80 @@
 
 `timescale 1ns/1ps
 
-`ifdef _udp_def_TH22_1_udp_
-`else
-`define _udp_def_TH22_1_udp_
-primitive TH22_1_udp (IQ, A, B);
-	output IQ;
-	reg IQ;
-	input A, B;
-
-	// no initial statement: the node starts at x
-	table
-	//	A B : IQ : IQ+
-		0 0 : 0 : 0;
-		0 0 : 1 : 0;
-		0 0 : x : 0;
-		0 1 : 0 : 0;
-		0 1 : 1 : 1;
-		0 x : 0 : 0;
-		1 0 : 0 : 0;
-		1 0 : 1 : 1;
-		1 1 : 0 : 1;
-		1 1 : 1 : 1;
-		1 1 : x : 1;
-		1 x : 1 : 1;
-		x 0 : 0 : 0;
-		x 1 : 1 : 1;
-	endtable
-endprimitive
-`endif
-
 `celldefine
 module TH22_1 (Y, A, B);
 
 	output Y;
 	input A, B;
 
-	// Function: statetable of IQ; Y follows it
-	TH22_1_udp i0 (Y, A, B);
+	// Function: statetable of IQ; Y follows it. Inputs that change in one time step change
+	// together: IQ is the state that every order of their changes gives, x where two differ.
+	reg IQ;  // no initial value: the node starts at x
+	reg q0;  // IQ at the end of the last time step with an input change
+	reg [1:0] u, v;  // A B: at the end of that time step, and now
+	realtime t;  // that time step
+	assign Y = IQ;
+
+	// IQ+ from inputs w and IQ q; x where an x does not resolve to one state
+	function TH22_1_next;
+		input [1:0] w;
+		input q;
+		case ({w, q})
+			3'b000: TH22_1_next = 1'b0;
+			3'b001: TH22_1_next = 1'b0;
+			3'b00x: TH22_1_next = 1'b0;
+			3'b010: TH22_1_next = 1'b0;
+			3'b011: TH22_1_next = 1'b1;
+			3'b0x0: TH22_1_next = 1'b0;
+			3'b100: TH22_1_next = 1'b0;
+			3'b101: TH22_1_next = 1'b1;
+			3'b110: TH22_1_next = 1'b1;
+			3'b111: TH22_1_next = 1'b1;
+			3'b11x: TH22_1_next = 1'b1;
+			3'b1x1: TH22_1_next = 1'b1;
+			3'bx00: TH22_1_next = 1'b0;
+			3'bx11: TH22_1_next = 1'b1;
+			default: TH22_1_next = 1'bx;
+		endcase
+	endfunction
+
+	// IQ after the inputs go from a to b from IQ q: r[m] is the state after the changes in m
+	// over every order of them, each vector between settling; x where two orders differ
+	function TH22_1_settle;
+		input q;
+		input [1:0] a, b;
+		reg [1:0] d, w;
+		reg [3:0] r;
+		reg y;
+		integer m, i;
+		begin
+			for (i = 0; i < 2; i = i + 1)
+				d[i] = a[i] !== b[i];
+			r[0] = q;
+			for (m = 1; m <= d; m = m + 1)
+				if ((m & ~d) == 0) begin
+					w = (a & ~m) | (b & m);
+					r[m] = 1'bz;  // no order yet
+					for (i = 0; i < 2; i = i + 1)
+						if (m[i]) begin  // the orders that change input i last
+							y = TH22_1_next(w, r[m & ~(1 << i)]);
+							r[m] = (r[m] === 1'bz || r[m] === y) ? y : 1'bx;
+						end
+				end
+			TH22_1_settle = r[d];
+		end
+	endfunction
+
+	always begin  // at time 0, then at each input change
+		if ($realtime != t) begin  // a later time step: the last one has settled
+			t = $realtime;
+			u = v;
+			q0 = IQ;
+		end
+		v = {A, B} ^ 2'b00;  // ^ reads z as x
+		IQ = TH22_1_settle(q0, u, v);
+		@(A or B);
+	end
 
 	// Timing: (rise, fall) of the output, ns
 	specify

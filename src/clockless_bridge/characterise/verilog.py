@@ -6,10 +6,17 @@ arc's polarity, +: or -:, where the kit writes none).
 `timescale 1ns/1ps: the kit has 1ns/10ps; 1 ps is the precision of the delays here, written to 3 decimals
 in ns.
 
-A statetable cell is a sequential UDP CELL_udp, exact over 0/1/x: each combination of the inputs and the
-current state over {0, 1, x} whose x values all resolve, through StateTable.next, to one next state is a
-row; the others are left out and give x. No initial statement: the model starts at x, as a powered-up
-C-element does. A combinational cell is an `assign` of its Liberty function (& | ! to & | ~).
+A statetable cell holds its node in the module (reg IQ in TH22_1) and drives the output from it. The inputs that change
+in one time step (one simulation time, in whatever order and delta cycles the simulator delivers them)
+change together: from the state and the inputs at the end of the last time step with a change, IQ is
+the state that every order of the changed inputs gives, each vector between settling through
+StateTable.next, and x where two orders differ (a race in the gate: TH22 A B 01 -> 10 from 0 gives x,
+where the earlier model, a UDP, gave 1 with A delivered first and 0 with B first). One change is the statetable's row. Function CELL_next is
+the statetable, exact over 0/1/x (each combination of the inputs and the state over {0, 1, x} whose x
+values all resolve, through StateTable.next, to one next state is a case item; the others give x; an
+input at z reads as x); function CELL_settle takes every order at once, r[m] being the state after the
+changes in m over every order. No initial statement: the model starts at x, as a powered-up C-element
+does. A combinational cell is an `assign` of its Liberty function (& | ! to & | ~).
 
 Delays: cell_rise and cell_fall at table entry ENTRY = (index_1 1, index_2 1). On the kit's
 TIMING_DELAY_7x7ds1 grid (sg13g2_stdcell_typ_1p20V_25C.lib: slews 0.0186 to 2.5074 ns, loads 0.001 to
@@ -26,8 +33,8 @@ from clockless_bridge.characterise.logic import evaluate, tokenize
 from clockless_bridge.characterise.model import CORNERS, Cell, ModelError, StateTable
 
 ENTRY = (1, 1)                    # (index_1 i, index_2 j) of cell_rise and cell_fall for the specify block
-MAX_UDP_INPUTS = 9                # this writer's bound (the widest planned gate, TH34W2 with RESET_B, has 5);
-                                  # the UDP input limits of tools other than Icarus 13 were not looked up
+MAX_INPUTS = 9                    # this writer's bound on a statetable cell (the widest planned gate, TH34W2
+                                  # with RESET_B, has 5): CELL_settle holds 2^9 = 512 states at 9 inputs
 IDENT = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 POLARITY = {"positive_unate": " +:", "negative_unate": " -:", "non_unate": " :"}
 
@@ -83,7 +90,7 @@ def _function(cell: Cell) -> str:
     return "".join(out.get(tok, tok) for tok in tokens)
 
 
-def udp_rows(st: StateTable) -> list[tuple[str, str, str]]:
+def next_rows(st: StateTable) -> list[tuple[str, str, str]]:
     """(input levels, current state, next state) over {0, 1, x}: the rows whose x values all resolve to
     one next state through st.next, every input and state combination in order."""
     n = len(st.inputs)
@@ -96,27 +103,84 @@ def udp_rows(st: StateTable) -> list[tuple[str, str, str]]:
             if len(nxt) == 1:
                 rows.append(("".join(levels), state, str(nxt.pop())))
     if len(rows) > 3 ** (n + 1):
-        raise VerilogError(f"statetable of {st.inputs}: {len(rows)} UDP rows, more than 3^{n + 1}")
+        raise VerilogError(f"statetable of {st.inputs}: {len(rows)} rows, more than 3^{n + 1}")
     return rows
 
 
-def _udp(cell: Cell, name: str) -> list[str]:
+def _statetable(cell: Cell, out: str) -> list[str]:
+    """The module's body for a statetable cell: the node, its two functions, the process that holds it."""
     st = cell.statetable
     assert st is not None
+    name, n = cell.name, len(st.inputs)
     node = _ident(st.node, "statetable node")
-    if node in st.inputs:
-        raise VerilogError(f"{cell.name}: statetable node {node} is also an input")
-    if len(st.inputs) > MAX_UDP_INPUTS:
-        raise VerilogError(f"{cell.name}: {len(st.inputs)} inputs; this writer takes {MAX_UDP_INPUTS} at most")
-    ins = ", ".join(st.inputs)
-    guard = f"_udp_def_{name}_"
-    lines = [f"`ifdef {guard}", "`else", f"`define {guard}",
-             f"primitive {name} ({node}, {ins});", f"\toutput {node};", f"\treg {node};", f"\tinput {ins};", "",
-             "\t// no initial statement: the node starts at x",
-             "\ttable", f"\t//\t{' '.join(st.inputs)} : {node} : {node}+"]
-    lines += [f"\t\t{' '.join(levels)} : {state} : {nxt};" for levels, state, nxt in udp_rows(st)]
-    lines += ["\tendtable", "endprimitive", "`endif", ""]
-    return lines
+    if node in st.inputs or node == out:
+        raise VerilogError(f"{name}: statetable node {node} is also a pin")
+    if n > MAX_INPUTS:
+        raise VerilogError(f"{name}: {n} inputs; this writer takes {MAX_INPUTS} at most")
+    fnext, fsettle = f"{name}_next", f"{name}_settle"
+    taken = {node, out, *st.inputs}
+    own = {"q0", "u", "v", "t", fnext, fsettle}
+    if taken & own:
+        raise VerilogError(f"{name}: pin or node {sorted(taken & own)} is a name the model uses")
+    ins, vec = ", ".join(st.inputs), f"[{n - 1}:0]"
+    items = [f"\t\t\t{n + 1}'b{levels}{state}: {fnext} = 1'b{nxt};" for levels, state, nxt in next_rows(st)]
+    return [
+        f"\t// Function: statetable of {node}; {out} follows it. Inputs that change in one time step change",
+        f"\t// together: {node} is the state that every order of their changes gives, x where two differ.",
+        f"\treg {node};  // no initial value: the node starts at x",
+        f"\treg q0;  // {node} at the end of the last time step with an input change",
+        f"\treg {vec} u, v;  // {' '.join(st.inputs)}: at the end of that time step, and now",
+        "\trealtime t;  // that time step",
+        f"\tassign {out} = {node};",
+        "",
+        f"\t// {node}+ from inputs w and {node} q; x where an x does not resolve to one state",
+        f"\tfunction {fnext};",
+        f"\t\tinput {vec} w;",
+        "\t\tinput q;",
+        "\t\tcase ({w, q})",
+        *items,
+        f"\t\t\tdefault: {fnext} = 1'bx;",
+        "\t\tendcase",
+        "\tendfunction",
+        "",
+        f"\t// {node} after the inputs go from a to b from {node} q: r[m] is the state after the changes in m",
+        "\t// over every order of them, each vector between settling; x where two orders differ",
+        f"\tfunction {fsettle};",
+        "\t\tinput q;",
+        f"\t\tinput {vec} a, b;",
+        f"\t\treg {vec} d, w;",
+        f"\t\treg [{2 ** n - 1}:0] r;",
+        "\t\treg y;",
+        "\t\tinteger m, i;",
+        "\t\tbegin",
+        f"\t\t\tfor (i = 0; i < {n}; i = i + 1)",
+        "\t\t\t\td[i] = a[i] !== b[i];",
+        "\t\t\tr[0] = q;",
+        "\t\t\tfor (m = 1; m <= d; m = m + 1)",
+        "\t\t\t\tif ((m & ~d) == 0) begin",
+        "\t\t\t\t\tw = (a & ~m) | (b & m);",
+        "\t\t\t\t\tr[m] = 1'bz;  // no order yet",
+        f"\t\t\t\t\tfor (i = 0; i < {n}; i = i + 1)",
+        "\t\t\t\t\t\tif (m[i]) begin  // the orders that change input i last",
+        f"\t\t\t\t\t\t\ty = {fnext}(w, r[m & ~(1 << i)]);",
+        "\t\t\t\t\t\t\tr[m] = (r[m] === 1'bz || r[m] === y) ? y : 1'bx;",
+        "\t\t\t\t\t\tend",
+        "\t\t\t\tend",
+        f"\t\t\t{fsettle} = r[d];",
+        "\t\tend",
+        "\tendfunction",
+        "",
+        "\talways begin  // at time 0, then at each input change",
+        "\t\tif ($realtime != t) begin  // a later time step: the last one has settled",
+        "\t\t\tt = $realtime;",
+        "\t\t\tu = v;",
+        f"\t\t\tq0 = {node};",
+        "\t\tend",
+        f"\t\tv = {{{ins}}} ^ {n}'b{'0' * n};  // ^ reads z as x",
+        f"\t\t{node} = {fsettle}(q0, u, v);",
+        f"\t\t@({' or '.join(st.inputs)});",
+        "\tend",
+    ]
 
 
 def write_verilog(cell: Cell) -> str:
@@ -141,10 +205,7 @@ def write_verilog(cell: Cell) -> str:
         "",
     ]
     if cell.statetable is not None:
-        udp = f"{name}_udp"
-        lines += _udp(cell, udp)
-        body = [f"\t// Function: statetable of {cell.statetable.node}; {out} follows it",
-                f"\t{udp} i0 ({out}, {', '.join(ins)});"]
+        body = _statetable(cell, out)
     else:
         body = ["\t// Function", f"\tassign {out} = {_function(cell)};"]
     order = {p: k for k, p in enumerate(ins)}

@@ -87,5 +87,6 @@ tables compare point for point with sg13g2_stdcell; inputs are straight ramps.
   most 3,000 time points a run (checked on every run), no random draw. build/char/runs.txt lists the
   runs as one shell command a line, so GNU parallel or a Slurm array can run them unchanged.
 - Outputs: build/char/summary.json gives decks and ngspice minutes per corner. The Liberty files are
-  statetable cells with Y on the internal node IQ. Each Verilog model is a UDP with specify delays from
+  statetable cells with Y on the internal node IQ. Each Verilog model holds IQ in the module (inputs that
+  change in one time step change together; x where their orders race, spec/cells.md) with specify delays from
   the tt Liberty at entry (1, 1): 96.6 ps, 23.4 fF.

@@ -33,6 +33,6 @@ signoff/pending that holds it.
 | W9 | leakage first counted the supply only; at tt the inputs' gate current is a third of the cell's power with A = B = 1 (77.6 pW from the supply in the first Liberty, 125.4 pW from all sources in signoff's arcs run on it, both during this build, before e281bd9; the committed Liberty gives 125.446 pW) | leakage is the power from the supply and every input; tests/test_characterise.py fails if the inputs are left out | answered |
 | W10 | with ngspice's largest step at 50 ps, TH22_1's rise slew at 96.6 ps and 23.4 fF read 118.0 ps against 113.3 ps at a 1 ps fixed step (4 %, most of arcs' 5 %), in tests/test_characterise.py's second-simulation test run during this build, before e281bd9 | largest step 10 ps; tests/test_characterise.py holds delay and slew of both edges within 1 ps or 1 % of a second simulation at 1 ps (the same test's figures at 10 ps, printed in a run during this build: within 0.3 ps) | answered |
 | W11 | the kit comparison is unequal: `signoff extract` of a kit cell is C-only, TH22_1's netlist has wire R and C | reports/characterise_TH22_1.md says so in its header; the kit's own tables of sg13g2_and2_1 at 25 C lie 7 to 11 % above this bench's at the two smallest entries, slower input (171.4 against 159.7 ps rising and 155.0 against 142.9 ps falling at 96.6 ps, 23.4 fF) | stated, not closed |
-| W12 | the Verilog UDP takes two inputs that change in one time step one after the other, in the order the simulator evaluates them; in the transistors that is a race | the models assume one input change at a time (NCL's monotonic inputs); tests/test_verilog.py steps one input at a time | stated; the hysteresis run of release1:hysteresis steps inputs apart as well |
+| W12 | the Verilog UDP took two inputs that change in one time step one after the other, in the order the simulator delivered them (TH22 A B 01 -> 10 from 0: 1 with A first, 0 with B first); in the transistors that is a race | the model takes the changes of one time step together: the state every order of them gives, each vector between settling through the statetable, x where two orders differ (TH22 01 -> 10: x); test_verilog.py::test_changes_in_one_time_step, every pair of vectors from state 0 and 1 of a TH22 and a TH23, four ways of driving, 384 and 1536 checks, 0 mismatches (the UDP model: 16 and 72); test_th22_opposite_changes_give_x | answered |
 | W13 | the single-height template gives six Metal1 levels between the bands (0.94 to 2.64 um at 0.34 um), and only Metal1 carries signals; TH22_1's wiring fits, TH23's and TH34W2's separate Set and Hold networks do not: in the planner's model none of 558, 2,688 and 2,664 TH23 orders and none of 864 TH34W2 orders (Table 7's optimised networks) routes on them | the layout study in spec/cells.md (`python -m clockless_bridge.layout.plan`, run during this build); tests/test_plan.py holds a TH23 order one level short and TH22_1's drawn order routing | pending: release1:cell:TH23_1, release1:cell:TH34W2_1 |
 | W14 | a pin on the 0.42 um row grid is 0.21 um tall and reaches within 0.135 to 0.175 um of the next Metal1 level, so it needs a free neighbour level; a dense cell can route every net and still have no place for a pin | the planner models pins (plan.py, PIN_NEIGHBOURS; tests/test_plan.py at and just past the limit) | pending: release1:cell:TH23_1 |

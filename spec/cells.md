@@ -30,6 +30,24 @@ LSUP_DR_1. Their entries below hold the rules that bind them already.
 - P+ Activ keeps edge.pactiv = pSD.c - psd.x_ext = 0.11 um from each side (spec/template.md): the kit's deck
   found 0.105 um (edge.activ, half of Act.b) short of pSD.c on the first 8-site draw.
 
+## Verilog model: inputs that change together
+
+The Verilog model of a statetable cell takes the inputs that change in one simulation time step
+together, whatever order and delta cycles the simulator delivers them in. From the state s and the
+input vector u at the end of the last time step with a change, the new vector v gives the state that
+every order of the changed inputs agrees on, each vector between u and v settling through the
+statetable; where two orders differ it gives x. One input change gives the statetable row, as before.
+TH22, A B 01 -> 10 from Y = 0: the order A first passes 11 and sets (Y = 1), B first passes 00 and resets
+(Y = 0), so the model gives x; the same for 10 -> 01 and from Y = 1. Liberty's statetable reads the final
+vector, row "H L : - : N", and holds (Y = 0 from 0, 1 from 1); the hysteresis rule of falling inputs
+first would reset (Y = 0 from either). The earlier model, a sequential UDP, gave 1 with A delivered first and 0 with B first (Icarus
+Verilog 13.0, blocking assignments in the two orders). Test test_changes_in_one_time_step: every pair
+(u, v) from state 0 and 1, 32 cases for TH22 and 128 for TH23, each driven four ways (blocking
+assignments first input first, last input first, one always block per input, one continuous assign per
+input), 384 and 1536 checks, 0 mismatches; the earlier model had 16 and 72 mismatches on the same
+checks (pytest tests/test_verilog.py, 27 passed, Icarus Verilog 13.0). Sign-off's logic item drives one
+input at a time: TH22_1 tt and ss, Liberty and Verilog, 19 steps agree each (signoff run --only logic).
+
 ## TH22_1
 
 Static NCL threshold gate, 2 of 2, with hysteresis (C-element); thesis section 2.2.3.3 and Table 7 row 2.
