@@ -1,6 +1,7 @@
-"""The LEF writer, on small layouts drawn here with klayout.db: pins and OBS from labelled Metal1, size
-from the outline; a short, an unlabelled port, an outline off the site grid, a missing layout and a
-schematic without PININFO each fail."""
+"""The LEF writer, on small layouts drawn here with klayout.db: pins from the Metal1.pin shapes on labelled
+Metal1, the rest of a port's Metal1 and all other Metal1, Metal2 and Via1 as OBS, size from the outline; a
+short, an unlabelled port, a port without a Metal1.pin shape, a Metal1.pin shape off the Metal1, an
+outline off the site grid, a missing layout and a schematic without PININFO each fail."""
 
 import klayout.db as db
 import pytest
@@ -16,8 +17,11 @@ CDL = """* probe
 """
 
 
+PIN_SHAPES = ((0, -220, 960, 220), (0, 3560, 960, 4000), (200, 1600, 400, 1800), (600, 1600, 800, 1900))
+
+
 def draw(tmp_path, width=960, labels=(("A", 300, 1700), ("Y", 700, 1700), ("VDD", 480, 3780), ("VSS", 480, 0)),
-         extra=()):
+         extra=(), pin_shapes=PIN_SHAPES, upper=()):
     ly = db.Layout()
     ly.dbu = 0.001
     c = ly.create_cell("probe")
@@ -26,6 +30,10 @@ def draw(tmp_path, width=960, labels=(("A", 300, 1700), ("Y", 700, 1700), ("VDD"
     for b in [(0, -220, width, 220), (0, 3560, width, 4000), (200, 1600, 400, 1800), (600, 1000, 800, 2400),
               (600, 2400, 900, 2600), (200, 2800, 400, 3000)] + list(extra):
         c.shapes(m1).insert(db.Box(*b))
+    for b in pin_shapes:
+        c.shapes(ly.layer(8, 2)).insert(db.Box(*b))
+    for ld, b in upper:
+        c.shapes(ly.layer(*ld)).insert(db.Box(*b))
     for name, x, y in labels:
         c.shapes(txt).insert(db.Text(name, db.Trans(db.Vector(x, y))))
     p = tmp_path / "probe.gds"
@@ -43,10 +51,38 @@ def test_pins_obs_and_size(tmp_path):
     a = text.split("PIN A")[1].split("END A")[0]
     assert "DIRECTION INPUT" in a and "RECT 0.2 1.6 0.4 1.8 ;" in a
     y = text.split("PIN Y")[1].split("END Y")[0]
-    assert "DIRECTION OUTPUT" in y and "RECT 0.6 1 0.8 2.4 ;" in y and "RECT 0.6 2.4 0.9 2.6 ;" in y
+    # Y's port is its Metal1.pin shape only; the rest of its Metal1 is OBS
+    assert "DIRECTION OUTPUT" in y and "RECT 0.6 1.6 0.8 1.9 ;" in y and "RECT 0.6 1 0.8 1.6 ;" not in y
     assert "USE GROUND" in text.split("PIN VSS")[1]
     obs = text.split("OBS")[1]
-    assert "RECT 0.2 2.8 0.4 3 ;" in obs
+    assert "LAYER Metal1 ;" in obs and "LAYER Metal2" not in obs
+    assert "RECT 0.2 2.8 0.4 3 ;" in obs                   # an unlabelled piece
+    assert "RECT 0.6 1 0.8 1.6 ;" in obs and "RECT 0.6 1.9 0.8 2.4 ;" in obs and "RECT 0.6 2.4 0.9 2.6 ;" in obs
+
+
+def test_metal2_and_via1_are_obs(tmp_path):
+    # a Metal2 wire with a Via1 at each end, on the unlabelled Metal1 piece (0.2, 2.8)-(0.4, 3.0) and
+    # above it (the last way of architecture section 4): OBS on their own layers, in no pin
+    gds, cdl = draw(tmp_path, upper=[((10, 0), (200, 2000, 400, 3000)), ((19, 0), (205, 2805, 395, 2995)),
+                                     ((19, 0), (205, 2005, 395, 2195))])
+    text = write_lef(gds, cdl, "probe", T)
+    obs = text.split("OBS")[1]
+    assert "LAYER Metal2 ;\n      RECT 0.2 2 0.4 3 ;" in obs
+    assert "RECT 0.205 2.005 0.395 2.195 ;" in obs and "RECT 0.205 2.805 0.395 2.995 ;" in obs
+    assert "Metal2" not in text.split("OBS")[0]
+
+
+def test_port_without_a_pin_shape_fails(tmp_path):
+    gds, cdl = draw(tmp_path, pin_shapes=PIN_SHAPES[:3])
+    with pytest.raises(LefError, match=r"no Metal1.pin shape on the Metal1 of port\(s\) \['Y'\]"):
+        write_lef(gds, cdl, "probe", T)
+
+
+def test_pin_shape_off_the_metal_fails(tmp_path):
+    # A's pin shape reaching 5 nm past its Metal1
+    gds, cdl = draw(tmp_path, pin_shapes=PIN_SHAPES[:2] + ((200, 1600, 405, 1800),) + PIN_SHAPES[3:])
+    with pytest.raises(LefError, match="outside Metal1"):
+        write_lef(gds, cdl, "probe", T)
 
 
 def test_two_ports_on_one_piece_is_a_short(tmp_path):

@@ -2,11 +2,15 @@
 
     python -m clockless_bridge.lef --gds build/gds/TH22_1.gds --cdl cells/TH22_1/TH22_1.cdl --out build/lef/TH22_1.lef
 
-Size from the prBoundary; each connected piece of Metal1 is a PIN if a Metal1 text label of a port lies on
-it, otherwise an OBS; port directions from the schematic's *.PININFO line. Antenna areas for the router:
+Size from the prBoundary; a connected piece of Metal1 belongs to a port if a Metal1 text label of the port
+lies on it. The port's PIN holds the Metal1.pin shapes drawn on its pieces (the access shapes the
+generator placed for a router's Via1, as the kit's LEF gives part of a net's metal as its pin); the rest of
+its Metal1, every unlabelled piece, and any Metal2 and Via1 (architecture section 4, the last way) are OBS.
+Port directions from the schematic's *.PININFO line. Antenna areas for the router:
 an input's ANTENNAGATEAREA is the gate area (GatPoly over Activ) of the poly its Metal1 contacts, an
 output's ANTENNADIFFAREA the area of the diffusion (Activ outside GatPoly) its Metal1 contacts. A piece with two port labels, a
-port with no piece, or a size off the site grid is an error: the writer stops and writes nothing.
+port with no piece or no Metal1.pin shape, a Metal1.pin shape outside its port's Metal1, or a size off
+the site grid is an error: the writer stops and writes nothing.
 """
 
 from __future__ import annotations
@@ -17,7 +21,8 @@ from pathlib import Path
 
 from clockless_bridge.template import Template
 
-M1, M1_TEXT, BOUNDARY = (8, 0), (8, 25), (189, 4)
+M1, M1_PIN, M1_TEXT, BOUNDARY = (8, 0), (8, 2), (8, 25), (189, 4)
+M2, VIA1 = (10, 0), (19, 0)
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLY_USE = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
@@ -102,6 +107,10 @@ def write_lef(gds: Path, cdl: Path, cell: str, t: Template) -> str:
             s = it.shape()
             if s.is_text():
                 labels.append((s.text_string, it.trans() * (db.Point() + s.text.trans.disp)))
+    pin_shapes = db.Region(top.begin_shapes_rec(layer(M1_PIN))) if layer(M1_PIN) is not None else db.Region()
+    stray = pin_shapes - region
+    if not stray.is_empty():
+        raise LefError(f"{cell}: Metal1.pin shape outside Metal1 at {stray.bbox()}")
     pins: dict[str, list] = {}
     pin_metal: dict[str, db.Region] = {}
     obs = []
@@ -111,13 +120,30 @@ def write_lef(gds: Path, cdl: Path, cell: str, t: Template) -> str:
             raise LefError(f"{cell}: one piece of Metal1 carries {sorted(names)}: a short")
         if names:
             name = names.pop()
-            pins.setdefault(name, []).extend(_rects(poly, dbu))
+            piece = db.Region(poly)
+            access = (pin_shapes & piece).merged()
+            for part in access.each():
+                pins.setdefault(name, []).extend(_rects(part, dbu))
+            for part in (piece - access).merged().each():
+                obs.extend(_rects(part, dbu))
             pin_metal.setdefault(name, db.Region()).insert(poly)
         else:
             obs.extend(_rects(poly, dbu))
-    missing = [p for p in ports if p not in pins]
+    missing = [p for p in ports if p not in pin_metal]
     if missing:
         raise LefError(f"{cell}: no labelled Metal1 for port(s) {missing}")
+    bare = [p for p in ports if p not in pins]
+    if bare:
+        raise LefError(f"{cell}: no Metal1.pin shape on the Metal1 of port(s) {bare}")
+    upper = {}
+    for name, ld in (("Metal2", M2), ("Via1", VIA1)):
+        li = layer(ld)
+        if li is not None:
+            rs = []
+            for poly in db.Region(top.begin_shapes_rec(li)).merged().each():
+                rs.extend(_rects(poly, dbu))
+            if rs:
+                upper[name] = rs
 
     def region_of(ld):
         li = layer(ld)
@@ -169,11 +195,13 @@ def write_lef(gds: Path, cdl: Path, cell: str, t: Template) -> str:
             out.append(f"        RECT {' '.join(f(v) for v in r)} ;")
         out.append("    END")
         out.append(f"  END {name}")
-    if obs:
+    if obs or upper:
         out.append("  OBS")
-        out.append("    LAYER Metal1 ;")
-        for r in sorted(obs):
-            out.append(f"      RECT {' '.join(f(v) for v in r)} ;")
+        for name, rs in (("Metal1", obs), *upper.items()):
+            if rs:
+                out.append(f"    LAYER {name} ;")
+                for r in sorted(rs):
+                    out.append(f"      RECT {' '.join(f(v) for v in r)} ;")
         out.append("  END")
     out.append(f"END {cell}")
     out.append("")
