@@ -13,6 +13,8 @@
 #   make spec             spec/template.md from spec/template.toml
 #   make signoff          signoff run signoff/clockless_bridge.toml, whole
 #   make sizing [J=]      reports/sizing_TH22_1.md: the TH22 sizing sweep, ngspice in build/sizing (J= fewer slots)
+#   make route-probe [CELLS=]  reports/route_probe.md: CELLS in rows R0 and MX among sg13g2_inv_1 and sg13g2_and2_1,
+#                         routed by OpenROAD (Metal2-Metal5) under build/route_probe; ROUTE_PROBE_THREADS= (default nproc)
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 PY312 ?= /root/.pyenv/versions/3.12.1/bin/python3.12
@@ -22,7 +24,7 @@ CELLS ?= TH22_1
 CONFIG := signoff/clockless_bridge.toml
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all tools setup spec layout lef views extract characterise compare signoff test sizing
+.PHONY: all tools setup spec layout lef views extract characterise compare signoff test sizing route-probe
 
 all: signoff
 
@@ -59,7 +61,7 @@ characterise: setup
 	$(PY) -m clockless_bridge.characterise $(CELLS) $(if $(J),-j $(J))
 
 # Each built cell and its nearest kit cell (spec/cells.md).
-PAIRS := TH22_1:sg13g2_and2_1
+PAIRS := TH22_1:sg13g2_and2_1 TH23_1:sg13g2_a21o_1
 KIT_CELLS = $(foreach p,$(PAIRS),$(word 2,$(subst :, ,$(p))))
 compare: tools setup
 	signoff extract $(CONFIG) $(KIT_CELLS)
@@ -77,3 +79,7 @@ test: setup
 
 sizing: setup
 	$(PY) -m clockless_bridge.sizing $(if $(J),-j $(J))
+
+route-probe:
+	python3 benches/route_probe/route_probe.py --tracks platform,lef --report reports/route_probe.md \
+	  --make 'make route-probe CELLS="$(CELLS)"' $(if $(ROUTE_PROBE_THREADS),--threads $(ROUTE_PROBE_THREADS)) $(CELLS)

@@ -1,5 +1,8 @@
 """Layout primitives measured against the template's numbers: a rail, a tap strip, a contact column, a
-transistor stack, a poly pad and a pin; and the refusals (off-grid, no room, unequal column nets)."""
+transistor stack, a poly pad and a pin; the kit's ways of TH23_1 (a node between channels at their own
+heights, a contact on part of a node, an edge wire and the channels it passes, the Metal2 jumper and the
+pins' clearance from it); and the refusals (off-grid, no room, unequal column nets, each just past its
+limit)."""
 
 import pytest
 
@@ -133,3 +136,95 @@ def test_off_grid_box_fails():
     c = cell()
     with pytest.raises(LayoutError, match="grid"):
         c.box("Metal1", 0, 0, 162, 400)
+
+
+# -- the kit's ways beyond one strip a band ----------------------------------------------------------------
+
+def test_node_between_channels_at_their_own_heights():
+    c = cell()
+    c.node_activ(1000, 1380, (480, 780), (710, 1290))
+    act = sorted((b.x0, b.y0, b.x1, b.y1) for b in c.on("Activ"))
+    gd = nm("Gat.d")
+    # the common range touches both gates; each own range reaches its gate and stops Gat.d short of the other
+    assert act == sorted([(1000, 710, 1380, 780), (1000, 480, 1380 - gd, 780), (1000 + gd, 710, 1380, 1290)])
+
+
+def test_node_without_a_common_range_or_room_is_refused():
+    c = cell()
+    with pytest.raises(LayoutError, match="share no y range"):
+        c.node_activ(1000, 1380, (480, 780), (780, 1290))
+    # where both own ranges overlap, 2 Gat.d narrower than the node: Act.a at 0.29 um, 5 nm short at 0.285
+    c.node_activ(1000, 1000 + 2 * nm("Gat.d") + nm("Act.a"), (480, 780), (710, 1290))
+    with pytest.raises(LayoutError, match="less than Act.a"):
+        c.node_activ(1000, 995 + 2 * nm("Gat.d") + nm("Act.a"), (480, 780), (710, 1290))
+
+
+def test_contact_on_part_of_a_node():
+    c = cell()
+    cf, cc, gd, a = nm("Cnt.f"), nm("Cnt.c"), nm("Gat.d"), nm("Cnt.a")
+    # in the upper channel's own range, Cnt.c right of the lower channel's Gat.d stop: at the limit it fits
+    x = 1000 + gd + cc + a // 2
+    c.node_contact(1000, 1000 + 410, (480, 780), (710, 1290), 780, xc=x)
+    with pytest.raises(LayoutError, match="not Cnt.c inside"):
+        c.node_contact(1000, 1000 + 410, (480, 780), (710, 1290), 780, xc=x - 5)
+    # Cnt.f from the gate at the left: at the limit and 5 nm past it
+    c.node_contact(1000, 1380, (480, 1060), (480, 1060), 550, xc=1000 + cf + a // 2)
+    with pytest.raises(LayoutError, match="Cnt.f"):
+        c.node_contact(1000, 1380, (480, 1060), (480, 1060), 550, xc=1000 + cf + a // 2 - 5)
+    # at a strip's end, Cnt.c from the end
+    c.node_contact(1000, 1340, (480, 1060), None, 550, xc=1340 - cc - a // 2)
+    with pytest.raises(LayoutError, match="strip's end"):
+        c.node_contact(1000, 1340, (480, 1060), None, 550, xc=1340 - cc - a // 2 + 5)
+
+
+def test_edge_wire_place_and_the_channels_it_passes():
+    c = cell()
+    b = c.edge_wire("vss", 500, 1500, passed=[(710, 1290)])
+    assert (b.layer, b.y0, b.y1) == ("GatPoly", nm("edgewire.vss_y0"), nm("edgewire.vss_y1"))
+    b = c.edge_wire("vdd", 500, 1500, passed=[(2060, 3070)])
+    assert (b.y0, b.y1) == (nm("edgewire.vdd_y0"), nm("edgewire.vdd_y1"))
+    with pytest.raises(LayoutError, match="start at 710"):
+        c.edge_wire("vss", 500, 1500, passed=[(705, 1285)])
+    with pytest.raises(LayoutError, match="at most 730"):
+        c.edge_wire("vss", 500, 1500, passed=[(710, 1445)])
+    with pytest.raises(LayoutError, match="end at 3070"):
+        c.edge_wire("vdd", 500, 1500, passed=[(2775, 3075)])
+    with pytest.raises(LayoutError, match="at most 1010"):
+        c.edge_wire("vdd", 500, 1500, passed=[(2055, 3070)])
+    with pytest.raises(LayoutError, match="'vss' or 'vdd'"):
+        c.edge_wire("top", 500, 1500)
+
+
+def test_metal2_jumper_length_uniqueness_and_pin_clearance():
+    c = cell(12)
+    v = nm("V1.a")
+    # the least length: Via1 lower edges 0.72 - 2 Mn.c1 - V1.a apart
+    gap = nm("metal2.len_min") - 2 * nm("Mn.c1") - v
+    with pytest.raises(LayoutError, match="under metal2.len_min"):
+        cell(12).metal2_jumper(3360, 1300, 1300 + gap - 5)
+    m2 = c.metal2_jumper(3360, 1300, 1300 + gap)
+    assert m2.h == nm("metal2.len_min") and m2.w == nm("metal2.w")
+    assert len(c.on("Via1")) == 2
+    with pytest.raises(LayoutError, match="a second Metal2 jumper"):
+        c.metal2_jumper(4320, 1300, 2800)
+    # the pin at (2.88, 2.10) is 0.29 um wide, its right edge at 3.025 um: a jumper centred 0.41 um right of
+    # it (3.435 um) keeps metal2.pin_clear, one 5 nm nearer does not; in either order of drawing
+    ok = cell(12)
+    ok.metal2_jumper(3435, 1300, 2800)
+    ok.pin("A", 2880, 2100)
+    near = cell(12)
+    near.metal2_jumper(3430, 1300, 2800)
+    with pytest.raises(LayoutError, match="pin_clear"):
+        near.pin("A", 2880, 2100)
+    first = cell(12)
+    first.pin("A", 2880, 2100)
+    with pytest.raises(LayoutError, match="pin_clear"):
+        first.metal2_jumper(3430, 1300, 2800)
+    # and on the jumper's other side: a pin at (3.84, 2.10), left edge 3.695 um, 0.41 um right of 3.285 um
+    right = cell(12)
+    right.metal2_jumper(3285, 1300, 2800)
+    right.pin("C", 3840, 2100)
+    other = cell(12)
+    other.metal2_jumper(3290, 1300, 2800)
+    with pytest.raises(LayoutError, match="pin_clear"):
+        other.pin("C", 3840, 2100)

@@ -89,6 +89,23 @@ def test_self_reference_fails(tmp_path):
     # P+ Activ 5 nm nearer the side than edge.pactiv (the 0.105 um the first TH22_1 redraw kept): the pSD
     # that reaches 0.07 um past the side encloses it by 0.175 um (pSD.c 0.18)
     ('pactiv = {value = "pSD.c - psd.x_ext",', "pactiv = {value = 0.105,", "pSD.c"),
+    # edge wires (DR16), each 5 nm past its rule: the VSS-edge wire 0.065 um above the tap Activ (Gat.d);
+    # 0.125 um wide (Gat.a1); a passed NMOS from 0.705 um, its end cap 0.175 um from the wire (Gat.b); a
+    # passed NMOS 0.735 um wide, 0.305 um from the NWell (NW.d); the VDD-edge wire 0.065 um below the tap
+    # (Gat.d); a passed PMOS to 3.075 um (Gat.b); a passed PMOS 1.015 um wide, 0.305 um inside (NW.c)
+    ("vss_y0 = {value = 0.22,", "vss_y0 = {value = 0.215,", "Gat.d"),
+    ("vss_y1 = {value = 0.35,", "vss_y1 = {value = 0.345,", "Gat.a1"),
+    ("pass_n_y0 = {value = 0.71,", "pass_n_y0 = {value = 0.705,", "Gat.b"),
+    ("pass_n_w_max = {value = 0.73,", "pass_n_w_max = {value = 0.735,", "NW.d"),
+    ("vdd_y1 = {value = 3.56,", "vdd_y1 = {value = 3.565,", "Gat.d"),
+    ("vdd_y0 = {value = 3.43,", "vdd_y0 = {value = 3.435,", "Gat.a2"),
+    ("pass_p_y1 = {value = 3.07,", "pass_p_y1 = {value = 3.075,", "Gat.b"),
+    ("pass_p_w_max = {value = 1.01,", "pass_p_w_max = {value = 1.015,", "NW.c"),
+    # the Metal2 jumper: 0.195 um wide (Mn.a); 0.715 um long, 0.143 um2 at 0.2 um (Mn.d); 0.405 um from a
+    # pin, a router's Metal2 0.205 um from it (Mn.b)
+    ("w = {value = 0.20, source", "w = {value = 0.195, source", "Mn.a"),
+    ("len_min = {value = 0.72,", "len_min = {value = 0.715,", "Mn.d"),
+    ("pin_clear = {value = 0.41,", "pin_clear = {value = 0.405,", "Mn.b"),
 ])
 def test_value_just_past_its_rule_fails(tmp_path, old, new, rule):
     p = variant(tmp_path, old, new)

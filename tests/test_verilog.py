@@ -370,3 +370,37 @@ def test_refuses_statetable(name, st):
 def test_refuses_function(function):
     with pytest.raises(VerilogError):
         write_verilog(make_cell("F", st=None, function=function, inputs=("A", "B")))
+
+
+@pytest.mark.parametrize("specify", [False, True])
+@pytest.mark.parametrize("name", ["TH22_1", "TH23_1"])
+def test_committed_models_take_changes_together(tmp_path, name, specify):
+    """The committed models cells/CELL/CELL.v of TH22_1 and TH23_1 (written by `make characterise`, copied
+    by `make views`) against every_order over the cell's own statetable (characterise.logic.CELLS): every
+    pair of vectors from state 0 and 1, each driven the four ways of WAYS, 1 ns apart; with the specify
+    delays (-gspecify, at most 0.3 ns here) and without."""
+    from clockless_bridge.characterise.logic import CELLS
+    from clockless_bridge.template import ROOT
+
+    st = CELLS[name].statetable
+    n = len(st.inputs)
+    vectors = list(itertools.product((0, 1), repeat=n))
+    cases = []
+    for start in (0, 1):
+        reset = (start,) * n
+        for u in vectors:
+            at_u = every_order(st, start, reset, u)
+            for v in vectors:
+                cases.append((reset, u, v, str(start), at_u, every_order(st, int(at_u), u, v)))
+    bench, mem = bench_one_step(name, st, cases)
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog and vvp (Icarus Verilog 13) are not on PATH; the Verilog tests need them"
+    model = ROOT / "cells" / name / f"{name}.v"
+    (tmp_path / "tb.v").write_text(bench)
+    (tmp_path / "cases.mem").write_text(mem)
+    cmd = [iverilog, "-g2012", *(["-gspecify"] if specify else []), "-o", "sim", str(model), "tb.v"]
+    r = subprocess.run(cmd, cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0 and not r.stderr.strip(), r.stdout + r.stderr
+    r = subprocess.run([vvp, "-n", "sim"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert r.stdout.splitlines()[-1] == f"CHECKED {3 * len(WAYS) * len(cases)} BAD 0", r.stdout[-2000:]

@@ -10,6 +10,12 @@ Primitives:
     Stack                  NMOS and PMOS diffusion strips that share their gate columns
     Cell.poly_pad(), Cell.poly_bridge(), Cell.pin()   channel pieces: a contacted poly pad, a poly bridge
                            between two columns, a pin with room for a Via1 at a Metal2 x track
+The kit's wiring ways beyond one strip a band (architecture section 4; spec/template.toml [edgewire],
+[metal2]):
+    Cell.node_activ()      a node between two gates whose channels lie at their own heights
+    Cell.node_contact()    a contact on part of a node, Metal1 free to pass over the rest
+    Cell.edge_wire()       a GatPoly wire along the VSS or VDD edge, with the channels it passes checked
+    Cell.metal2_jumper()   the last way: one vertical Metal2 wire with a Via1 at each end
 """
 
 from __future__ import annotations
@@ -84,6 +90,7 @@ class Cell:
     sites: int
     boxes: list[Box] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
+    jumpers: list[Box] = field(default_factory=list)
 
     @property
     def width(self) -> int:
@@ -200,17 +207,114 @@ class Cell:
 
     def pin(self, net: str, x: int, y: int, vertical: bool = False) -> Box:
         """Metal1 with room for a Via1 centred on (x, y), endcaps V1.c1 horizontal (or vertical), V1.c on the
-        other sides; the Metal1.pin shape and the Metal1.text label of the net go on it."""
+        other sides; the Metal1.pin shape and the Metal1.text label of the net go on it. A pin keeps
+        metal2.pin_clear in x from the centre of any Metal2 jumper."""
         t = self.t
         if x % t.nm("pin.x_pitch") or y % t.nm("pin.y_pitch"):
             raise LayoutError(f"{self.name}: pin {net} at ({x}, {y}) is off the Metal2 x / Metal1 y tracks")
         h = t.nm("pin.via") // 2
         ec, e = t.nm("V1.c1"), t.nm("V1.c")
         dx, dy = (h + e, h + ec) if vertical else (h + ec, h + e)
+        for j in self.jumpers:
+            self._pin_clear(x - dx, x + dx, j)
         b = self.m1(x - dx, y - dy, x + dx, y + dy)
         self.box("Metal1.pin", b.x0, b.y0, b.x1, b.y1)
         self.labels.append(Label("Metal1.text", net, x, y))
         return b
+
+    # -- the kit's wiring ways beyond one strip a band ---------------------------------------------------
+    def contact(self, xc: int, y0: int) -> Box:
+        """A contact Cnt.a square, centred on x = xc, from y = y0."""
+        a = self.t.nm("Cnt.a")
+        return self.box("Cont", xc - a // 2, y0, xc + a // 2, y0 + a)
+
+    def node_activ(self, xl: int, xr: int, left: tuple[int, int], right: tuple[int, int]) -> None:
+        """Activ of a node between a gate ending at x = xl and one starting at x = xr whose channels span
+        the y ranges left and right (islands at their own heights): the common range touches both gates;
+        each channel's own range reaches its gate and stops Gat.d short of the other gate's poly."""
+        gd = self.t.nm("Gat.d")
+        lo, hi = max(left[0], right[0]), min(left[1], right[1])
+        if hi <= lo:
+            raise LayoutError(f"{self.name}: node {xl}..{xr}: channels {left} and {right} share no y range")
+        if xr - xl - 2 * gd < self.t.nm("Act.a"):
+            raise LayoutError(f"{self.name}: node {xl}..{xr}: where both channels' ranges overlap it is less "
+                              f"than Act.a wide")
+        self.box("Activ", xl, lo, xr, hi)
+        if tuple(left) != (lo, hi):
+            self.box("Activ", xl, left[0], xr - gd, left[1])
+        if tuple(right) != (lo, hi):
+            self.box("Activ", xl + gd, right[0], xr, right[1])
+
+    def node_contact(self, xl: int, xr: int, left: tuple[int, int] | None, right: tuple[int, int] | None,
+                     y0: int, xc: int | None = None) -> Box:
+        """A contact on part of a node drawn by node_activ (or at a strip's end: left or right None), at
+        y = y0, centred on xc (default the node's middle). It keeps Cnt.f from each gate and lies, Cnt.c
+        inside, in the common range or in one channel's own range clear of the other gate; the rest of
+        the node is free for Metal1 passing over."""
+        t = self.t
+        a, cf, cc, gd = t.nm("Cnt.a"), t.nm("Cnt.f"), t.nm("Cnt.c"), t.nm("Gat.d")
+        xc = (xl + xr) // 2 if xc is None else xc
+        x0, x1, y1 = xc - a // 2, xc + a // 2, y0 + a
+        if (left is not None and x0 < xl + cf) or (right is not None and x1 > xr - cf):
+            raise LayoutError(f"{self.name}: contact {x0}..{x1} in node {xl}..{xr} is nearer a gate than Cnt.f")
+        if (left is None and x0 < xl + cc) or (right is None and x1 > xr - cc):
+            raise LayoutError(f"{self.name}: contact {x0}..{x1} is not Cnt.c inside the strip's end {xl}..{xr}")
+        ranges = [r for r in (left, right) if r is not None]
+        lo, hi = max(r[0] for r in ranges), min(r[1] for r in ranges)
+        ok = lo + cc <= y0 and y1 <= hi - cc
+        if left is not None and right is not None:
+            ok = ok or (left[0] + cc <= y0 and y1 <= left[1] - cc and x1 <= xr - gd - cc)
+            ok = ok or (right[0] + cc <= y0 and y1 <= right[1] - cc and x0 >= xl + gd + cc)
+        if not ok:
+            raise LayoutError(f"{self.name}: contact at y {y0}..{y1} in node {xl}..{xr} is not Cnt.c inside "
+                              f"the Activ of channels {left} and {right}")
+        return self.contact(xc, y0)
+
+    def edge_wire(self, side: str, x0: int, x1: int, passed: list[tuple[int, int]] = ()) -> Box:
+        """A GatPoly wire along the VSS ('vss') or VDD ('vdd') edge from x0 to x1, at the template's y
+        (design review DR16). passed: the channels (y0, y1) of gates of other nets whose columns lie over
+        it; each must start at edgewire.pass_n_y0 or higher (VSS edge) or end at edgewire.pass_p_y1 or
+        lower (VDD edge), no wider than the template's passing width."""
+        t = self.t
+        if side not in ("vss", "vdd"):
+            raise LayoutError(f"edge wire side {side!r}: 'vss' or 'vdd'")
+        for y0, y1 in passed:
+            if side == "vss" and (y0 < t.nm("edgewire.pass_n_y0") or y1 - y0 > t.nm("edgewire.pass_n_w_max")):
+                raise LayoutError(f"{self.name}: NMOS {y0}..{y1} under the VSS-edge wire: it must start at "
+                                  f"{t.nm('edgewire.pass_n_y0')} nm or higher, at most "
+                                  f"{t.nm('edgewire.pass_n_w_max')} nm wide")
+            if side == "vdd" and (y1 > t.nm("edgewire.pass_p_y1") or y1 - y0 > t.nm("edgewire.pass_p_w_max")):
+                raise LayoutError(f"{self.name}: PMOS {y0}..{y1} under the VDD-edge wire: it must end at "
+                                  f"{t.nm('edgewire.pass_p_y1')} nm or lower, at most "
+                                  f"{t.nm('edgewire.pass_p_w_max')} nm wide")
+        return self.box("GatPoly", x0, t.nm(f"edgewire.{side}_y0"), x1, t.nm(f"edgewire.{side}_y1"))
+
+    def metal2_jumper(self, xc: int, v0: int, v1: int) -> Box:
+        """The last way (architecture section 4): one vertical Metal2 wire a cell, metal2.w wide, centred
+        on x = xc, with a Via1 from y = v0 and one from y = v1 (their lower edges), Mn.c1 beyond each; at
+        least metal2.len_min long; every pin keeps metal2.pin_clear in x from its centre. The Metal1 under
+        each Via1 is the caller's, enclosing it by V1.c and V1.c1."""
+        t = self.t
+        if self.jumpers:
+            raise LayoutError(f"{self.name}: a second Metal2 jumper; the last way allows one a cell")
+        v, w, end = t.nm("V1.a"), t.nm("metal2.w"), t.nm("Mn.c1")
+        lo, hi = min(v0, v1), max(v0, v1)
+        m2 = Box("Metal2", xc - w // 2, lo - end, xc + w // 2, hi + v + end)
+        if m2.h < t.nm("metal2.len_min"):
+            raise LayoutError(f"{self.name}: Metal2 jumper {m2.h} nm long, under metal2.len_min "
+                              f"{t.nm('metal2.len_min')} nm")
+        for p in self.on("Metal1.pin"):
+            self._pin_clear(p.x0, p.x1, m2)
+        for y in (v0, v1):
+            self.box("Via1", xc - v // 2, y, xc + v // 2, y + v)
+        self.jumpers.append(self.box("Metal2", m2.x0, m2.y0, m2.x1, m2.y1))
+        return m2
+
+    def _pin_clear(self, x0: int, x1: int, jumper: Box) -> None:
+        xc, clear = (jumper.x0 + jumper.x1) // 2, self.t.nm("metal2.pin_clear")
+        if x1 > xc - clear and x0 < xc + clear:
+            raise LayoutError(f"{self.name}: pin shape {x0}..{x1} within metal2.pin_clear {clear} nm in x "
+                              f"of the Metal2 jumper at x = {xc}")
 
     def supply_labels(self) -> None:
         """VSS and VDD labels and pin shapes on the rails."""

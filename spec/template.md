@@ -55,6 +55,11 @@ spec/template.toml; this page is written from it.
 | V1.a | 0.19 | Via1 width, minimum and maximum (5.19) |
 | V1.c | 0.01 | Metal1 enclosure of Via1 (5.19) |
 | V1.c1 | 0.05 | Metal1 endcap enclosure of Via1 (5.19) |
+| M1.d | 0.09 | Metal1 area, um2 written as um (5.16) |
+| Mn.b | 0.21 | Metal2 to Metal5 space (5.17) |
+| Mn.c | 0.005 | Metal2 enclosure of Via1 (5.17) |
+| Mn.c1 | 0.05 | Metal2 endcap enclosure of Via1 (5.17) |
+| Mn.d | 0.144 | Metal2 area, um2 written as um (5.17) |
 
 ## row
 
@@ -179,6 +184,27 @@ spec/template.toml; this page is written from it.
 | edge.metal | 0.09 | plan: half of M1.b (check) |
 | edge.pactiv | 0.11 (= pSD.c - psd.x_ext) | rules: P+ Activ in the NWell, inside the pSD that reaches psd.x_ext past the side (check); found by the kit's deck on TH22_1 at 0.105 um |
 
+## edgewire
+
+| value | um | from |
+|---|---|---|
+| edgewire.vss_y0 | 0.22 | DR16: the VSS-edge wire's lower edge, Gat.d above the VSS tap Activ (check) |
+| edgewire.vss_y1 | 0.35 | DR16: its upper edge, Gat.a1 wide (check) |
+| edgewire.vdd_y0 | 3.43 | DR16: the VDD-edge wire's lower edge, Gat.a1 below its upper edge (check) |
+| edgewire.vdd_y1 | 3.56 | DR16: its upper edge, Gat.d below the VDD tap Activ (check) |
+| edgewire.pass_n_y0 | 0.71 | DR16: least NMOS channel start of a gate the VSS-edge wire passes (check) |
+| edgewire.pass_n_w_max | 0.73 | DR16: the widest such NMOS, its Activ NW.d from the NWell (check) |
+| edgewire.pass_p_y1 | 3.07 | DR16: greatest PMOS channel end of a gate the VDD-edge wire passes (check) |
+| edgewire.pass_p_w_max | 1.01 | DR16: the widest such PMOS, its Activ NW.c inside the NWell (check) |
+
+## metal2
+
+| value | um | from |
+|---|---|---|
+| metal2.w | 0.2 | plan: the least Metal2 width (check), Via1 inside by Mn.c each side |
+| metal2.len_min | 0.72 | plan: the least length, Mn.d at width w (check) |
+| metal2.pin_clear | 0.41 | plan: x distance of the wire's centre from any pin shape: a router's Metal2 on a pin keeps Mn.b (check) |
+
 ## double
 
 | value | um | from |
@@ -243,3 +269,17 @@ Each expression is at least its rule; the margin is what is kept.
 | double height: 3.3 V NWell to the NWell of a kit row above or below (different nets) | `nwell.y0 + double.nw33_inset` | 2.14 | NW.b1 | 1.8 | 0.34 |
 | double height: ThickGateOx of two mirrored shifters side by side or stacked | `2 * double.tgo_inset` | 0.86 | TGO.e | 0.86 | 0 |
 | double height: ThickGateOx to a neighbour's Activ that keeps edge.activ | `double.tgo_inset + edge.activ` | 0.535 | TGO.b | 0.27 | 0.265 |
+| VSS-edge GatPoly wire: Gat.d above the VSS tap Activ | `edgewire.vss_y0 - ptap.y1` | 0.07 | Gat.d | 0.07 | 0 |
+| VSS-edge GatPoly wire: Gat.a1 wide | `edgewire.vss_y1 - edgewire.vss_y0` | 0.13 | Gat.a1 | 0.13 | 0 |
+| VSS-edge GatPoly wire: Gat.d below an NMOS band at nmos.y0 that it does not pass | `nmos.y0 - edgewire.vss_y1` | 0.13 | Gat.d | 0.07 | 0.06 |
+| VSS-edge GatPoly wire: a passed gate's end cap keeps Gat.b from it | `edgewire.pass_n_y0 - Gat.c - edgewire.vss_y1` | 0.18 | Gat.b | 0.18 | 0 |
+| VSS-edge GatPoly wire: a passed NMOS at its widest keeps NW.d from the NWell | `nwell.y0 - edgewire.pass_n_y0 - edgewire.pass_n_w_max` | 0.31 | NW.d | 0.31 | 0 |
+| VDD-edge GatPoly wire: Gat.d below the VDD tap Activ | `ntap.y0 - edgewire.vdd_y1` | 0.07 | Gat.d | 0.07 | 0 |
+| VDD-edge GatPoly wire: Gat.a1 wide | `edgewire.vdd_y1 - edgewire.vdd_y0` | 0.13 | Gat.a2 | 0.13 | 0 |
+| VDD-edge GatPoly wire: Gat.d above a PMOS band ending at pmos.y1 that it does not pass | `edgewire.vdd_y0 - pmos.y1` | 0.13 | Gat.d | 0.07 | 0.06 |
+| VDD-edge GatPoly wire: a passed gate's end cap keeps Gat.b from it | `edgewire.vdd_y0 - Gat.c - edgewire.pass_p_y1` | 0.18 | Gat.b | 0.18 | 0 |
+| VDD-edge GatPoly wire: a passed PMOS at its widest stays NW.c inside the NWell | `edgewire.pass_p_y1 - edgewire.pass_p_w_max - nwell.y0` | 0.31 | NW.c | 0.31 | 0 |
+| Metal2 wire at least Mn.a wide | `metal2.w` | 0.2 | Mn.a | 0.2 | 0 |
+| Metal2 wire encloses its Via1 by Mn.c at each side (w - V1.a - Mn.c >= Mn.c) | `metal2.w - V1.a - Mn.c` | 0.005 | Mn.c | 0.005 | 0 |
+| Metal2 wire of the least length: its area at width Mn.a (0.2 x length, um2 as um), a lower bound since w >= Mn.a, is at least Mn.d | `4 * metal2.len_min / 20` | 0.144 | Mn.d | 0.144 | 0 |
+| Metal2 wire clear of pins: a router's Metal2 of width Mn.a on a pin keeps Mn.b to it | `metal2.pin_clear - Mn.a` | 0.21 | Mn.b | 0.21 | 0 |
