@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Routing probe driver and parser (issue item 3).
+"""Routing probe driver and parser (design review DR18: every pin of a cell reached on the tracks a block uses).
 
     python3 benches/route_probe/route_probe.py [--tracks platform,lef] [--threads N] [--report FILE]
                                                [--out DIR] [--lef CELL=PATH ...] CELL ...

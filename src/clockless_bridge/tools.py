@@ -17,6 +17,7 @@ NEEDED_FOR = {
     "netgen": "LVS, run by signoff",
     "ngspice": "characterisation and the specification's benches",
     "iverilog": "the Verilog models' tests",
+    "openroad": "the route probe (make route-probe)",
     "make": "the build",
 }
 

@@ -10,12 +10,12 @@ The plan is the architecture and its design review (shared with the project); th
 spec/template.md, the cells spec/cells.md, the open items signoff/pending.
 
 State: TH22_1 (static C-element, 14 devices in 8 sites, Set and Reset widths from the sizing sweep in
-reports/sizing_TH22_1.md) is drawn and characterised. It passes signoff's drc, abutment (with kit cells,
-every flip), lvs, pex (with wire resistance), lef, original, liberty, logic (tt and ss), arcs, rebuilt and
-goals checks. The run ends SIGNOFF OPEN on its routed check: no block is placed and routed yet. Every other
-cell, the block ncl_fa1 and the studies are rows of signoff/pending. The characteriser knows TH23_1 and
-TH34W2_1 and their nearest kit cells; their layouts wait on the layout study in spec/cells.md (in the
-planner's model no gate order of their networks routes on one strip's six Metal1 levels).
+reports/sizing_TH22_1.md) and TH23_1 (2 of 3 with hysteresis, 18 devices in 12 sites, drawn with the kit's
+wiring ways and one Metal2 jumper, architecture section 4) are drawn and characterised. Both pass signoff's
+drc, abutment (with kit cells, every flip), lvs, pex (with wire resistance), lef, original, liberty, logic
+(tt and ss), arcs, rebuilt and goals checks, and the route probe reaches every pin of both. The run ends
+SIGNOFF OPEN on its routed check: no block is placed and routed yet. Every other cell, the block ncl_fa1
+and the studies are rows of signoff/pending. The characteriser also knows TH34W2_1 and its nearest kit cell.
 
 ## Two commands
 
@@ -35,12 +35,17 @@ views` copies them to lib/ and cells/CELL/CELL.v), `make compare` (after `make c
 benches on each built cell's nearest kit cell, the Makefile's PAIRS, one report reports/characterise_CELL.md
 a pair), `make spec` (spec/template.md from
 spec/template.toml), `make sizing` (the TH22 sizing sweep: ngspice runs under build/sizing, one thread a
-run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time).
+run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time), `make route-probe
+CELLS="TH23_1 TH22_1"` (OpenROAD places the cells in rows R0 and MX among sg13g2_inv_1 and sg13g2_and2_1
+and routes every pin from Metal2 under the platform's and the tech LEF's tracks, under build/route_probe;
+passes only with 0 detailed_route violations, no open net and every pin reached; writes
+reports/route_probe.md).
 
 ## Tools it needs
 
 - `signoff`, the project's sign-off (on PATH; never edited or wrapped by the project).
-- KLayout (the kit's DRC deck, and the klayout Python module for the LEF writer), Magic and Netgen
+- KLayout (the kit's DRC deck, and the klayout Python module for the LEF writer), OpenROAD (the route
+  probe, on the platform ihp-sg13g2 of OpenROAD-flow-scripts under $FLOW_HOME), Magic and Netgen
   (extraction and LVS, run by signoff), ngspice 45 (characterisation, benches), Icarus Verilog 13 (the
   tests of the Verilog models).
 - The kit ihp-sg13g2 under $PDK_ROOT.
@@ -58,9 +63,9 @@ run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time
     cells/CELL/            CELL.cdl (schematic, written from the circuit), layout.py, CELL.lef and CELL.v (copied)
     lib/                   Liberty at tt (27 C, 1.20 V) and ss (125 C, 1.08 V), copied from build/lib
     src/clockless_bridge/  template reader, layout primitives, LEF writer, sizing sweep, tool check,
-                           characterise/ (the characteriser: decks, runner, Liberty and Verilog writers),
-                           layout/plan.py (gate orders and their Metal1 levels: a design aid, no check)
+                           characterise/ (the characteriser: decks, runner, Liberty and Verilog writers)
     benches/sizing/        the sizing sweep's deck and its 18-device reference netlist
+    benches/route_probe/   the routing probe: OpenROAD Tcl and its runner
     signoff/               clockless_bridge.limits.toml (locked, a copy of the lock), clockless_bridge.toml, pending
     tests/                 pytest; cases/ own inputs, fixtures/ files taken from elsewhere, faults/ patches
     doc/, reports/         design review cases, review table, sizing and characterisation reports

@@ -19,6 +19,11 @@ signoff/pending that holds it.
 | DR11 | `rebuilt` compares a view with itself | generators write only under build/ (build/gds, build/lef, build/lib, build/verilog); `make views` copies; [[rebuilt]] pairs cells/*/*.lef, lib/*.lib and cells/*/*.v against the built ones | answered for LEF, Liberty and Verilog |
 | DR12 | keeper_hold cannot tell a keeper from none | keeper_hold row at 100 us and the hold_removed fault | pending: release1:spec:keeper_hold, release1:fault:hold_removed |
 | DR13 | the sizing rule doubled every Set and Reset stack | the sizing sweep (reports/sizing_TH22_1.md, `make sizing`: 18 points and the 18-device reference at tt and ss, 4 and 20 fF) and its criterion in spec/cells.md; TH22_1 redrawn at its pick, 14 devices (Set 0.58 um, Reset 1.12 um, one stack each) in 8 sites, 14.515 um2, 1.60 x sg13g2_and2_1 (signoff figures TH22_1.area_um2 and TH22_1_area_per_and2_1; goals check against the lock's 15.12 um2) | answered; the speed cost is W6 |
+| DR14 | the drawing model of single-height cells stops at TH22 | TH23_1 drawn with the kit's ways in 12 sites (cells/TH23_1/layout.py): Activ islands at their own heights, contacts on part of a node, vertical Metal1, three GatPoly edge wires, one Metal2 jumper; `signoff run signoff/clockless_bridge.toml` passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt on it (.ci/run on a clean clone of 4927630); the planner of the first model removed | answered for TH23_1; TH34W2_1 pending: release1:cell:TH34W2_1 |
+| DR15 | the kit's N-P gap of 0.27 um cannot be drawn under the template's wells | TH23_1 keeps the template's NWell and pSD edges (no in-cell step): its NMOS channels end at 1.29 um or lower, its PMOS channels start at 2.18 um or higher; drc and abutment of TH23_1 in the same run | answered: no step drawn |
+| DR16 | GatPoly wires along the rail edges collide with gate end caps | spec/template.toml [edgewire] (0.22-0.35 um and 3.43-3.56 um; passed NMOS from 0.71 um, at most 0.73 um wide; passed PMOS to 3.07 um, at most 1.01 um) with ten checks; tests/test_template.py: each value 5 nm past its rule fails; Cell.edge_wire refuses a passed channel past them (tests/test_primitives.py); TH23_1 draws three such wires, clean in the kit's deck (drc, same run) | answered |
+| DR17 | width goals denser than the kit density they came from | TH23_1's first clean draft is 12 sites (18 devices, 1.50 a site), the target; signoff/clockless_bridge.toml records its area (goal TH23_1.area_um2 at most 21.7728 um2, 12 sites) and TH23_1_area_per_a21o_1; the lock's own bound is set at its review from this draft, at most ceil(18 / 1.37) = 14 sites | answered for TH23_1; the lock's goal is the lock's |
+| DR18 | the Metal2 last way and the pin tracks are stated against tracks the router does not use | `make route-probe CELLS="TH23_1 TH22_1"` (reports/route_probe.md): both cells in rows R0 and MX among kit cells, 0 violations and every pin reached by a Via1 under the platform's tracks (make_tracks.tcl: Metal2 0.42 um from the die origin, the verdict) and under the tech LEF's; TH23_1's Metal2 jumper keeps metal2.pin_clear 0.41 um in x from every pin shape (Cell.pin and Cell.metal2_jumper refuse less, tests/test_primitives.py at and 5 nm past it; tests/test_th23_layout.py) | answered for the cells; the block's tracks wait for ncl_fa1 (release1:block:ncl_fa1) |
 | case 1 | stacked or mirrored shifters break NW.b and TGO.e | template checks; the plan's numbers fail them in tests/test_template.py | template: answered; DRC pending review:case1_shifter_stack |
 | case 2 | ISO raised during traffic repeats a token | rule in spec/cells.md; stop-and-restart case of the handshake bench | pending: review:case2_iso_stop |
 | case 3 | the flow may buffer 3.3 V outputs with 1.2 V cells | rule in spec/cells.md; routed-netlist check | pending: review:case3_hv_buffers |
@@ -33,6 +38,9 @@ signoff/pending that holds it.
 | W9 | leakage first counted the supply only; at tt the inputs' gate current is a third of the cell's power with A = B = 1 (77.6 pW from the supply in the first Liberty, 125.4 pW from all sources in signoff's arcs run on it, both during this build, before e281bd9; the committed Liberty gives 125.446 pW) | leakage is the power from the supply and every input; tests/test_characterise.py fails if the inputs are left out | answered |
 | W10 | with ngspice's largest step at 50 ps, TH22_1's rise slew at 96.6 ps and 23.4 fF read 118.0 ps against 113.3 ps at a 1 ps fixed step (4 %, most of arcs' 5 %), in tests/test_characterise.py's second-simulation test run during this build, before e281bd9 | largest step 10 ps; tests/test_characterise.py holds delay and slew of both edges within 1 ps or 1 % of a second simulation at 1 ps (the same test's figures at 10 ps, printed in a run during this build: within 0.3 ps) | answered |
 | W11 | the kit comparison is unequal: `signoff extract` of a kit cell is C-only, TH22_1's netlist has wire R and C | reports/characterise_TH22_1.md says so in its header; the kit's own tables of sg13g2_and2_1 at 25 C lie 7 to 11 % above this bench's at the two smallest entries, slower input (171.4 against 159.7 ps rising and 155.0 against 142.9 ps falling at 96.6 ps, 23.4 fF) | stated, not closed |
-| W12 | the Verilog UDP took two inputs that change in one time step one after the other, in the order the simulator delivered them (TH22 A B 01 -> 10 from 0: 1 with A first, 0 with B first); in the transistors that is a race | the model takes the changes of one time step together: the state every order of them gives, each vector between settling through the statetable, x where two orders differ (TH22 01 -> 10: x); test_verilog.py::test_changes_in_one_time_step, every pair of vectors from state 0 and 1 of a TH22 and a TH23, four ways of driving, 384 and 1536 checks, 0 mismatches (the UDP model: 16 and 72); test_th22_opposite_changes_give_x | answered |
-| W13 | the single-height template gives six Metal1 levels between the bands (0.94 to 2.64 um at 0.34 um), and only Metal1 carries signals; TH22_1's wiring fits, TH23's and TH34W2's separate Set and Hold networks do not: in the planner's model none of 558, 2,688 and 2,664 TH23 orders and none of 864 TH34W2 orders (Table 7's optimised networks) routes on them | the layout study in spec/cells.md (`python -m clockless_bridge.layout.plan`, run during this build); tests/test_plan.py holds a TH23 order one level short and TH22_1's drawn order routing | pending: release1:cell:TH23_1, release1:cell:TH34W2_1 |
-| W14 | a pin on the 0.42 um row grid is 0.21 um tall and reaches within 0.135 to 0.175 um of the next Metal1 level, so it needs a free neighbour level; a dense cell can route every net and still have no place for a pin | the planner models pins (plan.py, PIN_NEIGHBOURS; tests/test_plan.py at and just past the limit) | pending: release1:cell:TH23_1 |
+| W12 | the Verilog UDP took two inputs that change in one time step one after the other, in the order the simulator delivered them (TH22 A B 01 -> 10 from 0: 1 with A first, 0 with B first); in the transistors that is a race | the model takes the changes of one time step together: the state every order of them gives, each vector between settling through the statetable, x where two orders differ (TH22 01 -> 10: x); test_verilog.py::test_changes_in_one_time_step, every pair of vectors from state 0 and 1 of a TH22 and a TH23, four ways of driving, 384 and 1536 checks, 0 mismatches (the UDP model: 16 and 72); test_th22_opposite_changes_give_x; test_committed_models_take_changes_together: the committed cells/TH22_1/TH22_1.v and cells/TH23_1/TH23_1.v over every pair from both states, four ways, with and without the specify delays | answered |
+| W13 | the single-height template gives six Metal1 levels between the bands (0.94 to 2.64 um at 0.34 um), and only Metal1 carries signals; TH22_1's wiring fits, TH23's and TH34W2's separate Set and Hold networks do not: in the planner's model none of 558, 2,688 and 2,664 TH23 orders and none of 864 TH34W2 orders (Table 7's optimised networks) routes on them | the layout study in spec/cells.md (a planner run during that build, removed since) | answered by DR14: the kit's ways replace the six-level model; TH23_1 drawn (the planner removed) |
+| W14 | a pin on the 0.42 um row grid is 0.21 um tall and reaches within 0.135 to 0.175 um of the next Metal1 level, so it needs a free neighbour level; a dense cell can route every net and still have no place for a pin | TH23_1's pins sit where their neighbour levels are free: B's pin at 2.10 um with Y's level lowered to 1.655 um beside it, A's and C's at their drops (spec/cells.md, TH23_1) | answered for TH23_1: every pin shape M1.b clear of the other nets' Metal1 in the kit's deck (drc), every pin reached in the route probe (DR18) |
+| W15 | the LEF gave a port all of its net's Metal1, so a router's Via1 could land anywhere on it; with a Metal2 jumper in the cell DR18's clearance cannot hold for a net that crosses under it (TH23_1's Y, A and C do) | the LEF writer gives a port's PIN as its Metal1.pin shapes and the rest of its Metal1 as OBS, as the kit's LEF does (sg13g2_sdfbbp_1's RESET_B); tests/test_lef.py; signoff's lef check on TH22_1 and TH23_1; the route probe reaches every pin | answered |
+| W16 | two `make characterise` runs started together write into one build/char: a log held the tail of another run's output, and the parser stopped on it ("measurement q_6_6 appears twice", during this build) | the parser refuses a repeated measurement (it did); nothing stops a second run from starting | stated: run one characterisation a tree |
+| W17 | TH23_1's Set and Reset widths are the TH22 sweep's; TH23's own networks (a Reset stack of three) were not swept | spec/cells.md, TH23_1; its figures beside sg13g2_a21o_1 (reports/characterise_TH23_1.md) | stated |

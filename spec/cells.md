@@ -4,7 +4,7 @@ Function, pins, sizes with their reasons, and the nearest kit cell of each cell.
 spec/template.md (generated from spec/template.toml). Rules are those of "SG13G2 Layout Rules" Rev. 0.4;
 the thesis is "Null Convention Logic Circuits for Asynchronous Computer Architecture".
 
-Built: TH22_1. Not built yet, each a row of signoff/pending: TH23_1, TH34W2_1, TH22R_1, ISO_NULL_1,
+Built: TH22_1, TH23_1. Not built yet, each a row of signoff/pending: TH34W2_1, TH22R_1, ISO_NULL_1,
 LSUP_DR_1. Their entries below hold the rules that bind them already.
 
 ## Sizing rules of every static NCL gate
@@ -45,7 +45,10 @@ Verilog 13.0, blocking assignments in the two orders). Test test_changes_in_one_
 (u, v) from state 0 and 1, 32 cases for TH22 and 128 for TH23, each driven four ways (blocking
 assignments first input first, last input first, one always block per input, one continuous assign per
 input), 384 and 1536 checks, 0 mismatches; the earlier model had 16 and 72 mismatches on the same
-checks (pytest tests/test_verilog.py, 27 passed, Icarus Verilog 13.0). Sign-off's logic item drives one
+checks (Icarus Verilog 13.0; the earlier model's count from a run on a copy during this build). The committed models of TH22_1 and
+TH23_1 pass the same cases from their own statetables, with and without their specify delays
+(test_committed_models_take_changes_together, 4 cases; tests/test_verilog.py passes whole, 31 cases,
+in `make test` of `.ci/run` on a clean clone of 4927630). Sign-off's logic item drives one
 input at a time: TH22_1 tt and ss, Liberty and Verilog, 19 steps agree each (signoff run --only logic).
 
 ## TH22_1
@@ -124,66 +127,95 @@ ps, and 3.8 and 9.1 fJ: TH22_1 is 1.25 and 1.35 times slower. Input capacitance 
 kit cell); TH22_1's has wire R and C. Arcs have one side state each: A or B rising with the other at 1
 and Y at 0; falling with the other at 0 and Y at 1.
 
-## Layout study of TH23_1 and TH34W2_1 (not drawn yet)
+## Layout study of TH23_1 and TH34W2_1 (finding)
 
-Run during this build with `python -m clockless_bridge.layout.plan NETWORK` (src/clockless_bridge/layout/
-plan.py, tests/test_plan.py): every order of columns that is an Euler trail of the NMOS and the PMOS network
-at once, one diffusion strip a band as TH22_1, the output inverter at the left end, each order's wiring
-tried on the Metal1 levels below under the planner's rules (listed in plan.py: one step to a contact's level
-next to each column, discrete x positions). It is a design aid, not a proof: a "no route" holds for those
-rules only, and it checks no layout.
+A planner of gate orders (removed with TH23_1's drawing; it stands in the history before 4927630) found
+that in the first generator's model (one Activ strip a band, shared gate columns, six horizontal Metal1
+levels in a 1.7 um channel between the bands, GatPoly only between adjacent columns, no Metal2) no order of
+TH23's 18- to 22-device networks routes (558 to 2,688 orders each, 0 routed), nor of TH34W2's 22 devices
+(864 orders, 0 routed). The kit's dense cells keep no such channel (design review DR14, from the kit's GDS):
+architecture section 4 now allows the kit's wiring ways, which TH23_1 below uses.
 
-- Levels: the NMOS contacts' Metal1 ends at 0.76 um (nmos.y0 + Cnt.c + Cnt.a + M1.c1), the PMOS contacts'
-  Metal1 starts at 3.02 um (pmos.y1 - Cnt.c - Cnt.a - M1.c1). At pitch M1.a + M1.b = 0.34 um six levels fit,
-  0.94 um (link.n_y0) to 2.64 um, the last 0.22 um below 3.02 um; a seventh would end at 3.14 um. Only
-  Metal1 carries signals in a single-height cell (architecture section 4); poly joins only adjacent columns.
-- Pins: a pin's Metal1 is 0.21 um tall (pin.via + 2 V1.c) on a row y = 0.42 k um (pin.y_pitch). On any level
-  it comes within 0.135 to 0.175 um of the next level (M1.b 0.18 um), so each pin needs a neighbour level
-  free where it sits. TH22_1's pins (Y at 1.26 um, A and B at 2.10 um) sit where the links leave room.
-- Counts, six levels, no diffusion break, pins left out (`--no-pins`); 0 undecided in each:
+## TH23_1
 
-| network | devices | orders | routed |
+Static NCL threshold gate, 2 of 3, with hysteresis; thesis section 2.2.3.3 and Table 7 row 4.
+
+| pin | direction | function |
+|---|---|---|
+| A, B, C | input | |
+| Y | output | Y = 1 when at least two of A, B, C are 1; Y = 0 when all three are 0; otherwise Y holds |
+| VDD, VSS | supply | 1.2 V core |
+
+Set = AB + AC + BC, Hold1 = A + B + C, Reset = A'B'C', Hold0 = A'B' + A'C' + B'C'. Set + Hold1.Y is
+"2 or more of A, B, C, Y", drawn as Table 7's optimised NMOS network AB + (A + B)(C + Y) + CY (8 devices);
+Reset + Hold0.Y' is "3 or more of A', B', C', Y'", drawn as Y'C'(A' + B') + A'B'(C' + Y') (8 devices),
+whose Reset path is one series stack C'.A'.B'. With the inverter: 18 devices (cells/TH23_1/TH23_1.cdl; each
+device's term is beside it).
+
+| devices | term | W um | reason |
 |---|---|---|---|
-| TH23_sep_factored: Set A(B + C) + BC, Hold1.Y = Y(A + B + C), Reset A'B'C', Hold0.Y' = Y'.maj(A', B', C') in three forms | 20 | 558 | 0 |
-| TH23_sep_pairs: the same with Set = AB + AC + BC | 22 | 2,688 | 0 |
-| TH23_sep_pos: the same with Set = (A + B)(A + C)(B + C) | 22 | 2,664 | 0 |
-| TH23_merged: Table 7's optimised networks (2 of A, B, C, Y and its dual) | 18 | 128 | 0 |
-| TH23_sop: every branch one series stack from YB to a rail (TH22_1's pairs, and triples) | 26 | not counted | the first three tried |
-| TH34W2_merged: Table 7's optimised networks (thesis count 22) | 22 | 864 | 0 |
+| MN1, MN2 | Set A.B | 0.58 | the TH22 sizing sweep's Set width (reports/sizing_TH22_1.md, point pairs_s058_r112) |
+| MN3, MN4, MN6 | Set A.C, B.C (MN3 and MN6 also Hold1.Y) | 0.58 | the same |
+| MN5, MN7, MN8 | Hold1.Y only (A.Y, B.Y, C.Y) | 0.30 | hold.w: keeps a state, fights nothing |
+| MP5, MP6, MP8 | Reset A'B'C' (MP5 and MP6 also Hold0.Y') | 1.01, 1.12, 1.12 | the sweep's Reset width 1.12; MP5 1.01 so that MN5's Y pad below it keeps Gat.b (layout) |
+| MP1-MP4, MP7 | Hold0.Y' only | 0.30 | hold.w |
+| MN9, MP9 | output inverter | 0.74, 1.12 | sg13g2_inv_1 |
 
-- Not finished within this build, so not counted: TH23_sop's whole count (`--orders 200`), TH34W2_sep
-  (Set A(B + C + D) + BCD, Hold1.Y = Y(A + B + C + D), Reset, Hold0.Y'; 26 devices), and the one-break
-  runs of TH23_sep_factored and TH34W2_merged.
-- Why the separate networks fail: their inner nodes of three or four branches (the node of Y and A + B + C,
-  the node of Y' and the majority) appear twice in a band and need a link of their own beside YB's, and
-  the three inputs with Y cross most of the strip. TH23_Q (tests/test_plan.py; 22 devices, 11 columns) has
-  no route on six levels with any feed; laid out level by level during this build, its column Y needs seven.
-- The sum-of-stacks form routes without pins. A draft of one of its orders, drawn during this build and not
-  kept, was 13 columns in 15 sites (7.20 um, three gaps widened to gap.one_pad for pads), 2.14 times
-  sg13g2_a21o_1's 7 sites; its A and B found no pin place. In its routed orders YB's NMOS and PMOS links
-  take levels 0 and 5 over most of the strip. With pins modelled (route(..., pins=True, budget=400000) in
-  plan.py, on the first order that `plan TH23_sop --no-pins` prints): undecided with each feed (N, P, F);
-  the search runs out of its 400,000 steps, so this order's pins are neither shown possible nor impossible.
-- Open ways: a diffusion break (`--breaks 1`; one break widens the strip by 2 gap.end + Act.b -
-  gap.contacted = 0.51 um; `plan TH23_merged --breaks 1 --no-pins`: 17,264 orders, none routed, 0
-  undecided), pins as tall strips across two levels where both are free (the kit's pins of
-  sg13g2_a21o_1 are 0.475 um tall), or a Metal2 jumper drawn as an obstruction, as the kit's
-  sg13g2_sdfbbp_1 has (Metal2 from x 8.635 to 13.32 um at y 1.58 to 1.78 um in the kit's
-  sg13g2_stdcell.lef; the only one of its 84 cells with Metal2). Architecture section 4 keeps Metal2 free
-  in a single-height cell, so the last needs the plan changed first.
+- No sweep of TH23's own networks was run: its Set and Reset widths are the TH22 sweep's, the sizing
+  rule's range (Set 0.42 to 0.74 um, Reset 0.60 to 1.12 um). Its Reset is a stack of three (TH22_1's of
+  two), so the output's fall is its slower edge (figures below).
+- DR16's widths where an edge wire passes a gate: MN2 and MN6 0.58 um from 0.71 um (at most 0.73 um);
+  MP2, MP3, MP4 0.30 um to 3.07 um (at most 1.01 um). No output-inverter device is passed.
 
-## TH23_1 (not built)
+Layout (cells/TH23_1/layout.py, its column table and reasons in the docstring): 12 sites, 5.76 x 3.78 um =
+21.773 um2, the width target of architecture section 4 (18 devices / 1.5 = 12 sites, 1.50 devices a site)
+(signoff figure TH23_1.area_um2 = 21.7728 of `signoff run signoff/clockless_bridge.toml` in `.ci/run` on a
+clean clone of 4927630, its report.json; the project's goal holds it at 12 sites). Nearest kit cell: sg13g2_a21o_1, 7 sites, 3.36 x 3.78 um = 12.701 um2 (SIZE in the kit's
+sg13g2_stdcell.lef): TH23_1 is 1.71 times its area, for 18 devices against 8.
 
-Table 7 row 4; inputs A, B, C; Set = AB + AC + BC, Hold1 = A + B + C. Nearest kit cell sg13g2_a21o_1
-(7 sites, 3.36 x 3.78 um, SIZE in the kit's sg13g2_stdcell.lef). The characteriser knows both
-(src/clockless_bridge/characterise/logic.py); no layout routes yet in the planner's model (study above).
+- Orders: the NMOS order YB | B A B C Y A Y C nests its repeated nodes (n2 around the VSS node 4, YB
+  around both); the PMOS order YB | B A Y C B A Y C puts its one YB node between the two branches, p4 and
+  p2 each around a VDD node. Seven of the nine columns carry one net in both bands; columns 3 (NMOS B,
+  PMOS Y) and 5 (NMOS Y, PMOS B) are a stub in each band.
+- Kit ways used (architecture section 4): Activ islands at their own heights (NMOS channels from 0.48 or
+  0.71 um, PMOS to 3.07 or 3.30 um, the inverter's PMOS an island of its own); contacts on part of a node
+  with Metal1 over the rest (n2 over VSS node 4, p4 under VDD node 1, p2 under VDD node 7, C over the
+  PMOS band); vertical Metal1 between the bands (the output column; A's and C's drops); three GatPoly
+  wires along the rail edges (B along VSS from MN1 to MN3, Y along VSS from MN5 to MN7, B along VDD from
+  MP1 to MP5). Not used: N-to-P column jogs (the two stub columns stand instead).
+- Metal2, the last way: YB's PMOS node 4 lies between the two PMOS branches, and Y, A and C each cross
+  its x between the bands (Y from the output column to the stubs of columns 3 and 5, A from column 2 to
+  6, C from 4 to 8). Metal1 from that node down to the NMOS YB level would cut all three; both edge levels
+  are taken (B and Y), so GatPoly cannot carry a third across. This holds for these orders; other
+  orders of the two networks were not all drawn. One Metal2 jumper, 0.20 x 1.825 um, from
+  the node's contact to the YB level at 1.28 um, a Via1 at each end (Cell.metal2_jumper); its Metal2 and
+  Via1 are OBS in the LEF, and every pin shape keeps metal2.pin_clear 0.41 um in x from its centre
+  (x = 3.375 um; tests/test_th23_layout.py).
+- Pins: Y (0.48, 2.10), B (1.44, 2.10), A (4.32, 2.10), C (5.28, 2.10) um, each a Metal1.pin shape with room
+  for a Via1 on a Metal2 x track and a Metal1 y track; the LEF's PIN is that shape (the rest of the net's
+  Metal1 is OBS, as the kit's LEF gives part of a net as its pin). `make route-probe CELLS="TH23_1 TH22_1"`
+  (reports/route_probe.md): each cell among sg13g2_inv_1 and sg13g2_and2_1 in rows R0 and MX, every pin
+  reached by a Via1, 0 violations in detailed_route under the platform's tracks (make_tracks.tcl, Metal2
+  0.42 um from the die origin, which a block uses) and under the tech LEF's.
+- Extraction (`parasitics = "rc"`): 6.720 fF of wiring (signoff figure TH23_1.wiring_fF, the same run).
+
+Timing and power (lib/, cells/TH23_1/TH23_1.v; reports/characterise_TH23_1.md, `make characterise` in
+`.ci/run` and `make compare` after it, on a clean clone of 4927630): at tt 27 C, 96.6 ps input slew and
+23.4 fF, the slowest input gives delays of 221.1 ps rising and 251.3 ps falling, slews of 125.0 and 109.0 ps,
+and energies of 8.8 and 16.6 fJ per output edge. sg13g2_a21o_1 through the same benches gives 173.8 and
+181.1 ps, 106.0 and 84.9 ps, and 5.0 and 11.2 fJ: TH23_1 is 1.27 and 1.39 times slower, its fall (the
+Reset stack of three) the slower edge. Input capacitance is 4.20 against 2.76 fF (greatest pin); mean
+leakage 168.3 against 152.4 pW. At ss 125 C, the same entry: 337.7 and 387.8 ps against 260.7 and 273.3 ps
+(1.30 and 1.42). The kit cell's netlist is C-only (`signoff extract` of a kit cell); TH23_1's has wire R
+and C (review row W11). Arcs: an input rising as the last to complete Set with one other input at 1 (the
+slower of the two such side states, found by the search decks) and Y at 0; falling as the last to leave
+Hold1 with the other inputs at 0 and Y at 1.
 
 ## TH34W2_1 (not built)
 
 Table 7 row 13; A carries weight 2; Set = AB + AC + AD + BCD, Hold1 = A + B + C + D. Nearest kit cell
-sg13g2_a221oi_1 (8 sites, 3.84 x 3.78 um). Area goal: at most 14 sites (6.72 um). The thesis's 22-device
-gate needs 11 columns, about 5.3 um of strip, but no order of it routes on six levels in the planner's
-model (study above).
+sg13g2_a221oi_1 (8 sites, 3.84 x 3.78 um). Area goal: at most 14 sites (6.72 um). Not drawn yet; the ways
+of TH23_1 (its own orders a band, stub columns, edge wires, one Metal2 jumper) are the ones to try first.
 
 ## TH22R_1 (not built)
 
