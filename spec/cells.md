@@ -186,8 +186,11 @@ sg13g2_stdcell.lef): TH23_1 is 1.71 times its area, for 18 devices against 8.
 - Metal2, the last way: YB's PMOS node 4 lies between the two PMOS branches, and Y, A and C each cross
   its x between the bands (Y from the output column to the stubs of columns 3 and 5, A from column 2 to
   6, C from 4 to 8). Metal1 from that node down to the NMOS YB level would cut all three; both edge levels
-  are taken (B and Y), so GatPoly cannot carry a third across. This holds for these orders; other
-  orders of the two networks were not all drawn. One Metal2 jumper, 0.20 x 1.825 um, from
+  are taken (B and Y), so GatPoly cannot carry a third across. A GatPoly riser for YB beside the node
+  (a 0.13 um wire with a contacted pad at each end, Gat.b from the columns on either side) needs the node
+  0.66 um wide, 0.28 um more; the strip spans 5.43 um of the 5.76 um and keeps edge.pactiv 0.11 um at
+  each side, so 0.11 um are spare: 13 sites. This holds for these orders; other orders of the two
+  networks were not all drawn. One Metal2 jumper, 0.20 x 1.825 um, from
   the node's contact to the YB level at 1.28 um, a Via1 at each end (Cell.metal2_jumper); its Metal2 and
   Via1 are OBS in the LEF, and every pin shape keeps metal2.pin_clear 0.41 um in x from its centre
   (x = 3.375 um; tests/test_th23_layout.py).
