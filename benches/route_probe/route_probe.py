@@ -59,6 +59,8 @@ SUMMARY_KEYS = {
     "die": 4, "core": 4, "core_offset_sites": 7, "row": 6, "track": 9, "routing_layers": 2,
     "inst": 8, "pdn": 5, "design_is_routed": 1, "net": 3, "signal_nets": 1, "pin": 9, "status": 1,
 }
+# fields (0: the first after the key) that the verdict reads as counts
+SUMMARY_COUNTS = {"design_is_routed": (0,), "net": (1, 2), "signal_nets": (0,), "pin": (3, 4, 5)}
 
 
 def parse_summary(path: Path) -> dict:
@@ -67,7 +69,8 @@ def parse_summary(path: Path) -> dict:
     s: dict = {k: [] for k in SUMMARY_KEYS}
     for n, line in enumerate(path.read_text().splitlines(), 1):
         f = line.split()
-        if not f or f[0] not in SUMMARY_KEYS or len(f) - 1 != SUMMARY_KEYS[f[0]]:
+        if (not f or f[0] not in SUMMARY_KEYS or len(f) - 1 != SUMMARY_KEYS[f[0]]
+                or not all(f[1 + i].isdigit() for i in SUMMARY_COUNTS.get(f[0], ()))):
             raise ProbeError(f"{path}:{n}: unparsed line: {line!r}")
         s[f[0]].append(f[1:])
     if s["status"] != [["complete"]]:
@@ -177,7 +180,31 @@ def run(tracks: str, cells: list[str], lefs: list[Path], out: Path, threads: int
             f.append(f"{m} stands in {sorted(flips.get(m, set()))}, not in both R0 and MX")
     if not s["pin"]:
         f.append("no project pin listed")
+    listed = {(inst, pin) for inst, pin, *_ in s["pin"]}
+    if len(lefs) != len(cells):
+        raise ProbeError(f"{len(cells)} cells and {len(lefs)} LEFs")
+    for c, lef in zip(cells, lefs):
+        for r in (0, 1):
+            for pin in lef_signal_pins(lef):
+                if (f"p_{c}_r{r}", pin) not in listed:
+                    f.append(f"p_{c}_r{r}/{pin}: a signal pin of {lef.name} that the summary does not list")
     return res
+
+
+def lef_signal_pins(lef: Path) -> list[str]:
+    """The PIN names of a LEF macro whose USE is SIGNAL, in order."""
+    pins, name = [], None
+    for line in lef.read_text().splitlines():
+        w = line.split()
+        if len(w) == 2 and w[0] == "PIN":
+            name = w[1]
+        elif name and w[:2] == ["USE", "SIGNAL"]:
+            pins.append(name)
+        elif name and len(w) == 2 and w[0] == "END" and w[1] == name:
+            name = None
+    if not pins:
+        raise ProbeError(f"{lef}: no signal PIN")
+    return pins
 
 
 # --- report ------------------------------------------------------------------------------------

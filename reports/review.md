@@ -44,3 +44,4 @@ signoff/pending that holds it.
 | W15 | the LEF gave a port all of its net's Metal1, so a router's Via1 could land anywhere on it; with a Metal2 jumper in the cell DR18's clearance cannot hold for a net that crosses under it (TH23_1's Y, A and C do) | the LEF writer gives a port's PIN as its Metal1.pin shapes and the rest of its Metal1 as OBS, as the kit's LEF does (sg13g2_sdfbbp_1's RESET_B); tests/test_lef.py; signoff's lef check on TH22_1 and TH23_1; the route probe reaches every pin | answered |
 | W16 | two `make characterise` runs started together write into one build/char: a log held the tail of another run's output, and the parser stopped on it ("measurement q_6_6 appears twice", during this build) | the parser refuses a repeated measurement (it did); nothing stops a second run from starting | stated: run one characterisation a tree |
 | W17 | TH23_1's Set and Reset widths are the TH22 sweep's; TH23's own networks (a Reset stack of three) were not swept | spec/cells.md, TH23_1; its figures beside sg13g2_a21o_1 (reports/characterise_TH23_1.md) | stated |
+| W18 | the route probe judged "every pin reached" over the pins its summary listed: a project instance whose pin lines were missing passed; and a non-number in a count field stopped the driver with a traceback, writing no verdict (both found by its first tests) | the verdict takes each signal PIN of the cell's LEF in each row, and the summary's count fields are parsed (a non-number is an unparsed line); tests/test_route_probe.py, on a real run's files cut down (tests/cases/route_probe) | answered |
