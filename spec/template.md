@@ -55,7 +55,6 @@ spec/template.toml; this page is written from it.
 | V1.a | 0.19 | Via1 width, minimum and maximum (5.19) |
 | V1.c | 0.01 | Metal1 enclosure of Via1 (5.19) |
 | V1.c1 | 0.05 | Metal1 endcap enclosure of Via1 (5.19) |
-| M1.d | 0.09 | Metal1 area, um2 written as um (5.16) |
 | Mn.b | 0.21 | Metal2 to Metal5 space (5.17) |
 | Mn.c | 0.005 | Metal2 enclosure of Via1 (5.17) |
 | Mn.c1 | 0.05 | Metal2 endcap enclosure of Via1 (5.17) |
@@ -190,7 +189,7 @@ spec/template.toml; this page is written from it.
 |---|---|---|
 | edgewire.vss_y0 | 0.22 | DR16: the VSS-edge wire's lower edge, Gat.d above the VSS tap Activ (check) |
 | edgewire.vss_y1 | 0.35 | DR16: its upper edge, Gat.a1 wide (check) |
-| edgewire.vdd_y0 | 3.43 | DR16: the VDD-edge wire's lower edge, Gat.a1 below its upper edge (check) |
+| edgewire.vdd_y0 | 3.43 | DR16: the VDD-edge wire's lower edge, Gat.a2 below its upper edge (check) |
 | edgewire.vdd_y1 | 3.56 | DR16: its upper edge, Gat.d below the VDD tap Activ (check) |
 | edgewire.pass_n_y0 | 0.71 | DR16: least NMOS channel start of a gate the VSS-edge wire passes (check) |
 | edgewire.pass_n_w_max | 0.73 | DR16: the widest such NMOS, its Activ NW.d from the NWell (check) |
@@ -275,7 +274,7 @@ Each expression is at least its rule; the margin is what is kept.
 | VSS-edge GatPoly wire: a passed gate's end cap keeps Gat.b from it | `edgewire.pass_n_y0 - Gat.c - edgewire.vss_y1` | 0.18 | Gat.b | 0.18 | 0 |
 | VSS-edge GatPoly wire: a passed NMOS at its widest keeps NW.d from the NWell | `nwell.y0 - edgewire.pass_n_y0 - edgewire.pass_n_w_max` | 0.31 | NW.d | 0.31 | 0 |
 | VDD-edge GatPoly wire: Gat.d below the VDD tap Activ | `ntap.y0 - edgewire.vdd_y1` | 0.07 | Gat.d | 0.07 | 0 |
-| VDD-edge GatPoly wire: Gat.a1 wide | `edgewire.vdd_y1 - edgewire.vdd_y0` | 0.13 | Gat.a2 | 0.13 | 0 |
+| VDD-edge GatPoly wire: Gat.a2 wide (the PMOS side's least GatPoly width) | `edgewire.vdd_y1 - edgewire.vdd_y0` | 0.13 | Gat.a2 | 0.13 | 0 |
 | VDD-edge GatPoly wire: Gat.d above a PMOS band ending at pmos.y1 that it does not pass | `edgewire.vdd_y0 - pmos.y1` | 0.13 | Gat.d | 0.07 | 0.06 |
 | VDD-edge GatPoly wire: a passed gate's end cap keeps Gat.b from it | `edgewire.vdd_y0 - Gat.c - edgewire.pass_p_y1` | 0.18 | Gat.b | 0.18 | 0 |
 | VDD-edge GatPoly wire: a passed PMOS at its widest stays NW.c inside the NWell | `edgewire.pass_p_y1 - edgewire.pass_p_w_max - nwell.y0` | 0.31 | NW.c | 0.31 | 0 |
