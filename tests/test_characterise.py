@@ -193,9 +193,9 @@ def test_grid_deck_is_one_run_of_49_copies_with_own_supplies():
     assert "set num_threads=1" in text
     assert text.count("\ntran ") == 1
     # B rises at 1 ns (the sequence 00 -> 01), A's edge starts at T0 = 5 ns; the full ramp of 96.6 ps is
-    # 161 ps; the stop is T0 + 2.5074 / 0.6 + 6 ns.
+    # 161 ps; the stop is T0 + 2.5074 / 0.6 + 12 ns (SETTLE_NS).
     assert d.t0_ns == 5.0
-    assert math.isclose(d.tstop_ns, 5.0 + 2.5074 / 0.6 + 6.0)
+    assert math.isclose(d.tstop_ns, 5.0 + 2.5074 / 0.6 + 12.0)
     assert "vin_a_1_1 a_1_1 0 pwl(0n 0 5n 0 5.161n 1.08)" in text
     assert "vin_b_1_1 b_1_1 0 pwl(0n 0 1n 0 1.031n 1.08)" in text
 

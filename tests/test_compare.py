@@ -183,3 +183,24 @@ def test_zero_kit_figure_fails_instead_of_dividing(root):
         compare.rows(ours, kit)
     # just inside: a kit figure above zero gives its ratio
     assert compare.ratio(0.2, 0.1, "x") == "2.00"
+
+
+def test_energy_at_or_below_zero_gives_no_ratio_and_says_so():
+    """An edge's energy of the kit cell at or below 0 (sg13g2_a221oi_1's output rise at 2507.4 ps and 300 fF
+    read -21.3 fJ at tt in this build): the row shows both figures and no ratio; just above 0 a ratio; a delay
+    of 0 still stops the report; a figure that is no number stops it too."""
+    assert compare.energy_ratio(8.0, -21.3, "x") == "none: the kit's figure is not above 0"
+    assert compare.energy_ratio(8.0, 0.0, "x") == "none: the kit's figure is not above 0"
+    assert compare.energy_ratio(8.0, 0.1, "x") == "80.00"
+    with pytest.raises(compare.CompareError, match="not both numbers"):
+        compare.energy_ratio(float("nan"), 1.0, "x")
+    with pytest.raises(compare.CompareError, match="not both numbers"):
+        compare.energy_ratio(1.0, float("inf"), "x")
+    ours = model("TH22_1")
+    kit = model("sg13g2_and2_1")
+    kit = Cell(kit.name, kit.area_um2, kit.inputs, kit.output,
+               tuple(Arc(a.related_pin, a.sense, a.cell_rise, a.rise_transition, a.cell_fall, a.fall_transition,
+                         const(-0.0213), a.fall_power) for a in kit.arcs), kit.leakage, function=kit.function)
+    lines = compare.rows(ours, kit)
+    assert row(lines, "energy, output rise")[2:] == ["10.0 fJ", "-21.3 fJ", "none: the kit's figure is not above 0"]
+    assert row(lines, "energy, output fall")[2:] == ["10.0 fJ", "10.0 fJ", "1.00"]

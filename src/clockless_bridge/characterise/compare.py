@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -74,8 +75,9 @@ def rows(ours: Cell, kit: Cell) -> list[str]:
                 ("rise_transition", "slew, rise", 1000, "ps"), ("fall_transition", "slew, fall", 1000, "ps"),
                 ("rise_power", "energy, output rise", 1000, "fJ"), ("fall_power", "energy, output fall", 1000, "fJ")):
             x, y = worst(ours, table, i, j) * scale, worst(kit, table, i, j) * scale
-            out.append(f"| {at} | {label} (slowest input) | {x:.1f} {unit} | {y:.1f} {unit} | "
-                       f"{ratio(x, y, f'{kit.name} {label} at {at}')} |")
+            what = f"{kit.name} {label} at {at}"
+            r = energy_ratio(x, y, what) if unit == "fJ" else ratio(x, y, what)
+            out.append(f"| {at} | {label} (slowest input) | {x:.1f} {unit} | {y:.1f} {unit} | {r} |")
     return out
 
 
@@ -111,6 +113,18 @@ def ratio(x: float, y: float, what: str) -> str:
     if not y > 0:
         raise CompareError(f"{what}: the kit cell's figure is {y}, no ratio")
     return f"{x / y:.2f}"
+
+
+def energy_ratio(x: float, y: float, what: str) -> str:
+    """x / y as ratio() does, but an edge's energy may be zero or below (charge that the cell's inner nodes
+    took before the edge flows to the output during it; 308 of the 27,794 power entries of the kit's
+    sg13g2_stdcell_typ_1p20V_25C.lib are below zero): then the cell says so and gives no ratio.
+    CompareError for a figure that is not a number."""
+    if not (math.isfinite(x) and math.isfinite(y)):
+        raise CompareError(f"{what}: figures {x} and {y}, not both numbers")
+    if not y > 0:
+        return "none: the kit's figure is not above 0"
+    return ratio(x, y, what)
 
 
 def run_label(s: dict, name: str, path: Path) -> str:
@@ -152,7 +166,8 @@ def report(ours_name: str, kit_name: str) -> str:
         f"Run: commit {commit()}; the characteriser's decks on build/extracted/{ours_name}.spice (`signoff extract`,",
         f"parasitics \"rc\": wire R and C) and build/extracted/{kit_name}.spice (`signoff extract` of the kit",
         "cell: C only, no wire resistance, as signoff extracts kit cells). Delays 50 % to 50 %, slews 20 to 80 %,",
-        "straight input ramps; energy from the supply less leakage and, on an output rise, the load's C V^2.",
+        "straight input ramps; energy from the supply less leakage and, on an output rise, the load's C V^2",
+        "(an edge's energy can be below 0 where inner nodes charged before it feed the output: no ratio then).",
         f"Each figure is the slowest (greatest) over {over_inputs(*pairs['tt'])} at that grid entry.",
         "",
     ]
