@@ -61,7 +61,7 @@ characterise: setup
 	$(PY) -m clockless_bridge.characterise $(CELLS) $(if $(J),-j $(J))
 
 # Each built cell and its nearest kit cell (spec/cells.md).
-PAIRS := TH22_1:sg13g2_and2_1 TH23_1:sg13g2_a21o_1
+PAIRS := TH22_1:sg13g2_and2_1 TH23_1:sg13g2_a21o_1 TH34W2_1:sg13g2_a221oi_1
 KIT_CELLS = $(foreach p,$(PAIRS),$(word 2,$(subst :, ,$(p))))
 compare: tools setup
 	signoff extract $(CONFIG) $(KIT_CELLS)
