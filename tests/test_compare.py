@@ -187,7 +187,7 @@ def test_zero_kit_figure_fails_instead_of_dividing(root):
 
 def test_energy_at_or_below_zero_gives_no_ratio_and_says_so():
     """An edge's energy of the kit cell at or below 0 (sg13g2_a221oi_1's output rise at 2507.4 ps and 300 fF
-    read -21.3 fJ at tt in this build): the row shows both figures and no ratio; just above 0 a ratio; a delay
+    read -21.3 fJ at ss in this build): the row shows both figures and no ratio; just above 0 a ratio; a delay
     of 0 still stops the report; a figure that is no number stops it too."""
     assert compare.energy_ratio(8.0, -21.3, "x") == "none: the kit's figure is not above 0"
     assert compare.energy_ratio(8.0, 0.0, "x") == "none: the kit's figure is not above 0"

@@ -10,12 +10,14 @@ The plan is the architecture and its design review (shared with the project); th
 spec/template.md, the cells spec/cells.md, the open items signoff/pending.
 
 State: TH22_1 (static C-element, 14 devices in 8 sites, Set and Reset widths from the sizing sweep in
-reports/sizing_TH22_1.md) and TH23_1 (2 of 3 with hysteresis, 18 devices in 12 sites, drawn with the kit's
-wiring ways and one Metal2 jumper, architecture section 4) are drawn and characterised. Both pass signoff's
-drc, abutment (with kit cells, every flip), lvs, pex (with wire resistance), lef, original, liberty, logic
-(tt and ss), arcs, rebuilt and goals checks, and the route probe reaches every pin of both. The run ends
-SIGNOFF OPEN on its routed check: no block is placed and routed yet. Every other cell, the block ncl_fa1
-and the studies are rows of signoff/pending. The characteriser also knows TH34W2_1 and its nearest kit cell.
+reports/sizing_TH22_1.md), TH23_1 (2 of 3 with hysteresis, 18 devices in 12 sites) and TH34W2_1 (3 of 4 with
+A of weight 2, the full adder's sum gate, 22 devices in 15 sites, one over its 14-site goal: a row of
+signoff/pending) are drawn and characterised; TH23_1 and TH34W2_1 use the kit's wiring ways and one Metal2
+jumper each (architecture section 4). All three pass signoff's drc, abutment (with kit cells, every flip),
+lvs, pex (with wire resistance), lef, original, liberty, logic (tt and ss), arcs, rebuilt and goals checks,
+the fault of TH34W2_1's weight-2 input swapped is caught, and the route probe reaches every pin. The run
+ends SIGNOFF OPEN on its routed check: no block is placed and routed yet. Every other cell, the block
+ncl_fa1 and the studies are rows of signoff/pending.
 
 ## Two commands
 
@@ -36,7 +38,7 @@ benches on each built cell's nearest kit cell, the Makefile's PAIRS, one report 
 a pair), `make spec` (spec/template.md from
 spec/template.toml), `make sizing` (the TH22 sizing sweep: ngspice runs under build/sizing, one thread a
 run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time), `make route-probe
-CELLS="TH23_1 TH22_1"` (OpenROAD places the cells in rows R0 and MX among sg13g2_inv_1 and sg13g2_and2_1
+CELLS="TH34W2_1 TH23_1 TH22_1"` (OpenROAD places the cells in rows R0 and MX among sg13g2_inv_1 and sg13g2_and2_1
 and routes every pin from Metal2 under the platform's and the tech LEF's tracks, under build/route_probe;
 passes only with 0 detailed_route violations, no open net and every pin reached; writes
 reports/route_probe.md).

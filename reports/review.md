@@ -14,16 +14,16 @@ signoff/pending that holds it.
 | DR6 | CI cannot meet 60 minutes on 2 cores | .ci/run prints each stage's count and minutes | answered for the stages built so far: .ci/run on a clean clone of c8278c1 took 3.2 min on 8 cores and 6.6 min under `taskset -c 0,1` (install 0.6 and 0.6, test 0.4 and 0.7, views with extraction 0.8 and 0.7, characterise 1.2 and 3.8, signoff run 0.2 and 0.8 min). A TH22_1 deck costs 0.8 min of ngspice (10 decks, 8.2 min); the architecture's ~120 decks of release 1 at that cost are ~100 min of ngspice, ~50 min on 2 cores: near the bar, measured again as cells land |
 | DR7 | characterisation grid unbounded, threads oversubscribed | the characteriser (src/clockless_bridge/characterise): the kit's 7 x 7 grid; one deck per arc and corner holds its 49 points; every run's count of time points is checked against 3,000 (tests/test_characterise.py: 3,000 passes, 3,001 fails); one ngspice thread a run, one pool of nproc slots; the `characterise` stage line of .ci/run. `make characterise` on e281bd9: 5 decks a corner, at most 1,556 time points a run, 4.1 min of ngspice a corner, 1.2 min wall on 8 slots | answered |
 | DR8 | hold-only windows seen from one start state | hysteresis report coverage | pending: release1:hysteresis |
-| DR9 | fault entries re-run whole checks | `make layout CELLS=...` remakes one cell; each fault names one CHECK:ITEM | build target answered; faults pending: release1:fault:* |
+| DR9 | fault entries re-run whole checks | `make layout CELLS=...` remakes one cell; each fault names one CHECK:ITEM: th34w2_weight_swap (tests/faults/th34w2_weight_swap.patch, A and B swapped in TH34W2_1's schematic and layout.py) has build `make layout CELLS=TH34W2_1` and fails `logic:TH34W2_1/tt/liberty/Y`; signoff's faults check catches it (20 of 144 steps differ; 60 s in the signoff stage of `.ci/run` on a clean clone of b80125f) | answered for the faults built; the other faults pending: release1:fault:* |
 | DR10 | saved stream waveforms fill the disk | stream size printed by the hysteresis run | pending: release1:hysteresis |
 | DR11 | `rebuilt` compares a view with itself | generators write only under build/ (build/gds, build/lef, build/lib, build/verilog); `make views` copies; [[rebuilt]] pairs cells/*/*.lef, lib/*.lib and cells/*/*.v against the built ones | answered for LEF, Liberty and Verilog |
 | DR12 | keeper_hold cannot tell a keeper from none | keeper_hold row at 100 us and the hold_removed fault | pending: release1:spec:keeper_hold, release1:fault:hold_removed |
 | DR13 | the sizing rule doubled every Set and Reset stack | the sizing sweep (reports/sizing_TH22_1.md, `make sizing`: 18 points and the 18-device reference at tt and ss, 4 and 20 fF) and its criterion in spec/cells.md; TH22_1 redrawn at its pick, 14 devices (Set 0.58 um, Reset 1.12 um, one stack each) in 8 sites, 14.515 um2, 1.60 x sg13g2_and2_1 (signoff figures TH22_1.area_um2 and TH22_1_area_per_and2_1; goals check against the lock's 15.12 um2) | answered; the speed cost is W6 |
-| DR14 | the drawing model of single-height cells stops at TH22 | TH23_1 drawn with the kit's ways in 12 sites (cells/TH23_1/layout.py): Activ islands at their own heights, contacts on part of a node, vertical Metal1, three GatPoly edge wires, one Metal2 jumper; `signoff run signoff/clockless_bridge.toml` passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt on it (.ci/run on a clean clone of 4927630); the planner of the first model removed | answered for TH23_1; TH34W2_1 pending: release1:cell:TH34W2_1 |
+| DR14 | the drawing model of single-height cells stops at TH22 | TH23_1 drawn with the kit's ways in 12 sites (cells/TH23_1/layout.py) and TH34W2_1 in 15 (cells/TH34W2_1/layout.py): Activ islands at their own heights, contacts on part of a node, vertical Metal1, GatPoly edge wires (three and two), one Metal2 jumper each; `signoff run signoff/clockless_bridge.toml` passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt on both (`.ci/run` on a clean clone of b80125f); the planner of the first model removed | answered; TH34W2_1's width over its target: W19 |
 | DR15 | the kit's N-P gap of 0.27 um cannot be drawn under the template's wells | TH23_1 keeps the template's NWell and pSD edges (no in-cell step): its NMOS channels end at 1.29 um or lower, its PMOS channels start at 2.18 um or higher; drc and abutment of TH23_1 in the same run | answered: no step drawn |
 | DR16 | GatPoly wires along the rail edges collide with gate end caps | spec/template.toml [edgewire] (0.22-0.35 um and 3.43-3.56 um; passed NMOS from 0.71 um, at most 0.73 um wide; passed PMOS to 3.07 um, at most 1.01 um) with ten checks; tests/test_template.py: each value 5 nm past its rule fails; Cell.edge_wire refuses a passed channel past them (tests/test_primitives.py); TH23_1 draws three such wires, clean in the kit's deck (drc, same run) | answered |
-| DR17 | width goals denser than the kit density they came from | TH23_1's first clean draft is 12 sites (18 devices, 1.50 a site), the target; signoff/clockless_bridge.toml records its area (goal TH23_1.area_um2 at most 21.7728 um2, 12 sites) and TH23_1_area_per_a21o_1; the lock's own bound is set at its review from this draft, at most ceil(18 / 1.37) = 14 sites | answered for TH23_1; the lock's goal is the lock's |
-| DR18 | the Metal2 last way and the pin tracks are stated against tracks the router does not use | `make route-probe CELLS="TH23_1 TH22_1"` (reports/route_probe.md): both cells in rows R0 and MX among kit cells, 0 violations and every pin reached by a Via1 under the platform's tracks (make_tracks.tcl: Metal2 0.42 um from the die origin, the verdict) and under the tech LEF's; TH23_1's Metal2 jumper keeps metal2.pin_clear 0.41 um in x from every pin shape (Cell.pin and Cell.metal2_jumper refuse less, tests/test_primitives.py at and 5 nm past it; tests/test_th23_layout.py) | answered for the cells; the block's tracks wait for ncl_fa1 (release1:block:ncl_fa1) |
+| DR17 | width goals denser than the kit density they came from | TH23_1's first clean draft is 12 sites (18 devices, 1.50 a site), the target; TH34W2_1's is 15 sites (22 devices, 1.47 a site), one over its target of 14 and within ceil(22 / 1.37) = 17; signoff/clockless_bridge.toml records both areas (goals TH23_1.area_um2 at most 21.7728 um2, TH34W2_1.area_um2 at most 27.216 um2) and their ratios to sg13g2_a21o_1 and sg13g2_a221oi_1; the lock's own bounds are set at its review from these drafts | answered for TH23_1 and TH34W2_1; the lock's goals are the lock's |
+| DR18 | the Metal2 last way and the pin tracks are stated against tracks the router does not use | `make route-probe CELLS="TH34W2_1 TH23_1 TH22_1"` (reports/route_probe.md): each cell in rows R0 and MX among kit cells, 0 violations and every pin reached by a Via1 under the platform's tracks (make_tracks.tcl: Metal2 0.42 um from the die origin, the verdict) and under the tech LEF's; TH23_1's and TH34W2_1's Metal2 jumpers keep metal2.pin_clear 0.41 um in x from every pin shape (Cell.pin and Cell.metal2_jumper refuse less, tests/test_primitives.py at and 5 nm past it; tests/test_th23_layout.py, tests/test_th34w2_layout.py) | answered for the cells; the block's tracks wait for ncl_fa1 (release1:block:ncl_fa1) |
 | case 1 | stacked or mirrored shifters break NW.b and TGO.e | template checks; the plan's numbers fail them in tests/test_template.py | template: answered; DRC pending review:case1_shifter_stack |
 | case 2 | ISO raised during traffic repeats a token | rule in spec/cells.md; stop-and-restart case of the handshake bench | pending: review:case2_iso_stop |
 | case 3 | the flow may buffer 3.3 V outputs with 1.2 V cells | rule in spec/cells.md; routed-netlist check | pending: review:case3_hv_buffers |
@@ -45,3 +45,8 @@ signoff/pending that holds it.
 | W16 | two `make characterise` runs started together write into one build/char: a log held the tail of another run's output, and the parser stopped on it ("measurement q_6_6 appears twice", during this build) | the parser refuses a repeated measurement (it did); nothing stops a second run from starting | stated: run one characterisation a tree |
 | W17 | TH23_1's Set and Reset widths are the TH22 sweep's; TH23's own networks (a Reset stack of three) were not swept | spec/cells.md, TH23_1; its figures beside sg13g2_a21o_1 (reports/characterise_TH23_1.md) | stated |
 | W18 | the route probe judged "every pin reached" over the pins its summary listed: a project instance whose pin lines were missing passed; and a non-number in a count field stopped the driver with a traceback, writing no verdict (both found by its first tests) | the verdict takes each signal PIN of the cell's LEF in each row, and the summary's count fields are parsed (a non-number is an unparsed line); tests/test_route_probe.py, on a real run's files cut down (tests/cases/route_probe) | answered |
+| W19 | TH34W2_1 is 15 sites, one over its 14-site target: each band's strip runs between its network's two odd-degree nodes (VSS and m1, VDD and q0), so the inverter shares no rail node at the end beside Y's column and stands on its own islands past an Activ break; node 10 is 0.80 um for YB's drop between two pads | spec/cells.md, TH34W2_1 (the width accounting); the goal TH34W2_1.area_um2 holds the draft at 27.216 um2 | pending: release1:area:TH34W2_1 |
+| W20 | TH34W2_1's Reset is a stack of four at 1.01 um (the widest PMOS an edge wire passes), not the sweep's 1.12 um, and its Set stack B.C.D has three devices; no sweep of its own networks was run | spec/cells.md, TH34W2_1; its figures beside sg13g2_a221oi_1 (reports/characterise_TH34W2_1.md) | stated |
+| W21 | the characteriser stopped each run 6 ns after the slowest input ramp: sg13g2_a221oi_1's output rise at ss, 2.5074 ns and 0.3 pF had not reached 80 % ("trig(TARG) out of interval" in `make compare`) | SETTLE_NS 12 ns (src/clockless_bridge/characterise/decks.py); the run's time points stay under the limit (at most 2,562 of 3,000 in `make characterise` on the tree of 6c7df06, 17.2 min on 8 slots against 11.0 min at 6 ns); the measurement still fails loudly where an edge does not finish | answered |
+| W22 | an output edge's energy (supply less leakage and the load's C V^2) can be below 0: sg13g2_a221oi_1's rise at ss, 2507.4 ps and 300 fF read -21.3 fJ (reports/characterise_TH34W2_1.md), and `make compare` stopped on the ratio | compare.energy_ratio gives no ratio there and says so in the row; tests/test_compare.py (-21.3, 0 and 0.1 fJ; a figure that is no number stops the report) | answered |
+| W23 | the fault patch of th34w2_weight_swap applies by line numbers to cells/TH34W2_1/layout.py: an edit that moves those lines makes `patch` fail, which signoff's faults check counts as no catch, so CI fails until the patch is remade | stated here and in the patch's header | stated: remake the patch with each edit of TH34W2_1's pins |

@@ -4,7 +4,7 @@ Function, pins, sizes with their reasons, and the nearest kit cell of each cell.
 spec/template.md (generated from spec/template.toml). Rules are those of "SG13G2 Layout Rules" Rev. 0.4;
 the thesis is "Null Convention Logic Circuits for Asynchronous Computer Architecture".
 
-Built: TH22_1, TH23_1. Not built yet, each a row of signoff/pending: TH34W2_1, TH22R_1, ISO_NULL_1,
+Built: TH22_1, TH23_1, TH34W2_1. Not built yet, each a row of signoff/pending: TH22R_1, ISO_NULL_1,
 LSUP_DR_1. Their entries below hold the rules that bind them already.
 
 ## Sizing rules of every static NCL gate
@@ -134,7 +134,7 @@ that in the first generator's model (one Activ strip a band, shared gate columns
 levels in a 1.7 um channel between the bands, GatPoly only between adjacent columns, no Metal2) no order of
 TH23's 18- to 22-device networks routes (558 to 2,688 orders each, 0 routed), nor of TH34W2's 22 devices
 (864 orders, 0 routed). The kit's dense cells keep no such channel (design review DR14, from the kit's GDS):
-architecture section 4 now allows the kit's wiring ways, which TH23_1 below uses.
+architecture section 4 now allows the kit's wiring ways, which TH23_1 and TH34W2_1 below use.
 
 ## TH23_1
 
@@ -196,16 +196,16 @@ sg13g2_stdcell.lef): TH23_1 is 1.71 times its area, for 18 devices against 8.
   (x = 3.375 um; tests/test_th23_layout.py).
 - Pins: Y (0.48, 2.10), B (1.44, 2.10), A (4.32, 2.10), C (5.28, 2.10) um, each a Metal1.pin shape with room
   for a Via1 on a Metal2 x track and a Metal1 y track; the LEF's PIN is that shape (the rest of the net's
-  Metal1 is OBS, as the kit's LEF gives part of a net as its pin). `make route-probe CELLS="TH23_1 TH22_1"`
-  (reports/route_probe.md): each cell among sg13g2_inv_1 and sg13g2_and2_1 in rows R0 and MX, every pin
+  Metal1 is OBS, as the kit's LEF gives part of a net as its pin). `make route-probe CELLS="TH34W2_1 TH23_1
+  TH22_1"` on the clean tree of 78d93e3 (reports/route_probe.md): each cell among sg13g2_inv_1 and sg13g2_and2_1 in rows R0 and MX, every pin
   reached by a Via1, 0 violations in detailed_route under the platform's tracks (make_tracks.tcl, Metal2
   0.42 um from the die origin, which a block uses) and under the tech LEF's.
 - Extraction (`parasitics = "rc"`): 6.720 fF of wiring (signoff figure TH23_1.wiring_fF, the same run).
 
-Timing and power (lib/, cells/TH23_1/TH23_1.v; reports/characterise_TH23_1.md, `make characterise` in
-`.ci/run` and `make compare` after it, on a clean clone of 4927630): at tt 27 C, 96.6 ps input slew and
-23.4 fF, the slowest input gives delays of 221.1 ps rising and 251.3 ps falling, slews of 125.0 and 109.0 ps,
-and energies of 8.8 and 16.6 fJ per output edge. sg13g2_a21o_1 through the same benches gives 173.8 and
+Timing and power (lib/, cells/TH23_1/TH23_1.v; reports/characterise_TH23_1.md, `make characterise` and
+`make compare` on the clean tree of 6c7df06): at tt 27 C, 96.6 ps input slew and 23.4 fF, the slowest
+input gives delays of 221.1 ps rising and 251.3 ps falling, slews of 125.0 and 109.0 ps, and energies of
+8.7 and 16.6 fJ per output edge. sg13g2_a21o_1 through the same benches gives 173.8 and
 181.1 ps, 106.0 and 84.9 ps, and 5.0 and 11.2 fJ: TH23_1 is 1.27 and 1.39 times slower, its fall (the
 Reset stack of three) the slower edge. Input capacitance is 4.20 against 2.76 fF (greatest pin); mean
 leakage 168.3 against 152.4 pW. At ss 125 C, the same entry: 337.7 and 387.8 ps against 260.7 and 273.3 ps
@@ -214,11 +214,93 @@ and C (review row W11). Arcs: an input rising as the last to complete Set with o
 slower of the two such side states, found by the search decks) and Y at 0; falling as the last to leave
 Hold1 with the other inputs at 0 and Y at 1.
 
-## TH34W2_1 (not built)
+## TH34W2_1
 
-Table 7 row 13; A carries weight 2; Set = AB + AC + AD + BCD, Hold1 = A + B + C + D. Nearest kit cell
-sg13g2_a221oi_1 (8 sites, 3.84 x 3.78 um). Area goal: at most 14 sites (6.72 um). Not drawn yet; the ways
-of TH23_1 (its own orders a band, stub columns, edge wires, one Metal2 jumper) are the ones to try first.
+Static NCL threshold gate, 3 of 4 with A of weight 2, with hysteresis; thesis section 2.2.3.3 and Table 7
+row 13. The full adder's sum gate: A takes the carry's other rail (architecture section 6).
+
+| pin | direction | function |
+|---|---|---|
+| A | input | weight 2 |
+| B, C, D | input | weight 1 |
+| Y | output | Y = 1 when 2A + B + C + D >= 3; Y = 0 when all four are 0; otherwise Y holds |
+| VDD, VSS | supply | 1.2 V core |
+
+Set = AB + AC + AD + BCD, Hold1 = A + B + C + D, Reset = A'B'C'D',
+Hold0 = (A' + B')(A' + C')(A' + D')(B' + C' + D') = A'(B' + C' + D') + B'C'D'. Set + Hold1.Y is "A, Y of
+weight 2 and B, C, D of weight 1 sum to 3 or more", drawn as B.C.D + Y.A + (A + Y)(B + C + D) (10 devices;
+Table 7's optimised columns read ABCD + (A + B + C + D)Z on this row, as on every row from 8 on in the
+reference text, so the networks are written from the weighted sum); Reset + Hold0.Y' is the complement, "the same weights of the inverted inputs sum to 5 or
+more", drawn as A'.Y'.(B' + C' + D') + B'.C'.D'.(A' + Y') (10 devices), whose Reset path is one series stack
+B'.C'.D'.A'. With the inverter: 22 devices, Table 7's count for the row (cells/TH34W2_1/TH34W2_1.cdl; each
+device's term is beside it).
+
+| devices | term | W um | reason |
+|---|---|---|---|
+| MN1-MN3 | Set B.C.D, a stack of three | 0.58 | the TH22 sizing sweep's Set width (reports/sizing_TH22_1.md, point pairs_s058_r112), as TH23_1 |
+| MN6-MN9 | Set A.B, A.C, A.D (MN6-MN8 also Hold1.Y) | 0.58 | the same |
+| MN4, MN5, MN10 | Hold1.Y only (Y.A, Y of Y.(B + C + D)) | 0.30 | hold.w: keeps a state, fights nothing |
+| MP6-MP9 | Reset A'B'C'D', a stack of four (MP6-MP8 also Hold0.Y') | 1.01 | edgewire.pass_p_w_max: the VDD-edge wire of Y passes them (DR16); the sweep's 1.12 would need Y another way across columns 5-9 |
+| MP1-MP5, MP10 | Hold0.Y' only | 0.30 | hold.w |
+| MN11, MP11 | output inverter | 0.74, 1.12 | sg13g2_inv_1 |
+
+- No sweep of TH34W2's own networks was run (as TH23_1, review row W17). Its Reset is a stack of four
+  at 1.01 um and its slowest Set path the stack B.C.D of three at 0.58 um, so both edges are slower than
+  TH23_1's (figures below).
+- DR16's widths where an edge wire passes a gate: MN2-MN5 from 0.71 um (MN2, MN3 0.58 um; MN4, MN5 0.30 um;
+  at most 0.73 um); MP5 0.30 um and MP6-MP9 1.01 um to 3.07 um (at most 1.01 um). No inverter device is
+  passed.
+
+Layout (cells/TH34W2_1/layout.py, its column table and reasons in the docstring): 15 sites, 7.20 x 3.78 um
+= 27.216 um2 (signoff figure TH34W2_1.area_um2 of `signoff run signoff/clockless_bridge.toml` in `.ci/run` on
+a clean clone of b80125f, its report.json), 1.47 devices a site. Nearest kit cell:
+sg13g2_a221oi_1, 8 sites, 3.84 x 3.78 um = 14.515 um2 (SIZE in the kit's sg13g2_stdcell.lef): TH34W2_1 is
+1.88 times its area, for 22 devices against 10.
+
+- One letter a column: both bands take B C D, then the pair, in each section (columns 1-5: the Set stack
+  B.C.D and Y.A under A'.Y'.(B' + C' + D'); columns 6-10: (A + Y)(B + C + D) under the Reset stack), so
+  no column is split. Each band is one strip of ten devices; its order is an Euler trail of the band's
+  network, which runs between the network's two nodes of odd degree: VSS and m1 (NMOS), VDD and q0 (PMOS).
+- Kit ways used (architecture section 4): Activ islands at their own heights (NMOS from 0.48 or 0.71 um,
+  PMOS to 3.07 or 3.30 um, the inverter on islands of its own); contacts on part of a node with Metal1
+  over the rest (m1 over the VSS node 8 and under node 10's YB contact, p1 and q0 under their VDD nodes,
+  lines over the PMOS band); vertical Metal1 between the bands (YB's drop to node 10, the output node);
+  two GatPoly wires along the rail edges (B along VSS from MN1 to MN6, Y along VDD from MP4 to MP10).
+- Metal2, the last way: YB joins PMOS node 6, NMOS node 10 (a Metal1 drop) and the inverter's gate by a
+  Metal1 line above the signal lines. NMOS node 4 (the Set stack's top) lies under the lines of C and D,
+  which run from columns 2 and 3 to 7 and 8: a Metal1 rise from it would cut both from their second
+  column, and both edge levels are taken (B and Y). One Metal2 jumper, 0.20 x 1.855 um, from node 4's
+  contact to the YB line at 2.33 um (Cell.metal2_jumper), OBS in the LEF; every pin shape keeps
+  metal2.pin_clear 0.41 um in x from its centre (x = 1.79 um; tests/test_th34w2_layout.py).
+- Width, 15 sites against the goal of 14 (22 devices / 1.5; a row of signoff/pending): the strips span
+  6.97 um of the 7.20 um with edge.pactiv 0.11 um at each side, 6.50 um at 14 sites, so 0.47 um too much.
+  Two parts cost it. The inverter's islands stand past an Activ break at the right end, beside column 10
+  (Y), 0.89 um of strip end, Act.b and inverter source against 0.42 um for a node shared with a strip:
+  each strip's ends are its two odd-degree nodes, VSS/m1 and VDD/q0, and at the shared VSS/VDD end (column
+  1) the output would need a Metal1 line across columns 1-4, where the pads of B, C and D, the p1 line,
+  the YB line and the jumper's Via1 already take every level between the bands. Node 10 is 0.80 um: YB's
+  drop lies between A's pad on column 9 and Y's on column 10, M1.b from each. The orders were chosen by a
+  search of both bands' Euler trails and the regions that YB's Metal1 leaves to the letters (a script of
+  this build, not kept); it was not run on orders with Activ breaks inside a band.
+- Pins: B (0.48, 1.68), C (0.96, 1.68), A (2.40, 1.26), D (4.32, 2.10), Y (6.72, 1.26) um, each a
+  Metal1.pin shape with room for a Via1 on a Metal2 x track and a Metal1 y track; the LEF's PIN is that
+  shape, the rest of the net's Metal1 OBS. `make route-probe CELLS="TH34W2_1 TH23_1 TH22_1"` on the clean
+  tree of 78d93e3 (reports/route_probe.md): in rows R0 and MX among kit cells, every pin reached by a Via1,
+  0 violations under the platform's and the tech LEF's tracks.
+- Extraction (`parasitics = "rc"`): 8.377 fF of wiring and 55 resistors (signoff figure TH34W2_1.wiring_fF, the
+  same run).
+
+Timing and power (lib/, cells/TH34W2_1/TH34W2_1.v; reports/characterise_TH34W2_1.md, `make characterise` and
+`make compare` on the clean tree of 6c7df06): at tt 27 C, 96.6 ps input slew and 23.4 fF, the slowest input
+gives delays of 245.8 ps rising and 364.8 ps falling, slews of 126.8 and 120.9 ps, and energies of 8.5 and
+19.0 fJ per output edge. sg13g2_a221oi_1 through the same benches gives 338.9 and 178.9 ps, 361.2 and
+168.3 ps, and 13.9 and 1.6 fJ: TH34W2_1's rise takes 0.73 times its time and its fall 2.04 times. The kit
+cell is one inverting stage, its output rise through a PMOS stack of three; TH34W2_1 is two, and its fall is the Reset stack of four pulling YB up before the
+inverter, the slower edge; on a fall the load's charge is not counted, so the kit cell's fall energy is
+its inner nodes' alone. Input capacitance is 4.46 against 2.69 fF (greatest pin); mean leakage 183.5
+against 149.9 pW. At ss 125 C, the same entry: 383.8 and 568.7 ps against 518.4 and 276.1 ps (0.74 and
+2.06). Arcs: an input rising as the last to complete Set (the slowest side state that its search decks
+found) with Y at 0; falling as the last to leave Hold1 with the other inputs at 0 and Y at 1.
 
 ## TH22R_1 (not built)
 
