@@ -23,14 +23,14 @@ signoff/pending that holds it.
 | DR15 | the kit's N-P gap of 0.27 um cannot be drawn under the template's wells | TH23_1 keeps the template's NWell and pSD edges (no in-cell step): its NMOS channels end at 1.29 um or lower, its PMOS channels start at 2.18 um or higher; drc and abutment of TH23_1 in the same run | answered: no step drawn |
 | DR16 | GatPoly wires along the rail edges collide with gate end caps | spec/template.toml [edgewire] (0.22-0.35 um and 3.43-3.56 um; passed NMOS from 0.71 um, at most 0.73 um wide; passed PMOS to 3.07 um, at most 1.01 um) with ten checks; tests/test_template.py: each value 5 nm past its rule fails; Cell.edge_wire refuses a passed channel past them (tests/test_primitives.py); TH23_1 draws three such wires, clean in the kit's deck (drc, same run) | answered |
 | DR17 | width goals denser than the kit density they came from | TH23_1's first clean draft is 12 sites (18 devices, 1.50 a site), the target; TH34W2_1's is 15 sites (22 devices, 1.47 a site), one over its target of 14 and within ceil(22 / 1.37) = 17; signoff/clockless_bridge.toml records both areas (goals TH23_1.area_um2 at most 21.7728 um2, TH34W2_1.area_um2 at most 27.216 um2) and their ratios to sg13g2_a21o_1 and sg13g2_a221oi_1; the lock's own bounds are set at its review from these drafts | answered for TH23_1 and TH34W2_1; the lock's goals are the lock's |
-| DR18 | the Metal2 last way and the pin tracks are stated against tracks the router does not use | `make route-probe CELLS="TH34W2_1 TH23_1 TH22_1"` (reports/route_probe.md): each cell in rows R0 and MX among kit cells, 0 violations and every pin reached by a Via1 under the platform's tracks (make_tracks.tcl: Metal2 0.42 um from the die origin, the verdict) and under the tech LEF's; TH23_1's and TH34W2_1's Metal2 jumpers keep metal2.pin_clear 0.41 um in x from every pin shape (Cell.pin and Cell.metal2_jumper refuse less, tests/test_primitives.py at and 5 nm past it; tests/test_th23_layout.py, tests/test_th34w2_layout.py) | answered for the cells; the block's tracks wait for ncl_fa1 (release1:block:ncl_fa1) |
+| DR18 | the Metal2 last way and the pin tracks are stated against tracks the router does not use | `make route-probe CELLS="TH34W2_1 TH23_1 TH22_1"` (reports/route_probe.md): each cell in rows R0 and MX among kit cells, 0 violations and every pin reached by a Via1 under the platform's tracks (make_tracks.tcl: Metal2 0.42 um from the die origin, the verdict) and under the tech LEF's; TH23_1's and TH34W2_1's Metal2 jumpers keep metal2.pin_clear 0.41 um in x from every pin shape (Cell.pin and Cell.metal2_jumper refuse less, tests/test_primitives.py at and 5 nm past it; tests/test_layouts.py) | answered for the cells; the block's tracks wait for ncl_fa1 (release1:block:ncl_fa1) |
 | case 1 | stacked or mirrored shifters break NW.b and TGO.e | template checks; the plan's numbers fail them in tests/test_template.py | template: answered; DRC pending review:case1_shifter_stack |
 | case 2 | ISO raised during traffic repeats a token | rule in spec/cells.md; stop-and-restart case of the handshake bench | pending: review:case2_iso_stop |
 | case 3 | the flow may buffer 3.3 V outputs with 1.2 V cells | rule in spec/cells.md; routed-netlist check | pending: review:case3_hv_buffers |
 | W1 | the first template put the NMOS band at y = 0.40 um and the PMOS band to 3.38 um, closer than pSD.j and pSD.i (0.30 um) allow; the kit's deck found it on TH22_1 | spec/template.toml checks on pSD.i and pSD.j; tests/test_template.py cases 5 nm past them | answered |
 | W2 | two contacts in a node 0.65 um wide are 0.11 um apart (Cnt.b 0.18 um); found by the kit's deck | TH22_1 uses one contact column in such nodes; signoff drc | answered |
 | W3 | the first LEF carried no antenna gate or diffusion areas, which the flow's repair_antennas reads | the LEF writer gives ANTENNAGATEAREA of inputs and ANTENNADIFFAREA of outputs from the GDS; tests/test_lef.py compares TH22_1's with a sum over its schematic's devices (14-device gate: 0.2990 and 0.6324 um2; 18-device gate before it: 0.5616 and 0.6324 um2) | answered |
-| W4 | the first 8-site draw kept P+ Activ 0.105 um (edge.activ) from the sides, so the pSD that reaches 0.07 um past them enclosed it by 0.175 um (pSD.c 0.18); found by the kit's deck | edge.pactiv = pSD.c - psd.x_ext = 0.11 um in spec/template.toml with its checks; tests/test_template.py: 0.105 um fails pSD.c; tests/test_th22_layout.py: TH22_1's Activ keeps it; signoff drc | answered |
+| W4 | the first 8-site draw kept P+ Activ 0.105 um (edge.activ) from the sides, so the pSD that reaches 0.07 um past them enclosed it by 0.175 um (pSD.c 0.18); found by the kit's deck | edge.pactiv = pSD.c - psd.x_ext = 0.11 um in spec/template.toml with its checks; tests/test_template.py: 0.105 um fails pSD.c; tests/test_layouts.py: the Activ of TH22_1, TH23_1 and TH34W2_1 keeps it; signoff drc | answered |
 | W5 | the thesis's 12-device TH22 (Hold as (A + B).Y) was the plan's gate, but in one strip its single YB node must be joined across the channel that A, B or m cross | the argument in spec/cells.md (TH22_1) and the sweep's site figure for it (a diffusion break: 9 sites at the least, no plan drawn); TH22_1 is the 14-device gate with Hold as two series pairs | answered by reasoning, no 12-device layout drawn |
 | W6 | the 8-site TH22_1 is slower than the 18-device gate by more than the bound first stated (1.10 x): 1.193 x its slower edge at tt 4 fF, 1.184 x at tt 20 fF, 1.176 x at ss 4 fF, 1.174 x at ss 20 fF (schematic netlists); the first review's probe (within 8%) was of the 12-device gate, which reaches 1.081 x | reports/sizing_TH22_1.md, column 'within 1.10' for every point; the criterion in spec/cells.md takes area first for a _1 cell | stated; a faster TH22 is release2:cell:TH22_4 |
 | W7 | leakage read from a transient did not settle: 30 ns after the last edge, a hold state of TH22_1 read up to 8 times its operating point (1,055 against 136 pW, tt, A=1 B=0 Y=0, in a run of the characteriser's first pins deck during this build, before e281bd9, against an .op of the same netlist), a slow node charging through subthreshold current | leakage at the DC operating point of every stable state (decks.py); tests/test_characterise.py compares the forced state A=B=1 with a plain .op deck within 1 % | answered |

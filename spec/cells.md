@@ -193,7 +193,7 @@ sg13g2_stdcell.lef): TH23_1 is 1.71 times its area, for 18 devices against 8.
   networks were not all drawn. One Metal2 jumper, 0.20 x 1.825 um, from
   the node's contact to the YB level at 1.28 um, a Via1 at each end (Cell.metal2_jumper); its Metal2 and
   Via1 are OBS in the LEF, and every pin shape keeps metal2.pin_clear 0.41 um in x from its centre
-  (x = 3.375 um; tests/test_th23_layout.py).
+  (x = 3.375 um; tests/test_layouts.py).
 - Pins: Y (0.48, 2.10), B (1.44, 2.10), A (4.32, 2.10), C (5.28, 2.10) um, each a Metal1.pin shape with room
   for a Via1 on a Metal2 x track and a Metal1 y track; the LEF's PIN is that shape (the rest of the net's
   Metal1 is OBS, as the kit's LEF gives part of a net as its pin). `make route-probe CELLS="TH34W2_1 TH23_1
@@ -271,7 +271,7 @@ sg13g2_a221oi_1, 8 sites, 3.84 x 3.78 um = 14.515 um2 (SIZE in the kit's sg13g2_
   which run from columns 2 and 3 to 7 and 8: a Metal1 rise from it would cut both from their second
   column, and both edge levels are taken (B and Y). One Metal2 jumper, 0.20 x 1.855 um, from node 4's
   contact to the YB line at 2.33 um (Cell.metal2_jumper), OBS in the LEF; every pin shape keeps
-  metal2.pin_clear 0.41 um in x from its centre (x = 1.79 um; tests/test_th34w2_layout.py).
+  metal2.pin_clear 0.41 um in x from its centre (x = 1.79 um; tests/test_layouts.py).
 - Width, 15 sites against the goal of 14 (22 devices / 1.5; a row of signoff/pending): the strips span
   6.97 um of the 7.20 um with edge.pactiv 0.11 um at each side, 6.50 um at 14 sites, so 0.47 um too much.
   Two parts cost it. The inverter's islands stand past an Activ break at the right end, beside column 10
