@@ -181,6 +181,19 @@ def test_search_delays_pairs_each_side_state_with_its_two_corners():
 # ---------------------------------------------------------------------------------------------------------
 # Decks
 
+def test_kit_cell_decks_run_longer_than_library_cells():
+    """A kit cell's deck runs KIT_SETTLE_NS (12 ns) after its slowest ramp, the library's SETTLE_NS (6 ns): at
+    6 ns sg13g2_a221oi_1's rise at ss, 2.5074 ns and 0.3 pF, had not reached 80 % (review row W21). The kit
+    cell's grid deck at ss stops 6 ns later after its ramp than the library cell's."""
+    from clockless_bridge.characterise.logic import spec as cell_spec
+
+    kit = cell_spec("sg13g2_and2_1")
+    kd = dk.plan(kit, CORNERS["ss"], "grid", "k", dk.grid_copies(candidates(kit, "A")["rise"][0]))
+    ld = dk.plan(TH22, CORNERS["ss"], "grid", "g", dk.grid_copies(candidates(TH22, "A")["rise"][0]))
+    assert dk.settle_ns(kit) == dk.KIT_SETTLE_NS == 12.0 and dk.settle_ns(TH22) == dk.SETTLE_NS == 6.0
+    assert math.isclose(kd.tstop_ns - kd.t0_ns, 2.5074 / 0.6 + 12.0)
+    assert math.isclose(ld.tstop_ns - ld.t0_ns, 2.5074 / 0.6 + 6.0)
+
 def test_grid_deck_is_one_run_of_49_copies_with_own_supplies():
     cand = candidates(TH22, "A")["rise"][0]
     d = dk.plan(TH22, CORNERS["ss"], "grid", "g", dk.grid_copies(cand))
@@ -193,9 +206,9 @@ def test_grid_deck_is_one_run_of_49_copies_with_own_supplies():
     assert "set num_threads=1" in text
     assert text.count("\ntran ") == 1
     # B rises at 1 ns (the sequence 00 -> 01), A's edge starts at T0 = 5 ns; the full ramp of 96.6 ps is
-    # 161 ps; the stop is T0 + 2.5074 / 0.6 + 12 ns (SETTLE_NS).
+    # 161 ps; the stop is T0 + 2.5074 / 0.6 + 6 ns (SETTLE_NS, a library cell).
     assert d.t0_ns == 5.0
-    assert math.isclose(d.tstop_ns, 5.0 + 2.5074 / 0.6 + 12.0)
+    assert math.isclose(d.tstop_ns, 5.0 + 2.5074 / 0.6 + 6.0)
     assert "vin_a_1_1 a_1_1 0 pwl(0n 0 5n 0 5.161n 1.08)" in text
     assert "vin_b_1_1 b_1_1 0 pwl(0n 0 1n 0 1.031n 1.08)" in text
 

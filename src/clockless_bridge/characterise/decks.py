@@ -24,7 +24,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from clockless_bridge.characterise.logic import Candidate, CellSpec, sequence_to
+from clockless_bridge.characterise.logic import KIT_CELLS, Candidate, CellSpec, sequence_to
 from clockless_bridge.characterise.model import Corner, ModelError
 
 # The kit's grid (sg13g2_stdcell_typ_1p20V_25C.lib, template TIMING_DELAY_7x7ds1): 20-80 % slew in ns and
@@ -37,7 +37,9 @@ PIN_ENTRY = (1, 1)
 T_FIRST_NS = 1.0        # first change of a copy's sequence
 PREP_NS = 4.0           # between changes of the sequence (checked: the output rests at its rail at T0)
 PREP_RAMP_NS = 0.031    # full ramp of a sequence's edges: the grid's least slew, 18.6 ps / 0.6
-SETTLE_NS = 12.0        # after the slowest measured ramp ends, before the run stops (6.0 left sg13g2_a221oi_1's rise at ss, 0.3 pF, unfinished)
+SETTLE_NS = 6.0         # after the slowest measured ramp ends, before the run stops (a library cell's deck)
+KIT_SETTLE_NS = 12.0    # the same for a kit cell of `make compare`: at 6 ns sg13g2_a221oi_1's rise at ss,
+                        # 2.5074 ns and 0.3 pF, had not reached 80 % (review row W21)
 TRAN_STEP_NS = 0.01     # tran's print step
 TRAN_MAX_NS = 0.01      # tran's largest internal step
 MAX_POINTS = 3000       # time points a run, at most (design review DR7)
@@ -71,6 +73,12 @@ def full_ramp_ns(slew_ns: float) -> float:
     return slew_ns / 0.6
 
 
+def settle_ns(cell: CellSpec) -> float:
+    """How long a deck of `cell` runs after its slowest input ramp ends: KIT_SETTLE_NS for a kit cell
+    characterised for the comparison, SETTLE_NS for the library's own."""
+    return KIT_SETTLE_NS if cell.name in KIT_CELLS else SETTLE_NS
+
+
 def plan(cell: CellSpec, corner: Corner, kind: str, name: str, copies: list[Copy]) -> Deck:
     if not copies:
         raise ModelError(f"{name}: a deck with no copy")
@@ -80,7 +88,7 @@ def plan(cell: CellSpec, corner: Corner, kind: str, name: str, copies: list[Copy
     k = max(len(sequence_to(cell, c.cand.vec0, c.cand.y0)) - 1 for c in copies)
     t0 = T_FIRST_NS + k * PREP_NS
     edges = [c for c in copies if c.cand.in_edge != "none"]
-    tstop = t0 + max((full_ramp_ns(SLEWS_NS[c.i]) for c in edges), default=0.0) + SETTLE_NS
+    tstop = t0 + max((full_ramp_ns(SLEWS_NS[c.i]) for c in edges), default=0.0) + settle_ns(cell)
     return Deck(name, cell, corner, kind, tuple(copies), t0, tstop)
 
 
@@ -139,7 +147,7 @@ def meas_lines(d: Deck, cp: Copy) -> list[str]:
     ramp_end = t0 + full_ramp_ns(SLEWS_NS[cp.i])
     if d.kind == "pins":
         lines.append(f".meas tran qin_{k} integ i(vin_{cp.cand.pin.lower()}_{k}) from={t0:.6g}n "
-                     f"to={ramp_end + SETTLE_NS:.6g}n")
+                     f"to={ramp_end + settle_ns(d.cell):.6g}n")
         return lines
     ie, oe = cp.cand.in_edge, cp.cand.out_edge()
     half = f"{vdd / 2:.6g}"
