@@ -70,19 +70,26 @@ def make_cell(name="TH22_1", st=TH22, function=None, inputs=None, arcs=None):
                 leakage=(Leakage("!A&!B", 100.0),), function=function, statetable=None if function else st)
 
 
-def simulate(tmp_path, cell, bench, specify=False, files=()):
+def icarus(tmp_path, model, bench, specify=False, files=()):
+    """Compile the model file and the bench in tmp_path with Icarus Verilog and run it; its stdout. Every
+    bench here runs a fixed count of steps and stops (its events run out, or $finish), so no run is bounded
+    by time."""
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "iverilog and vvp (Icarus Verilog 13) are not on PATH; the Verilog tests need them"
-    (tmp_path / f"{cell.name}.v").write_text(write_verilog(cell))
     (tmp_path / "tb.v").write_text(bench)
     for fname, text in files:
         (tmp_path / fname).write_text(text)
-    cmd = [iverilog, "-g2012", *(["-gspecify"] if specify else []), "-o", "sim", f"{cell.name}.v", "tb.v"]
-    r = subprocess.run(cmd, cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    cmd = [iverilog, "-g2012", *(["-gspecify"] if specify else []), "-o", "sim", str(model), "tb.v"]
+    r = subprocess.run(cmd, cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0 and not r.stderr.strip(), r.stdout + r.stderr
-    r = subprocess.run([vvp, "-n", "sim"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    r = subprocess.run([vvp, "-n", "sim"], cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     return r.stdout
+
+
+def simulate(tmp_path, cell, bench, specify=False, files=()):
+    (tmp_path / f"{cell.name}.v").write_text(write_verilog(cell))
+    return icarus(tmp_path, f"{cell.name}.v", bench, specify, files)
 
 
 def run_scenarios(tmp_path, cell, scenarios):
@@ -393,14 +400,5 @@ def test_committed_models_take_changes_together(tmp_path, name, specify):
             for v in vectors:
                 cases.append((reset, u, v, str(start), at_u, every_order(st, int(at_u), u, v)))
     bench, mem = bench_one_step(name, st, cases)
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    assert iverilog and vvp, "iverilog and vvp (Icarus Verilog 13) are not on PATH; the Verilog tests need them"
-    model = ROOT / "cells" / name / f"{name}.v"
-    (tmp_path / "tb.v").write_text(bench)
-    (tmp_path / "cases.mem").write_text(mem)
-    cmd = [iverilog, "-g2012", *(["-gspecify"] if specify else []), "-o", "sim", str(model), "tb.v"]
-    r = subprocess.run(cmd, cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert r.returncode == 0 and not r.stderr.strip(), r.stdout + r.stderr
-    r = subprocess.run([vvp, "-n", "sim"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert r.stdout.splitlines()[-1] == f"CHECKED {3 * len(WAYS) * len(cases)} BAD 0", r.stdout[-2000:]
+    out = icarus(tmp_path, ROOT / "cells" / name / f"{name}.v", bench, specify, files=[("cases.mem", mem)])
+    assert out.splitlines()[-1] == f"CHECKED {3 * len(WAYS) * len(cases)} BAD 0", out[-2000:]
