@@ -38,7 +38,7 @@ signoff/pending that holds it.
 | W9 | leakage first counted the supply only; at tt the inputs' gate current is a third of the cell's power with A = B = 1 (77.6 pW from the supply in the first Liberty, 125.4 pW from all sources in signoff's arcs run on it, both during this build, before e281bd9; the committed Liberty gives 125.446 pW) | leakage is the power from the supply and every input; tests/test_characterise.py fails if the inputs are left out | answered |
 | W10 | with ngspice's largest step at 50 ps, TH22_1's rise slew at 96.6 ps and 23.4 fF read 118.0 ps against 113.3 ps at a 1 ps fixed step (4 %, most of arcs' 5 %), in tests/test_characterise.py's second-simulation test run during this build, before e281bd9 | largest step 10 ps; tests/test_characterise.py holds delay and slew of both edges within 1 ps or 1 % of a second simulation at 1 ps (the same test's figures at 10 ps, printed in a run during this build: within 0.3 ps) | answered |
 | W11 | the kit comparison is unequal: `signoff extract` of a kit cell is C-only, TH22_1's netlist has wire R and C | reports/characterise_TH22_1.md says so in its header; the kit's own tables of sg13g2_and2_1 at 25 C lie 7 to 11 % above this bench's at the two smallest entries, slower input (171.4 against 159.7 ps rising and 155.0 against 142.9 ps falling at 96.6 ps, 23.4 fF) | stated, not closed |
-| W12 | the Verilog UDP took two inputs that change in one time step one after the other, in the order the simulator delivered them (TH22 A B 01 -> 10 from 0: 1 with A first, 0 with B first); in the transistors that is a race | the model takes the changes of one time step together: the state every order of them gives, each vector between settling through the statetable, x where two orders differ (TH22 01 -> 10: x); test_verilog.py::test_changes_in_one_time_step, every pair of vectors from state 0 and 1 of a TH22 and a TH23, four ways of driving, 384 and 1536 checks, 0 mismatches (the UDP model: 16 and 72); test_th22_opposite_changes_give_x; test_committed_models_take_changes_together: the committed cells/TH22_1/TH22_1.v and cells/TH23_1/TH23_1.v over every pair from both states, four ways, with and without the specify delays | answered |
+| W12 | the Verilog UDP took two inputs that change in one time step one after the other, in the order the simulator delivered them (TH22 A B 01 -> 10 from 0: 1 with A first, 0 with B first); in the transistors that is a race | the model takes the changes of one time step together: the state every order of them gives, each vector between settling through the statetable, x where two orders differ (TH22 01 -> 10: x); test_verilog.py::test_changes_in_one_time_step, every pair of vectors from state 0 and 1 of a TH22 and a TH23, four ways of driving, 384 and 1536 checks, 0 mismatches (the UDP model: 16 and 72); test_th22_opposite_changes_give_x; test_committed_models_take_changes_together: the committed cells/TH22_1/TH22_1.v, cells/TH23_1/TH23_1.v and cells/TH34W2_1/TH34W2_1.v over every pair from both states, four ways, with and without the specify delays | answered |
 | W13 | the single-height template gives six Metal1 levels between the bands (0.94 to 2.64 um at 0.34 um), and only Metal1 carries signals; TH22_1's wiring fits, TH23's and TH34W2's separate Set and Hold networks do not: in the planner's model none of 558, 2,688 and 2,664 TH23 orders and none of 864 TH34W2 orders (Table 7's optimised networks) routes on them | the layout study in spec/cells.md (a planner run during that build, removed since) | answered by DR14: the kit's ways replace the six-level model; TH23_1 drawn (the planner removed) |
 | W14 | a pin on the 0.42 um row grid is 0.21 um tall and reaches within 0.135 to 0.175 um of the next Metal1 level, so it needs a free neighbour level; a dense cell can route every net and still have no place for a pin | TH23_1's pins sit where their neighbour levels are free: B's pin at 2.10 um with Y's level lowered to 1.655 um beside it, A's and C's at their drops (spec/cells.md, TH23_1) | answered for TH23_1: every pin shape M1.b clear of the other nets' Metal1 in the kit's deck (drc), every pin reached in the route probe (DR18) |
 | W15 | the LEF gave a port all of its net's Metal1, so a router's Via1 could land anywhere on it; with a Metal2 jumper in the cell DR18's clearance cannot hold for a net that crosses under it (TH23_1's Y, A and C do) | the LEF writer gives a port's PIN as its Metal1.pin shapes and the rest of its Metal1 as OBS, as the kit's LEF does (sg13g2_sdfbbp_1's RESET_B); tests/test_lef.py; signoff's lef check on TH22_1 and TH23_1; the route probe reaches every pin | answered |
@@ -47,6 +47,7 @@ signoff/pending that holds it.
 | W18 | the route probe judged "every pin reached" over the pins its summary listed: a project instance whose pin lines were missing passed; and a non-number in a count field stopped the driver with a traceback, writing no verdict (both found by its first tests) | the verdict takes each signal PIN of the cell's LEF in each row, and the summary's count fields are parsed (a non-number is an unparsed line); tests/test_route_probe.py, on a real run's files cut down (tests/cases/route_probe) | answered |
 | W19 | TH34W2_1 is 15 sites, one over its 14-site target: each band's strip runs between its network's two odd-degree nodes (VSS and m1, VDD and q0), so the inverter shares no rail node at the end beside Y's column and stands on its own islands past an Activ break; node 10 is 0.80 um for YB's drop between two pads | spec/cells.md, TH34W2_1 (the width accounting); the goal TH34W2_1.area_um2 holds the draft at 27.216 um2 | pending: release1:area:TH34W2_1 |
 | W20 | TH34W2_1's Reset is a stack of four at 1.01 um (the widest PMOS an edge wire passes), not the sweep's 1.12 um, and its Set stack B.C.D has three devices; no sweep of its own networks was run | spec/cells.md, TH34W2_1; its figures beside sg13g2_a221oi_1 (reports/characterise_TH34W2_1.md) | stated |
-| W21 | the characteriser stopped each run 6 ns after the slowest input ramp: sg13g2_a221oi_1's output rise at ss, 2.5074 ns and 0.3 pF had not reached 80 % ("trig(TARG) out of interval" in `make compare`) | SETTLE_NS 12 ns (src/clockless_bridge/characterise/decks.py); the run's time points stay under the limit (at most 2,562 of 3,000 in `make characterise` on the tree of 6c7df06, 17.2 min on 8 slots against 11.0 min at 6 ns); the measurement still fails loudly where an edge does not finish | answered |
+| W21 | the characteriser stopped each run 6 ns after the slowest input ramp: sg13g2_a221oi_1's output rise at ss, 2.5074 ns and 0.3 pF had not reached 80 % ("trig(TARG) out of interval" in `make compare`); 0cfdcb5 stretched every deck to 12 ns, which made `make characterise` of the three cells 17.2 min wall and 96.8 min of ngspice | a kit cell's deck runs 12 ns (KIT_SETTLE_NS), the library's 6 ns (SETTLE_NS), src/clockless_bridge/characterise/decks.py; tests/test_characterise.py holds both stops; `make characterise` on the tree of e8f44df: 12.5 min wall, 73.1 min of ngspice, at most 1,962 time points a run; `make compare` on d95e7e2 runs the kit cells through; a measurement still fails loudly where an edge does not finish | answered; the stop's effect on energy is W24 |
 | W22 | an output edge's energy (supply less leakage and the load's C V^2) can be below 0: sg13g2_a221oi_1's rise at ss, 2507.4 ps and 300 fF read -21.3 fJ (reports/characterise_TH34W2_1.md), and `make compare` stopped on the ratio | compare.energy_ratio gives no ratio there and says so in the row; tests/test_compare.py (-21.3, 0 and 0.1 fJ; a figure that is no number stops the report) | answered |
 | W23 | the fault patch of th34w2_weight_swap applies by line numbers to cells/TH34W2_1/layout.py: an edit that moves those lines makes `patch` fail, which signoff's faults check counts as no catch, so CI fails until the patch is remade | stated here and in the patch's header | stated: remake the patch with each edit of TH34W2_1's pins |
+| W24 | an output rise's energy at the grid's last entry depends on the stop: at ss, 2507.4 ps and 300 fF, TH23_1 and TH34W2_1 read 5.4 fJ with the 6 ns stop (`make compare` on d95e7e2) and 7.0 and 7.1 fJ with 12 ns (on 6c7df06); at tt and every other entry reported they move by at most 0.1 fJ. The supply charge still flowing at the stop is not counted while the load's full C VDD^2 is taken off | nothing yet: the figures stand in reports/characterise_TH23_1.md and characterise_TH34W2_1.md as committed in 78d93e3 (12 ns) and after d95e7e2 (6 ns); subtracting C VDD (the measured end level less the start) instead of C VDD^2 would take the stop out of the figure | stated, not closed |

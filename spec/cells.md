@@ -45,10 +45,11 @@ Verilog 13.0, blocking assignments in the two orders). Test test_changes_in_one_
 (u, v) from state 0 and 1, 32 cases for TH22 and 128 for TH23, each driven four ways (blocking
 assignments first input first, last input first, one always block per input, one continuous assign per
 input), 384 and 1536 checks, 0 mismatches; the earlier model had 16 and 72 mismatches on the same
-checks (Icarus Verilog 13.0; the earlier model's count from a run on a copy during this build). The committed models of TH22_1 and
-TH23_1 pass the same cases from their own statetables, with and without their specify delays
-(test_committed_models_take_changes_together, 4 cases; tests/test_verilog.py passes whole, 31 cases,
-in `make test` of `.ci/run` on a clean clone of 4927630). Sign-off's logic item drives one
+checks (Icarus Verilog 13.0; the earlier model's count from a run on a copy during this build). The committed
+models of TH22_1, TH23_1 and TH34W2_1 pass the same cases from their own statetables, with and without their
+specify delays (test_committed_models_take_changes_together, 6 cases, TH34W2_1's 512 pairs of vectors
+driven four ways; tests/test_verilog.py passes whole, 33 cases, in `make test` of `.ci/run` on a clean
+clone of 91592f8). Sign-off's logic item drives one
 input at a time: TH22_1 tt and ss, Liberty and Verilog, 19 steps agree each (signoff run --only logic).
 
 ## TH22_1
@@ -202,10 +203,10 @@ sg13g2_stdcell.lef): TH23_1 is 1.71 times its area, for 18 devices against 8.
   0.42 um from the die origin, which a block uses) and under the tech LEF's.
 - Extraction (`parasitics = "rc"`): 6.720 fF of wiring (signoff figure TH23_1.wiring_fF, the same run).
 
-Timing and power (lib/, cells/TH23_1/TH23_1.v; reports/characterise_TH23_1.md, `make characterise` and
-`make compare` on the clean tree of 6c7df06): at tt 27 C, 96.6 ps input slew and 23.4 fF, the slowest
-input gives delays of 221.1 ps rising and 251.3 ps falling, slews of 125.0 and 109.0 ps, and energies of
-8.7 and 16.6 fJ per output edge. sg13g2_a21o_1 through the same benches gives 173.8 and
+Timing and power (lib/, cells/TH23_1/TH23_1.v; reports/characterise_TH23_1.md, `make characterise` on the
+tree of e8f44df and `make compare` on the clean tree of d95e7e2): at tt 27 C, 96.6 ps input slew and
+23.4 fF, the slowest input gives delays of 221.1 ps rising and 251.3 ps falling, slews of 125.0 and
+109.0 ps, and energies of 8.8 and 16.6 fJ per output edge. sg13g2_a21o_1 through the same benches gives 173.8 and
 181.1 ps, 106.0 and 84.9 ps, and 5.0 and 11.2 fJ: TH23_1 is 1.27 and 1.39 times slower, its fall (the
 Reset stack of three) the slower edge. Input capacitance is 4.20 against 2.76 fF (greatest pin); mean
 leakage 168.3 against 152.4 pW. At ss 125 C, the same entry: 337.7 and 387.8 ps against 260.7 and 273.3 ps
@@ -229,7 +230,7 @@ row 13. The full adder's sum gate: A takes the carry's other rail (architecture 
 Set = AB + AC + AD + BCD, Hold1 = A + B + C + D, Reset = A'B'C'D',
 Hold0 = (A' + B')(A' + C')(A' + D')(B' + C' + D') = A'(B' + C' + D') + B'C'D'. Set + Hold1.Y is "A, Y of
 weight 2 and B, C, D of weight 1 sum to 3 or more", drawn as B.C.D + Y.A + (A + Y)(B + C + D) (10 devices;
-Table 7's optimised columns read ABCD + (A + B + C + D)Z on this row, as on every row from 8 on in the
+Table 7's optimised columns read ABCD + (A + B + C + D)Z on this row, as on every row from 9 to 27 of the
 reference text, so the networks are written from the weighted sum); Reset + Hold0.Y' is the complement, "the same weights of the inverted inputs sum to 5 or
 more", drawn as A'.Y'.(B' + C' + D') + B'.C'.D'.(A' + Y') (10 devices), whose Reset path is one series stack
 B'.C'.D'.A'. With the inverter: 22 devices, Table 7's count for the row (cells/TH34W2_1/TH34W2_1.cdl; each
@@ -290,10 +291,10 @@ sg13g2_a221oi_1, 8 sites, 3.84 x 3.78 um = 14.515 um2 (SIZE in the kit's sg13g2_
 - Extraction (`parasitics = "rc"`): 8.377 fF of wiring and 55 resistors (signoff figure TH34W2_1.wiring_fF, the
   same run).
 
-Timing and power (lib/, cells/TH34W2_1/TH34W2_1.v; reports/characterise_TH34W2_1.md, `make characterise` and
-`make compare` on the clean tree of 6c7df06): at tt 27 C, 96.6 ps input slew and 23.4 fF, the slowest input
-gives delays of 245.8 ps rising and 364.8 ps falling, slews of 126.8 and 120.9 ps, and energies of 8.5 and
-19.0 fJ per output edge. sg13g2_a221oi_1 through the same benches gives 338.9 and 178.9 ps, 361.2 and
+Timing and power (lib/, cells/TH34W2_1/TH34W2_1.v; reports/characterise_TH34W2_1.md, `make characterise` on
+the tree of e8f44df and `make compare` on the clean tree of d95e7e2): at tt 27 C, 96.6 ps input slew and
+23.4 fF, the slowest input gives delays of 245.8 ps rising and 364.8 ps falling, slews of 126.8 and
+120.9 ps, and energies of 8.6 and 19.0 fJ per output edge. sg13g2_a221oi_1 through the same benches gives 338.9 and 178.9 ps, 361.2 and
 168.3 ps, and 13.9 and 1.6 fJ: TH34W2_1's rise takes 0.73 times its time and its fall 2.04 times. The kit
 cell is one inverting stage, its output rise through a PMOS stack of three; TH34W2_1 is two, and its fall is the Reset stack of four pulling YB up before the
 inverter, the slower edge; on a fall the load's charge is not counted, so the kit cell's fall energy is
