@@ -11,7 +11,7 @@ signoff/pending that holds it.
 | DR3 | nothing checks voltages across devices | own device-voltage check and its fault | pending: release1:device_voltage, release1:fault:thin_pmos_vddh |
 | DR4 | the hysteresis stream tests races | hysteresis streams, falling inputs first | pending: release1:hysteresis |
 | DR5 | double-height template leaves no place for the 3.3 V well | spec/template.toml section double and its checks (tests/test_template.py); DRC and abutment of LSUP_DR_1 | template: answered; cell: pending release1:cell:LSUP_DR_1 |
-| DR6 | CI cannot meet 60 minutes on 2 cores | .ci/run prints each stage's count and minutes | answered for the stages built so far: .ci/run on a clean clone of c8278c1 took 3.2 min on 8 cores and 6.6 min under `taskset -c 0,1` (install 0.6 and 0.6, test 0.4 and 0.7, views with extraction 0.8 and 0.7, characterise 1.2 and 3.8, signoff run 0.2 and 0.8 min). A TH22_1 deck costs 0.8 min of ngspice (10 decks, 8.2 min); the architecture's ~120 decks of release 1 at that cost are ~100 min of ngspice, ~50 min on 2 cores: near the bar, measured again as cells land |
+| DR6 | CI cannot meet 60 minutes on 2 cores | .ci/run prints each stage's count and minutes | answered for the stages built so far: .ci/run on a clean clone of c8278c1 took 3.2 min on 8 cores and 6.6 min under `taskset -c 0,1` (install 0.6 and 0.6, test 0.4 and 0.7, views with extraction 0.8 and 0.7, characterise 1.2 and 3.8, signoff run 0.2 and 0.8 min). A TH22_1 deck costs 0.8 min of ngspice (10 decks, 8.2 min); the architecture's ~120 decks of release 1 at that cost are ~100 min of ngspice, ~50 min on 2 cores: near the bar, measured again as cells land. With three cells, .ci/run on a clean clone of 4641687 took 15.8 min on 8 cores (install 0.4, test 0.6, views 0.6, characterise 12.8, route probe 0.1, signoff 1.1 min); its characterisation is 56 decks and 73.3 min of ngspice, at least 36.7 min on 2 slots, not run on 2 cores in this build |
 | DR7 | characterisation grid unbounded, threads oversubscribed | the characteriser (src/clockless_bridge/characterise): the kit's 7 x 7 grid; one deck per arc and corner holds its 49 points; every run's count of time points is checked against 3,000 (tests/test_characterise.py: 3,000 passes, 3,001 fails); one ngspice thread a run, one pool of nproc slots; the `characterise` stage line of .ci/run. `make characterise` on e281bd9: 5 decks a corner, at most 1,556 time points a run, 4.1 min of ngspice a corner, 1.2 min wall on 8 slots | answered |
 | DR8 | hold-only windows seen from one start state | hysteresis report coverage | pending: release1:hysteresis |
 | DR9 | fault entries re-run whole checks | `make layout CELLS=...` remakes one cell; each fault names one CHECK:ITEM: th34w2_weight_swap (tests/faults/th34w2_weight_swap.patch, A and B swapped in TH34W2_1's schematic and layout.py) has build `make layout CELLS=TH34W2_1` and fails `logic:TH34W2_1/tt/liberty/Y`; signoff's faults check catches it (20 of 144 steps differ; 60 s in the signoff stage of `.ci/run` on a clean clone of b80125f) | answered for the faults built; the other faults pending: release1:fault:* |
