@@ -12,6 +12,10 @@
 #                         (build/char_kit); writes reports/characterise_CELL.md, one a pair of PAIRS
 #   make spec             spec/template.md from spec/template.toml
 #   make signoff          signoff run signoff/clockless_bridge.toml, whole
+#   make hysteresis [CELLS=] [J=]  the hysteresis proof (src/clockless_bridge/hysteresis.py): every sequence of 1 to 4
+#                         vectors on the Verilog models, and one covering stream a gate and corner on
+#                         build/extracted/CELL.spice (after `make extract`), under build/hysteresis; writes
+#                         HYSTERESIS_REPORT (default reports/hysteresis.md); without CELLS, every gate
 #   make sizing [J=]      reports/sizing_TH22_1.md: the TH22 sizing sweep, ngspice in build/sizing (J= fewer slots)
 #   make route-probe [CELLS=]  reports/route_probe.md: CELLS in rows R0 and MX among sg13g2_inv_1 and sg13g2_and2_1,
 #                         routed by OpenROAD (Metal2-Metal5) under build/route_probe; ROUTE_PROBE_THREADS= (default nproc)
@@ -24,7 +28,7 @@ CELLS ?= TH22_1
 CONFIG := signoff/clockless_bridge.toml
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all tools setup spec layout lef views extract characterise compare signoff test sizing route-probe
+.PHONY: all tools setup spec layout lef views extract characterise compare signoff test sizing route-probe hysteresis
 
 all: signoff
 
@@ -76,6 +80,13 @@ signoff: tools
 test: setup
 	python3 src/clockless_bridge/tools.py ngspice iverilog
 	$(PY) -m pytest -q
+
+HYSTERESIS_REPORT ?= reports/hysteresis.md
+HYST_CELLS = $(if $(filter command line,$(origin CELLS)),$(CELLS))
+hysteresis: setup
+	python3 src/clockless_bridge/tools.py ngspice iverilog
+	$(PY) -m clockless_bridge.hysteresis $(HYST_CELLS) $(if $(J),-j $(J)) --report $(HYSTERESIS_REPORT) \
+	  --run '`make hysteresis$(if $(HYST_CELLS), CELLS="$(HYST_CELLS)")`'
 
 sizing: setup
 	$(PY) -m clockless_bridge.sizing $(if $(J),-j $(J))

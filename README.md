@@ -14,10 +14,14 @@ reports/sizing_TH22_1.md), TH23_1 (2 of 3 with hysteresis, 18 devices in 12 site
 A of weight 2, the full adder's sum gate, 22 devices in 15 sites, one over its 14-site goal: a row of
 signoff/pending) are drawn and characterised; TH23_1 and TH34W2_1 use the kit's wiring ways and one Metal2
 jumper each (architecture section 4). All three pass signoff's drc, abutment (with kit cells, every flip),
-lvs, pex (with wire resistance), lef, original, liberty, logic (tt and ss), arcs, rebuilt and goals checks,
-the fault of TH34W2_1's weight-2 input swapped is caught, and the route probe reaches every pin. The run
-ends SIGNOFF OPEN on its routed check: no block is placed and routed yet. Every other cell, the block
-ncl_fa1 and the studies are rows of signoff/pending.
+lvs, pex (with wire resistance), lef, original, liberty, logic (tt and ss), arcs, rebuilt, goals and the
+keeper_hold row (every hold state held 100 us at ss), and the route probe reaches every pin. The hysteresis
+proof (`make hysteresis`, reports/hysteresis.md) finds the three gates' Verilog models and extracted
+netlists at tt and ss equal to the reference model on every pair of its covering streams. Five faults are
+caught: TH34W2_1's weight-2 input swapped, TH22_1's keeper cut (by logic and by the hysteresis run), the cut
+in the layout alone (by lvs) and its Hold devices removed (by keeper_hold). The run ends SIGNOFF OPEN on its
+routed check: no block is placed and routed yet. Every other cell, the block ncl_fa1 and the studies are
+rows of signoff/pending.
 
 ## Two commands
 
@@ -41,19 +45,22 @@ run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time
 CELLS="TH34W2_1 TH23_1 TH22_1"` (OpenROAD places the cells in rows R0 and MX among sg13g2_inv_1 and sg13g2_and2_1
 and routes every pin from Metal2 under the platform's and the tech LEF's tracks, under build/route_probe;
 passes only with 0 detailed_route violations, no open net and every pin reached; writes
-reports/route_probe.md).
+reports/route_probe.md), `make hysteresis` (after `make extract`: the hysteresis proof of every gate, or of
+CELLS=, on the Verilog models and the extracted netlists, under build/hysteresis; writes
+reports/hysteresis.md, or HYSTERESIS_REPORT=).
 
 ## Tools it needs
 
 - `signoff`, the project's sign-off (on PATH; never edited or wrapped by the project).
 - KLayout (the kit's DRC deck, and the klayout Python module for the LEF writer), OpenROAD (the route
   probe, on the platform ihp-sg13g2 of OpenROAD-flow-scripts under $FLOW_HOME), Magic and Netgen
-  (extraction and LVS, run by signoff), ngspice 45 (characterisation, benches), Icarus Verilog 13 (the
-  tests of the Verilog models).
+  (extraction and LVS, run by signoff), ngspice 45 (characterisation, benches, the hysteresis streams),
+  Icarus Verilog 13 (the tests of the Verilog models and the hysteresis proof).
 - The kit ihp-sg13g2 under $PDK_ROOT.
 - The image's pyenv Python 3.12.1 (/root/.pyenv/versions/3.12.1); `make setup` makes build/venv with uv
-  and installs the pinned packages of pyproject.toml: gdsfactory 9.51.0, gplugins[sax] 2.1.5, pdk-schema
-  0.3.0, scikit-rf 1.13.0, pytest 9.2.0, then ihp-gdsfactory 2.0.1 with --no-deps. The layout generators
+  and installs the pinned packages of pyproject.toml: gdsfactory 9.51.0, gplugins[sax] 2.1.5, networkx
+  3.7 (the hysteresis proof's covering stream), pdk-schema 0.3.0, scikit-rf 1.13.0, pytest 9.2.0, then
+  ihp-gdsfactory 2.0.1 with --no-deps. The layout generators
   draw with gdsfactory on ihp-gdsfactory's layer map.
 - A missing tool stops the build with its name and what it is for (src/clockless_bridge/tools.py).
 
@@ -65,8 +72,10 @@ reports/route_probe.md).
     cells/CELL/            CELL.cdl (schematic, written from the circuit), layout.py, CELL.lef and CELL.v (copied)
     lib/                   Liberty at tt (27 C, 1.20 V) and ss (125 C, 1.08 V), copied from build/lib
     src/clockless_bridge/  template reader, layout primitives, LEF writer, sizing sweep, tool check,
-                           characterise/ (the characteriser: decks, runner, Liberty and Verilog writers)
+                           characterise/ (the characteriser: decks, runner, Liberty and Verilog writers),
+                           hysteresis.py (the hysteresis proof: reference model, covering streams, comparators)
     benches/sizing/        the sizing sweep's deck and its 18-device reference netlist
+    benches/keeper_hold.sp the keeper_hold row's deck: every hold state of every gate held 100 us
     benches/route_probe/   the routing probe: OpenROAD Tcl and its runner
     signoff/               clockless_bridge.limits.toml (locked, a copy of the lock), clockless_bridge.toml, pending
     tests/                 pytest; cases/ own inputs, fixtures/ files taken from elsewhere, faults/ patches
@@ -74,6 +83,18 @@ reports/route_probe.md).
     .ci/run                install, test, rebuild, sign off, print the open list
 
 Generated files never committed: build/ (GDS, LEF as built, extraction, signoff's run folders).
+
+## Hysteresis proof
+
+`make hysteresis` (src/clockless_bridge/hysteresis.py; spec/cells.md, Hysteresis proof and keeper) checks
+each gate against a reference model built from its weights and threshold: on its Verilog model in Icarus,
+every sequence of 1 to 4 input vectors from both start states; on build/extracted/CELL.spice in ngspice at
+tt and ss, a covering stream in which every window of 4 vectors occurs, from both states where its first
+vector holds (inputs that fall first, those that rise after the gate settles). Streams run in segments of
+4,096 steps, one ngspice thread each, in one pool of nproc slots (J= fewer); only the inputs, YB and Y are
+saved, one sample a step. A mismatch or an uncovered pair must stand in signoff/pending as
+release1:hysteresis:CELL:CORNER; the run fails on one without its row, on a row with nothing under it, and on
+anything it can't run or read.
 
 ## Characterisation
 

@@ -25,7 +25,8 @@ LSUP_DR_1. Their entries below hold the rules that bind them already.
 - Hold1 and Hold0 devices only keep a state that Set or Reset made. Hold0 is the complement of Set and
   Hold1 that of Reset, so a Hold network never conducts against the opposite Set or Reset network; they
   fight nothing and take the least width that holds a contact, hold.w = Cnt.a + 2 Cnt.c = 0.30 um.
-  Whether that holds a state for 100 us at ss 125 C is the keeper_hold row (pending).
+  Whether that holds a state for 100 us at ss 125 C is the keeper_hold row (below): it does, within
+  0.0011 % of VDD.
 - Gate length 0.13 um (Gat.a1, Gat.a2) for every sg13_lv device.
 - P+ Activ keeps edge.pactiv = pSD.c - psd.x_ext = 0.11 um from each side (spec/template.md): the kit's deck
   found 0.105 um (edge.activ, half of Act.b) short of pSD.c on the first 8-site draw.
@@ -51,6 +52,62 @@ specify delays (test_committed_models_take_changes_together, 6 cases, TH34W2_1's
 driven four ways; tests/test_verilog.py passes whole, 33 cases, in `make test` of `.ci/run` on a clean
 clone of 91592f8). Sign-off's logic item drives one
 input at a time: TH22_1 tt and ss, Liberty and Verilog, 19 steps agree each (signoff run --only logic).
+
+## Hysteresis proof and keeper
+
+The proof of architecture section 7: each gate changes only when Set completes, keeps its state until every
+input has left Hold1, and holds it. `make hysteresis` (src/clockless_bridge/hysteresis.py), run by .ci/run;
+figures from reports/hysteresis.md.
+
+- Reference model: each gate from its weights and threshold (GATES; RESET_B = 0 forces 0, SET_B = 0 forces
+  1), never from the Verilog. A test holds it equal to the characteriser's statetables on every vector and
+  state.
+- A step goes from vector a to b through a & b: inputs that fall change first, those that rise after the
+  gate has settled (design review DR4). TH34W2_1 holding 1 under 0110, next 1000, passes 0000 and resets.
+- A pair is a window of 4 vectors and, where its first vector holds, the state under it: the state after
+  the falling inputs, so a hold vector reached through 0000 counts as seen from 0 only (DR8). Pairs needed:
+  V^4 + H V^3 for V vectors of which H hold: TH22_1 256 + 128 = 384, TH23_1 4,096 + 1,536 = 5,632,
+  TH34W2_1 65,536 + 28,672 = 94,208.
+- Verilog: from each start state (a forcing vector: inputs all 0 or all 1) every sequence of 4 vectors,
+  its prefixes the sequences of 1 to 3: 2 V^4 runs of 5 steps, falls then rises 2 ns apart, Y read at each
+  step's end, Icarus with -gspecify. TH34W2_1: 131,072 runs, 655,360 steps, 97 s.
+- ngspice: one covering stream a gate on build/extracted/CELL.spice at tt and at ss. Step 3 ns: falls at
+  0.1 ns, rises at 1.5 ns (1.24 ns after the falls end; the slowest fall at this entry is TH34W2_1's at ss,
+  568.7 ps), slew 96.6 ps, load 23.4 fF (the entry at which the Verilog delays are taken); Y read at the
+  step's end, 0 below 10 % and 1 above 90 % of VDD, anything between a mismatch. Every input is read back
+  at each sample too: one that does not read as planned stops the run.
+- The stream is a closed walk from the reset vector over the graph whose nodes are the last three vectors
+  with the state under the first where it holds, each edge one pair. A window seen from 1 needs a Set step
+  or the same held state before it, so some windows repeat: a least-cost flow (network simplex) adds the
+  fewest. TH22_1 567 steps (1.48 a pair), TH23_1 7,729 (1.37), TH34W2_1 127,011 (1.35), against
+  architecture section 11's ~300, ~5,000 and ~94,000, which counted each pair once.
+- ngspice scans a PWL source's points from the first at every evaluation (a 64,000-point PWL whose points
+  all lie before the run's window added 20.5 s to 100 us of an RC deck): one run of TH34W2_1's stream had
+  passed 50 min of ngspice at each corner when it was stopped, against 26 min from the cost of 300 steps. A stream runs in segments of 4,096 steps instead, each from the
+  operating point of the step before it in the model's state (.ic on Y and YB), on to the last window that
+  starts in it, all in one pool with one ngspice thread a run. Every window and the step into it lie in
+  one run.
+- Saved: time, the inputs, YB and Y, one sample a step (.options interp), as ngspice binary raw, 8 bytes a
+  value: TH34W2_1's stream 7.12 MB over its 32 runs, under DR10's 10 MB. wrdata's text at the 7 digits the
+  time needs would be 12.6 MB.
+- Result (`make hysteresis` on the working tree of f45d3a9 with this change uncommitted, 10.2 min wall on
+  8 slots): every pair covered at both corners, no step differs; the Verilog models of the three gates
+  agree on every sequence. ngspice time a stream: TH22_1 0.1 min, TH23_1 1.3 min, TH34W2_1 34.0 min at
+  tt and 31.2 at ss (16 ms a step with 8 runs at once, 12.5 ms alone; architecture section 11 assumed
+  2.5 ms).
+- A mismatch or an uncovered pair is a row release1:hysteresis:CELL:CORNER (or :verilog) of
+  signoff/pending; the run fails where one has no row, or a row has nothing under it.
+
+keeper_hold ([[spec]] row, benches/keeper_hold.sp, ss only: architecture section 3 names ss, 1.08 V,
+125 C): each of the 24 hold states (TH22_1 2 vectors, TH23_1 3, TH34W2_1 7, each with Y = 0 and 1)
+reached without a race and held 100 us; droop_pct = 100 max(|YB - rail|, |Y - rail|) / VDD from 100 ns
+after the edge to the end, at most 10. Worst at ss: 0.00111 % (TH23_1, 100, Y = 0), Y at most 6.4e-5 %
+(`signoff sim signoff/clockless_bridge.toml keeper_hold --corner ss` on the tree of f45d3a9 with this
+change). Hand check in the deck: YB = 0.596 nA / 0.128 mS = 4.66 uV against 4.65 uV simulated; without
+the Hold devices YB (5.9 fF, 0.41 nA) loses 10 % in 2.4 us by hand, 2.27 us simulated. With the Hold
+devices removed (the fault th22_hold_removed), YB of the Y = 1 states drifts to 1.053 V, 97.5 % of VDD,
+where Set's and Reset's leakages balance, so the row fails at 99.9999 %; the Y = 0 states stay at 7.3 and
+5.2 %, under the limit (their drift heads for the same 1.053 V, near their own rail).
 
 ## TH22_1
 
