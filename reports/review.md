@@ -9,15 +9,15 @@ signoff/pending that holds it.
 | DR1 | isolation sits on the side that loses power | ISO_NULL_1's entry in spec/cells.md states it; bench supply_off | pending: release1:spec:supply_off, release1:cell:ISO_NULL_1 |
 | DR2 | shifter sized at its easy corner | shifter spec rows at temp -40 and 125 C, vddh 3.0 and 3.6 V | pending: release1:spec:lsup_flip, lsup_delay, lsup_dcd |
 | DR3 | nothing checks voltages across devices | own device-voltage check and its fault | pending: release1:device_voltage, release1:fault:thin_pmos_vddh |
-| DR4 | the hysteresis stream tests races | src/clockless_bridge/hysteresis.py: each step goes through a & b, falling inputs at 0.1 ns, rising at 1.5 ns after the gate has settled, and the reference model steps the same vector (Gate.step); tests test_falling_inputs_go_first_design_review_dr4 (TH34W2_1 from 1 under 0110 to 1000 resets), test_rises_start_after_falls_have_ended; `make hysteresis` on the working tree of f45d3a9: 0 steps differ at tt and ss | answered |
+| DR4 | the hysteresis stream tests races | src/clockless_bridge/hysteresis.py: each step goes through a & b, falling inputs at 0.1 ns, rising at 1.5 ns after the gate has settled, and the reference model steps the same vector (Gate.step); tests test_falling_inputs_go_first_design_review_dr4 (TH34W2_1 from 1 under 0110 to 1000 resets), test_rises_start_after_falls_have_ended; reports/hysteresis.md (`make hysteresis` in .ci/run on a clean clone of e7fa76f): 0 steps differ at tt and ss | answered |
 | DR5 | double-height template leaves no place for the 3.3 V well | spec/template.toml section double and its checks (tests/test_template.py); DRC and abutment of LSUP_DR_1 | template: answered; cell: pending release1:cell:LSUP_DR_1 |
-| DR6 | CI cannot meet 60 minutes on 2 cores | .ci/run prints each stage's count and minutes | answered for the stages built so far: .ci/run on a clean clone of c8278c1 took 3.2 min on 8 cores and 6.6 min under `taskset -c 0,1` (install 0.6 and 0.6, test 0.4 and 0.7, views with extraction 0.8 and 0.7, characterise 1.2 and 3.8, signoff run 0.2 and 0.8 min). A TH22_1 deck costs 0.8 min of ngspice (10 decks, 8.2 min); the architecture's ~120 decks of release 1 at that cost are ~100 min of ngspice, ~50 min on 2 cores: near the bar, measured again as cells land. With three cells, .ci/run on a clean clone of 4641687 took 15.8 min on 8 cores (install 0.4, test 0.6, views 0.6, characterise 12.8, route probe 0.1, signoff 1.1 min); its characterisation is 56 decks and 73.3 min of ngspice, at least 36.7 min on 2 slots, not run on 2 cores in this build. The hysteresis stage adds 10.2 min wall on 8 slots (`make hysteresis` on the working tree of f45d3a9: 68 min of ngspice and 1.7 min of Icarus), at least 35 min on 2 slots: with characterisation, about 75 min of the two stages on 2 cores, over the 60-minute bar (estimated from these counts, not run under `taskset -c 0,1`) | pending: release1:budget:two_cores |
+| DR6 | CI cannot meet 60 minutes on 2 cores | .ci/run prints each stage's count and minutes | answered for the stages built so far: .ci/run on a clean clone of c8278c1 took 3.2 min on 8 cores and 6.6 min under `taskset -c 0,1` (install 0.6 and 0.6, test 0.4 and 0.7, views with extraction 0.8 and 0.7, characterise 1.2 and 3.8, signoff run 0.2 and 0.8 min). A TH22_1 deck costs 0.8 min of ngspice (10 decks, 8.2 min); the architecture's ~120 decks of release 1 at that cost are ~100 min of ngspice, ~50 min on 2 cores: near the bar, measured again as cells land. With three cells, .ci/run on a clean clone of 4641687 took 15.8 min on 8 cores (install 0.4, test 0.6, views 0.6, characterise 12.8, route probe 0.1, signoff 1.1 min); its characterisation is 56 decks and 73.3 min of ngspice, at least 36.7 min on 2 slots, not run on 2 cores in this build. With the hysteresis proof, .ci/run on a clean clone of e7fa76f took 23.1 min on 8 cores (install 0.3, test 0.6, views 0.5, characterise 9.2, hysteresis 10.1, route probe 0.1, signoff 2.3 min); the hysteresis stage is 67.8 min of ngspice and 1.3 min of Icarus, at least 35 min on 2 slots: with characterisation, about 75 min of the two stages on 2 cores, over the 60-minute bar (estimated from these counts, not run under `taskset -c 0,1`) | pending: release1:budget:two_cores |
 | DR7 | characterisation grid unbounded, threads oversubscribed | the characteriser (src/clockless_bridge/characterise): the kit's 7 x 7 grid; one deck per arc and corner holds its 49 points; every run's count of time points is checked against 3,000 (tests/test_characterise.py: 3,000 passes, 3,001 fails); one ngspice thread a run, one pool of nproc slots; the `characterise` stage line of .ci/run. `make characterise` on e281bd9: 5 decks a corner, at most 1,556 time points a run, 4.1 min of ngspice a corner, 1.2 min wall on 8 slots | answered |
 | DR8 | hold-only windows seen from one start state | a pair is a window with the state under its first vector where that vector holds (after the falling inputs); the covering stream holds every pair: TH22_1 384, TH23_1 5,632, TH34W2_1 94,208, all covered at tt and ss (reports/hysteresis.md); tests test_pairs_of_th22_counted_by_hand, test_coverage_of_a_short_th22_stream_counted_by_hand, test_stream_covers_every_pair_from_the_reset_vector | answered |
 | DR9 | fault entries re-run whole checks | `make layout CELLS=...` remakes one cell; each fault names one CHECK:ITEM: th34w2_weight_swap (tests/faults/th34w2_weight_swap.patch, A and B swapped in TH34W2_1's schematic and layout.py) has build `make layout CELLS=TH34W2_1` and fails `logic:TH34W2_1/tt/liberty/Y`; signoff's faults check catches it (20 of 144 steps differ; 60 s in the signoff stage of `.ci/run` on a clean clone of b80125f) | answered for the faults built; the other faults pending: release1:fault:* |
 | DR10 | saved stream waveforms fill the disk | inputs, YB and Y only, one sample a step (.options interp), binary raw: TH34W2_1's stream 7.12 MB over 32 runs, printed by the run and checked against 10 MB before it starts (check_size; test_stream_size_limit_just_past, its bytes counted by hand) | answered |
 | DR11 | `rebuilt` compares a view with itself | generators write only under build/ (build/gds, build/lef, build/lib, build/verilog); `make views` copies; [[rebuilt]] pairs cells/*/*.lef, lib/*.lib and cells/*/*.v against the built ones | answered for LEF, Liberty and Verilog |
-| DR12 | keeper_hold cannot tell a keeper from none | [[spec]] keeper_hold, benches/keeper_hold.sp: 24 hold states held 100 us at ss, worst 0.00111 % of VDD against 10 %; [[fault]] th22_hold_removed caught by spec:keeper_hold at 99.9999 % (`signoff run --only spec,faults` on the tree of f45d3a9 with this change: 5 of 5 faults caught) | answered; W27 |
+| DR12 | keeper_hold cannot tell a keeper from none | [[spec]] keeper_hold, benches/keeper_hold.sp: 24 hold states held 100 us at ss, worst 0.00111 % of VDD against 10 %; [[fault]] th22_hold_removed caught by spec:keeper_hold at 99.9999 % (signoff run in .ci/run on a clean clone of e7fa76f: 5 of 5 faults caught) | answered; W27 |
 | DR13 | the sizing rule doubled every Set and Reset stack | the sizing sweep (reports/sizing_TH22_1.md, `make sizing`: 18 points and the 18-device reference at tt and ss, 4 and 20 fF) and its criterion in spec/cells.md; TH22_1 redrawn at its pick, 14 devices (Set 0.58 um, Reset 1.12 um, one stack each) in 8 sites, 14.515 um2, 1.60 x sg13g2_and2_1 (signoff figures TH22_1.area_um2 and TH22_1_area_per_and2_1; goals check against the lock's 15.12 um2) | answered; the speed cost is W6 |
 | DR14 | the drawing model of single-height cells stops at TH22 | TH23_1 drawn with the kit's ways in 12 sites (cells/TH23_1/layout.py) and TH34W2_1 in 15 (cells/TH34W2_1/layout.py): Activ islands at their own heights, contacts on part of a node, vertical Metal1, GatPoly edge wires (three and two), one Metal2 jumper each; `signoff run signoff/clockless_bridge.toml` passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt on both (`.ci/run` on a clean clone of b80125f); the planner of the first model removed | answered; TH34W2_1's width over its target: W19 |
 | DR15 | the kit's N-P gap of 0.27 um cannot be drawn under the template's wells | TH23_1 keeps the template's NWell and pSD edges (no in-cell step): its NMOS channels end at 1.29 um or lower, its PMOS channels start at 2.18 um or higher; drc and abutment of TH23_1 in the same run | answered: no step drawn |
@@ -51,7 +51,7 @@ signoff/pending that holds it.
 | W22 | an output edge's energy (supply less leakage and the load's C V^2) can be below 0: sg13g2_a221oi_1's rise at ss, 2507.4 ps and 300 fF read -21.3 fJ (reports/characterise_TH34W2_1.md), and `make compare` stopped on the ratio | compare.energy_ratio gives no ratio there and says so in the row; tests/test_compare.py (-21.3, 0 and 0.1 fJ; a figure that is no number stops the report) | answered |
 | W23 | the fault patch of th34w2_weight_swap applies by line numbers to cells/TH34W2_1/layout.py: an edit that moves those lines makes `patch` fail, which signoff's faults check counts as no catch, so CI fails until the patch is remade | stated here and in the patch's header | stated: remake the patch with each edit of TH34W2_1's pins |
 | W24 | an output rise's energy at the grid's last entry depends on the stop: at ss, 2507.4 ps and 300 fF, TH23_1 and TH34W2_1 read 5.4 fJ with the 6 ns stop (`make compare` on d95e7e2) and 7.0 and 7.1 fJ with 12 ns (on 6c7df06); at tt and every other entry reported they move by at most 0.1 fJ. The supply charge still flowing at the stop is not counted while the load's full C VDD^2 is taken off | nothing yet: the figures stand in reports/characterise_TH23_1.md and characterise_TH34W2_1.md as committed in 78d93e3 (12 ns) and after d95e7e2 (6 ns); subtracting C VDD (the measured end level less the start) instead of C VDD^2 would take the stop out of the figure | stated, not closed |
-| W25 | architecture section 11 budgets the hysteresis streams at ~2.5 ms a step and ~94,000 steps for TH34W2_1: measured 12.5 ms a step alone (TH34W2_1, 300 steps at tt), 16 ms with 8 runs at once, and a covering stream of 127,011 steps (a window seen from 1 needs a Set step or the same held state before it, so 35 % of windows repeat; the least-cost flow's walk is the shortest closed one) | reports/hysteresis.md: 34.0 and 31.2 min of ngspice for TH34W2_1 at tt and ss, 10.2 min wall on 8 slots; .ci/run prints the hysteresis stage's minutes | stated; on 2 cores CI passes 60 minutes: release1:budget:two_cores |
+| W25 | architecture section 11 budgets the hysteresis streams at ~2.5 ms a step and ~94,000 steps for TH34W2_1: measured 12.5 ms a step alone (TH34W2_1, 300 steps at tt), 15 to 16 ms with 8 runs at once, and a covering stream of 127,011 steps for 94,208 pairs (a window seen from 1 needs a Set step or the same held state before it, so the walk repeats windows: 35 % more steps than pairs; the least-cost flow's walk is the shortest closed one) | reports/hysteresis.md: 31.5 and 33.7 min of ngspice for TH34W2_1 at tt and ss, 10.2 min wall on 8 slots; .ci/run prints the hysteresis stage's minutes | stated; on 2 cores CI passes 60 minutes: release1:budget:two_cores |
 | W26 | ngspice scans a PWL source's points from the first at each evaluation: one run of TH34W2_1's 127,011-step stream had passed 50 min of ngspice at each corner when it was stopped (26 min expected from 300 steps); a 64,000-point PWL whose points all lie before the window added 20.5 s to 100 us of an RC deck (24.7 against 4.2 s); XSPICE filesource and d_source with dac_bridge, tried on TH22_1, stopped with 'timestep too small' on an inner VDD node | streams run in segments of 4,096 steps, each from the model's state at the step before (.ic on Y and YB), every window and the step into it in one run (segments(); test_segments_tile_the_stream_with_every_window_in_one_run, test_a_run_starts_in_the_state_the_model_gives: from the wrong .ic state three steps differ, from the right none) | answered |
 | W27 | without its Hold devices TH22_1 fails keeper_hold only in its Y = 1 states: YB floats to 1.053 V (97.5 % of VDD) where Set's and Reset's leakages balance, near the Y = 0 states' own rail, so those read 7.3 and 5.2 % | spec/cells.md, Hysteresis proof and keeper; the fault is still caught at 99.9999 % | stated |
 | W28 | signoff's summary of keeper_hold under th22_hold_removed reads '23 values from 0.00015622 to 100, 1 outside' for 24 printed values of which two, equal at 99.9999 %, are outside: it counts distinct values; the verdict is right | the deck's echo lines name each instance and its figure | stated: review:signoff_value_count |

@@ -70,7 +70,7 @@ figures from reports/hysteresis.md.
   TH34W2_1 65,536 + 28,672 = 94,208.
 - Verilog: from each start state (a forcing vector: inputs all 0 or all 1) every sequence of 4 vectors,
   its prefixes the sequences of 1 to 3: 2 V^4 runs of 5 steps, falls then rises 2 ns apart, Y read at each
-  step's end, Icarus with -gspecify. TH34W2_1: 131,072 runs, 655,360 steps, 97 s.
+  step's end, Icarus with -gspecify. TH34W2_1: 131,072 runs, 655,360 steps, 76 s.
 - ngspice: one covering stream a gate on build/extracted/CELL.spice at tt and at ss. Step 3 ns: falls at
   0.1 ns, rises at 1.5 ns (1.24 ns after the falls end; the slowest fall at this entry is TH34W2_1's at ss,
   568.7 ps), slew 96.6 ps, load 23.4 fF (the entry at which the Verilog delays are taken); Y read at the
@@ -90,20 +90,20 @@ figures from reports/hysteresis.md.
 - Saved: time, the inputs, YB and Y, one sample a step (.options interp), as ngspice binary raw, 8 bytes a
   value: TH34W2_1's stream 7.12 MB over its 32 runs, under DR10's 10 MB. wrdata's text at the 7 digits the
   time needs would be 12.6 MB.
-- Result (`make hysteresis` on the working tree of f45d3a9 with this change uncommitted, 10.2 min wall on
-  8 slots): every pair covered at both corners, no step differs; the Verilog models of the three gates
-  agree on every sequence. ngspice time a stream: TH22_1 0.1 min, TH23_1 1.3 min, TH34W2_1 34.0 min at
-  tt and 31.2 at ss (16 ms a step with 8 runs at once, 12.5 ms alone; architecture section 11 assumed
-  2.5 ms).
+- Result (reports/hysteresis.md: `make hysteresis` in .ci/run on a clean clone of e7fa76f, 10.2 min wall
+  on 8 slots): every pair covered at both corners, no step differs; the Verilog models of the three gates
+  agree on every sequence. ngspice time a stream: TH22_1 0.1 min, TH23_1 1.2 min, TH34W2_1 31.5 min at
+  tt and 33.7 at ss (15 to 16 ms a step with 8 runs at once, 12.5 ms alone; architecture section 11
+  assumed 2.5 ms).
 - A mismatch or an uncovered pair is a row release1:hysteresis:CELL:CORNER (or :verilog) of
   signoff/pending; the run fails where one has no row, or a row has nothing under it.
 
 keeper_hold ([[spec]] row, benches/keeper_hold.sp, ss only: architecture section 3 names ss, 1.08 V,
 125 C): each of the 24 hold states (TH22_1 2 vectors, TH23_1 3, TH34W2_1 7, each with Y = 0 and 1)
 reached without a race and held 100 us; droop_pct = 100 max(|YB - rail|, |Y - rail|) / VDD from 100 ns
-after the edge to the end, at most 10. Worst at ss: 0.00111 % (TH23_1, 100, Y = 0), Y at most 6.4e-5 %
-(`signoff sim signoff/clockless_bridge.toml keeper_hold --corner ss` on the tree of f45d3a9 with this
-change). Hand check in the deck: YB = 0.596 nA / 0.128 mS = 4.66 uV against 4.65 uV simulated; without
+after the edge to the end, at most 10. Worst at ss: 0.00111 % (TH23_1, 100, Y = 0; signoff run in .ci/run
+on a clean clone of e7fa76f), Y at most 6.4e-5 % (`signoff sim signoff/clockless_bridge.toml keeper_hold
+--corner ss` on the tree of f45d3a9 with this change). Hand check in the deck: YB = 0.596 nA / 0.128 mS = 4.66 uV against 4.65 uV simulated; without
 the Hold devices YB (5.9 fF, 0.41 nA) loses 10 % in 2.4 us by hand, 2.27 us simulated. With the Hold
 devices removed (the fault th22_hold_removed), YB of the Y = 1 states drifts to 1.053 V, 97.5 % of VDD,
 where Set's and Reset's leakages balance, so the row fails at 99.9999 %; the Y = 0 states stay at 7.3 and
