@@ -25,12 +25,14 @@
 * names the instance and gives YB's and Y's parts; the last line names the worst instance.
 *
 * Hand check at ss, 1.08 V, 125 C, xs1_th22_10 (Y = 1, A = 1, B = 0), by DC operating points of the
-* extracted TH22_1 with YB forced by a source: net leakage into YB at 0 V 0.596 nA (0.444 nA with the
+* extracted TH22_1 with YB forced by a source (decks not in the repository, run on the tree of f45d3a9
+* with this bench): net leakage into YB at 0 V 0.596 nA (0.444 nA with the
 * Hold devices removed), its conductance through the Hold1 path 128 nA/mV, so YB = 0.596 nA / 0.128 mS
-* = 4.66 uV; the transient gives 4.65 uV. Without the Hold devices (the [[fault]] th22_hold_removed)
+* = 4.66 uV; this deck gives 4.65 uV (0.000431 % of VDD in .ci/run on a clean clone of f7998e1). Without the Hold devices (the [[fault]] th22_hold_removed)
 * YB holds 5.9 fF (a ramp of 10.8 mV/ns takes 63.8 nA: 63.4 nA from the source, 0.38 nA of leakage),
 * leaks up by 0.41 nA (the mean of 0.444 nA at 0 V and 0.376 nA at 0.108 V) and starts at -56 mV after
-* B's fall, so it reaches 10 % of VDD after 5.9 fF x 0.164 V / 0.41 nA = 2.4 us; the transient: 2.27 us.
+* B's fall, so it reaches 10 % of VDD after 5.9 fF x 0.164 V / 0.41 nA = 2.4 us; a transient of that
+* extracted cell (the same decks): 2.27 us.
 
 .param vdd=1.08
 .param t_edge=10n t_ramp=100p t_settle=100n t_hold=100u

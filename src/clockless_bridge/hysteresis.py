@@ -372,8 +372,8 @@ SAVED = ("YB", "Y")          # besides the inputs
 # A stream runs in segments of SEGMENT_STEPS steps (each run also repeats the step before and the WINDOW - 1
 # after, so that every window and the step into it lie in one run). ngspice evaluates a PWL source by scanning
 # its points from the first at every evaluation: a 64,000-point PWL whose points all lie before the run's
-# window added 20.5 s to 100 us of an RC deck (24.7 s against 4.2 s), so one run of TH34W2_1's 127,011
-# steps grows with the square of its length.
+# window makes 100 us of an RC deck 27.0 s against 5.0 s with 2 points (benches/pwl_scan/pwl_scan.py), so
+# one run of TH34W2_1's 127,011 steps grows with the square of its length.
 SEGMENT_STEPS = 4096
 
 
@@ -653,13 +653,13 @@ def collect(plan: Plan, done: list[tuple[list[int], list[str], int, float]]) -> 
                        sum(d[2] for d in done), sum(d[3] for d in done))
 
 
-# Measured costs, for the pool's order only (longest first): ngspice 12.5 ms a step of TH34W2_1 (22 devices,
-# 10.4 ms for TH23_1's 18), Icarus 0.13 ms a step (TH34W2_1: 655,360 steps in 86 s).
+# Costs for the pool's order only (longest first), from reports/hysteresis.md: ngspice about 15 ms a step
+# (TH34W2_1, 22 devices), Icarus about 0.12 ms a step (TH34W2_1: 655,360 steps in 74 to 97 s).
 def _cost(task: tuple) -> float:
     kind, item = task
     if kind == "spice":
-        return item.steps * 12.5e-3
-    return 2 * item.vectors ** WINDOW * (WINDOW + 1) * 0.13e-3
+        return item.steps * 15e-3
+    return 2 * item.vectors ** WINDOW * (WINDOW + 1) * 0.12e-3
 
 
 def run_all(gates: list[Gate], corners: list[Corner], root: Path, slots: int,

@@ -76,6 +76,7 @@ reports/hysteresis.md, or HYSTERESIS_REPORT=).
                            hysteresis.py (the hysteresis proof: reference model, covering streams, comparators)
     benches/sizing/        the sizing sweep's deck and its 18-device reference netlist
     benches/keeper_hold.sp the keeper_hold row's deck: every hold state of every gate held 100 us
+    benches/pwl_scan/      the smallest case of ngspice's PWL scan, which made the hysteresis streams run in segments
     benches/route_probe/   the routing probe: OpenROAD Tcl and its runner
     signoff/               clockless_bridge.limits.toml (locked, a copy of the lock), clockless_bridge.toml, pending
     tests/                 pytest; cases/ own inputs, fixtures/ files taken from elsewhere, faults/ patches

@@ -51,8 +51,8 @@ signoff/pending that holds it.
 | W22 | an output edge's energy (supply less leakage and the load's C V^2) can be below 0: sg13g2_a221oi_1's rise at ss, 2507.4 ps and 300 fF read -21.3 fJ (reports/characterise_TH34W2_1.md), and `make compare` stopped on the ratio | compare.energy_ratio gives no ratio there and says so in the row; tests/test_compare.py (-21.3, 0 and 0.1 fJ; a figure that is no number stops the report) | answered |
 | W23 | the fault patch of th34w2_weight_swap applies by line numbers to cells/TH34W2_1/layout.py: an edit that moves those lines makes `patch` fail, which signoff's faults check counts as no catch, so CI fails until the patch is remade | stated here and in the patch's header | stated: remake the patch with each edit of TH34W2_1's pins |
 | W24 | an output rise's energy at the grid's last entry depends on the stop: at ss, 2507.4 ps and 300 fF, TH23_1 and TH34W2_1 read 5.4 fJ with the 6 ns stop (`make compare` on d95e7e2) and 7.0 and 7.1 fJ with 12 ns (on 6c7df06); at tt and every other entry reported they move by at most 0.1 fJ. The supply charge still flowing at the stop is not counted while the load's full C VDD^2 is taken off | nothing yet: the figures stand in reports/characterise_TH23_1.md and characterise_TH34W2_1.md as committed in 78d93e3 (12 ns) and after d95e7e2 (6 ns); subtracting C VDD (the measured end level less the start) instead of C VDD^2 would take the stop out of the figure | stated, not closed |
-| W25 | architecture section 11 budgets the hysteresis streams at ~2.5 ms a step and ~94,000 steps for TH34W2_1: measured 12.5 ms a step alone (TH34W2_1, 300 steps at tt), 15 to 16 ms with 8 runs at once, and a covering stream of 127,011 steps for 94,208 pairs (a window seen from 1 needs a Set step or the same held state before it, so the walk repeats windows: 35 % more steps than pairs; the least-cost flow's walk is the shortest closed one) | reports/hysteresis.md: 31.5 and 33.7 min of ngspice for TH34W2_1 at tt and ss, 10.2 min wall on 8 slots; .ci/run prints the hysteresis stage's minutes | stated; on 2 cores CI passes 60 minutes: release1:budget:two_cores |
-| W26 | ngspice scans a PWL source's points from the first at each evaluation: one run of TH34W2_1's 127,011-step stream had passed 50 min of ngspice at each corner when it was stopped (26 min expected from 300 steps); a 64,000-point PWL whose points all lie before the window added 20.5 s to 100 us of an RC deck (24.7 against 4.2 s); XSPICE filesource and d_source with dac_bridge, tried on TH22_1, stopped with 'timestep too small' on an inner VDD node | streams run in segments of 4,096 steps, each from the model's state at the step before (.ic on Y and YB), every window and the step into it in one run (segments(); test_segments_tile_the_stream_with_every_window_in_one_run, test_a_run_starts_in_the_state_the_model_gives: from the wrong .ic state three steps differ, from the right none) | answered |
+| W25 | architecture section 11 budgets the hysteresis streams at ~2.5 ms a step and ~94,000 steps for TH34W2_1: measured 14 to 16 ms a step with 8 runs at once (.ci/run on clean clones of e7fa76f and f7998e1), and a covering stream of 127,011 steps for 94,208 pairs (a window seen from 1 needs a Set step or the same held state before it, so the walk repeats windows: 35 % more steps than pairs; the least-cost flow's walk is the shortest closed one) | reports/hysteresis.md: 31.5 and 33.7 min of ngspice for TH34W2_1 at tt and ss, 10.2 min wall on 8 slots; .ci/run prints the hysteresis stage's minutes | stated; on 2 cores CI passes 60 minutes: release1:budget:two_cores |
+| W26 | ngspice scans a PWL source's points from the first at each evaluation: a first run of TH34W2_1's 127,011-step stream in one deck (working tree of f45d3a9) had passed 50 min of ngspice at each corner when it was stopped; a 64,000-point PWL whose points all lie before the window makes 100 us of an RC deck 27.0 s against 5.0 s with 2 points (benches/pwl_scan/pwl_scan.py, the smallest case, on the tree of f7998e1); XSPICE filesource and d_source with dac_bridge, tried on a 20,000-step stream of TH22_1 in decks not in the repository, stopped with 'timestep too small' on an inner VDD node | streams run in segments of 4,096 steps, each from the model's state at the step before (.ic on Y and YB), every window and the step into it in one run (segments(); test_segments_tile_the_stream_with_every_window_in_one_run, test_a_run_starts_in_the_state_the_model_gives: from the wrong .ic state three steps differ, from the right none) | answered |
 | W27 | without its Hold devices TH22_1 fails keeper_hold only in its Y = 1 states: YB floats to 1.053 V (97.5 % of VDD) where Set's and Reset's leakages balance, near the Y = 0 states' own rail, so those read 7.3 and 5.2 % | spec/cells.md, Hysteresis proof and keeper; the fault is still caught at 99.9999 % | stated |
 | W28 | signoff's summary of keeper_hold under th22_hold_removed reads '23 values from 0.00015622 to 100, 1 outside' for 24 printed values of which two, equal at 99.9999 %, are outside: it counts distinct values; the verdict is right | the deck's echo lines name each instance and its figure | stated: review:signoff_value_count |
 | W29 | the keeper-cut faults put the Hold devices' feedback gates on YB, not on a floating net (a floating gate may leave ngspice without an operating point, which would be no catch) | tests/faults/th22_keeper_cut.patch and th22_keeper_cut_layout.patch headers; caught by logic:TH22_1/tt/liberty/Y (9 of 19 steps), the hysteresis run of TH22_1 alone (no pending row for its mismatches), lvs:TH22_1; test_stream_on_the_schematic_agrees_and_a_cut_keeper_does_not | answered |

@@ -81,9 +81,11 @@ figures from reports/hysteresis.md.
   or the same held state before it, so some windows repeat: a least-cost flow (network simplex) adds the
   fewest. TH22_1 567 steps (1.48 a pair), TH23_1 7,729 (1.37), TH34W2_1 127,011 (1.35), against
   architecture section 11's ~300, ~5,000 and ~94,000, which counted each pair once.
-- ngspice scans a PWL source's points from the first at every evaluation (a 64,000-point PWL whose points
-  all lie before the run's window added 20.5 s to 100 us of an RC deck): one run of TH34W2_1's stream had
-  passed 50 min of ngspice at each corner when it was stopped, against 26 min from the cost of 300 steps. A stream runs in segments of 4,096 steps instead, each from the
+- ngspice scans a PWL source's points from the first at every evaluation: a 64,000-point PWL whose points
+  all lie before the run's window makes 100 us of an RC deck 27.0 s against 5.0 s with 2 points
+  (benches/pwl_scan/pwl_scan.py, its smallest case, on the tree of f7998e1). A first run of TH34W2_1's whole
+  stream in one deck (working tree of f45d3a9) had passed 50 min of ngspice at each corner when it was
+  stopped; its 32 segments take 29 to 34 min. A stream runs in segments of 4,096 steps instead, each from the
   operating point of the step before it in the model's state (.ic on Y and YB), on to the last window that
   starts in it, all in one pool with one ngspice thread a run. Every window and the step into it lie in
   one run.
@@ -93,21 +95,24 @@ figures from reports/hysteresis.md.
 - Result (reports/hysteresis.md: `make hysteresis` in .ci/run on a clean clone of e7fa76f, 10.2 min wall
   on 8 slots): every pair covered at both corners, no step differs; the Verilog models of the three gates
   agree on every sequence. ngspice time a stream: TH22_1 0.1 min, TH23_1 1.2 min, TH34W2_1 31.5 min at
-  tt and 33.7 at ss (15 to 16 ms a step with 8 runs at once, 12.5 ms alone; architecture section 11
-  assumed 2.5 ms).
+  tt and 33.7 at ss; 14 to 16 ms a step with 8 runs at once in .ci/run on clean clones of e7fa76f and
+  f7998e1, where architecture section 11 assumed 2.5 ms.
 - A mismatch or an uncovered pair is a row release1:hysteresis:CELL:CORNER (or :verilog) of
   signoff/pending; the run fails where one has no row, or a row has nothing under it.
 
 keeper_hold ([[spec]] row, benches/keeper_hold.sp, ss only: architecture section 3 names ss, 1.08 V,
 125 C): each of the 24 hold states (TH22_1 2 vectors, TH23_1 3, TH34W2_1 7, each with Y = 0 and 1)
 reached without a race and held 100 us; droop_pct = 100 max(|YB - rail|, |Y - rail|) / VDD from 100 ns
-after the edge to the end, at most 10. Worst at ss: 0.00111 % (TH23_1, 100, Y = 0; signoff run in .ci/run
-on a clean clone of e7fa76f), Y at most 6.4e-5 % (`signoff sim signoff/clockless_bridge.toml keeper_hold
---corner ss` on the tree of f45d3a9 with this change). Hand check in the deck: YB = 0.596 nA / 0.128 mS = 4.66 uV against 4.65 uV simulated; without
-the Hold devices YB (5.9 fF, 0.41 nA) loses 10 % in 2.4 us by hand, 2.27 us simulated. With the Hold
-devices removed (the fault th22_hold_removed), YB of the Y = 1 states drifts to 1.053 V, 97.5 % of VDD,
-where Set's and Reset's leakages balance, so the row fails at 99.9999 %; the Y = 0 states stay at 7.3 and
-5.2 %, under the limit (their drift heads for the same 1.053 V, near their own rail).
+after the edge to the end, at most 10. Figures of the signoff run in .ci/run on a clean clone of f7998e1
+(its run log of keeper_hold at ss): worst 0.00111 % (TH23_1, 100, Y = 0), Y at most 6.4e-5 %; TH22_1, 10,
+Y = 1: YB 0.000431 % of 1.08 V = 4.65 uV. Hand check in the deck, from DC operating points of the extracted
+TH22_1 with YB held by a source (decks not in the repository, tree of f45d3a9 with this change): YB =
+0.596 nA / 0.128 mS = 4.66 uV; without the Hold devices YB (5.9 fF, 0.41 nA) loses 10 % in 2.4 us by hand,
+2.27 us in a transient of the same decks. With the Hold devices removed (the fault th22_hold_removed; the
+faults check's copy in the same run), YB of the Y = 1 states drifts to 97.5 % of VDD (1.053 V), where
+Set's and Reset's leakages balance, so the row fails at 99.9999 %; the Y = 0 states read 7.3 and 5.2 %,
+under the limit: YB starts above VDD after the rising input and drifts down towards the same 1.053 V,
+near their own rail.
 
 ## TH22_1
 
