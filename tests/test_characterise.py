@@ -533,3 +533,211 @@ def test_search_phase_on_the_kits_xor(tmp_path, monkeypatch):
             assert arc.side_rise in sides and arc.side_fall in sides
     text = write_library(Library(CORNERS["tt"], (cell,)))       # non_unate arcs write and read back
     assert write_library(read_library(text, "xor")) == text
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Progress of long steps
+
+def progress_lines(planned: int, finish: int, add_after: dict[int, int] | None = None) -> list[str]:
+    import io
+    from clockless_bridge.characterise.run import Progress
+    out = io.StringIO()
+    p = Progress("x", planned, out=out, clock=lambda: 0.0)
+    for n in range(1, finish + 1):
+        p.finished(f"r{n}")
+        if add_after and n in add_after:
+            p.add(add_after[n])
+    return out.getvalue().splitlines()
+
+
+def test_progress_prints_at_least_every_tenth_and_at_the_last():
+    lines = progress_lines(25, 25)
+    done = [int(line.split()[1]) for line in lines]
+    assert done == [3, 5, 8, 10, 13, 15, 18, 20, 23, 25]
+    assert max(b - a for a, b in zip([0] + done, done)) <= 3        # ceil(25 / 10)
+    assert lines[-1] == "x: 25 of 25 runs done (100 %), 0.0 min, last r25"
+
+
+def test_progress_of_fewer_than_ten_runs_prints_each():
+    assert [int(line.split()[1]) for line in progress_lines(4, 4)] == [1, 2, 3, 4]
+
+
+def test_progress_counts_runs_added_on_the_way():
+    lines = progress_lines(10, 12, add_after={5: 2})
+    assert lines[-1].startswith("x: 12 of 12 runs done (100 %)")
+    assert all("of 10" in line for line in lines[:5]) and all("of 12" in line for line in lines[5:])
+
+
+def test_progress_refuses_a_run_past_the_plan():
+    with pytest.raises(RuntimeError, match="run 3 finished of 2 planned"):
+        progress_lines(2, 3)
+
+
+# ---------------------------------------------------------------------------------------------------------
+# Energy only from a settled window
+
+def th22_rise_deck(keys=("0_0", "6_6"), lengthened: int = 0) -> dk.Deck:
+    cand = candidates(TH22, "A")["rise"][0]                     # A=0 B=1 Y=0 -> A=B=1, Y=1
+    copies = [dk.Copy(k, cand, int(k[0]), int(k[2])) for k in keys]
+    return dk.plan(TH22, CORNERS["ss"], "grid", "g", copies, lengthened)
+
+
+LEAK = {"s111": -0.45e-9, "s000": -0.5e-9}       # supply currents of two end states (A), the source's sign
+
+
+@pytest.mark.parametrize("excess_na, listed", [
+    (10.01, True), (-10.01, True),           # just past the bound, above and below the end state's current
+    (9.99, False), (-9.99, False),           # just inside it, on each side
+])
+def test_unsettled_just_past_the_bound_on_each_side(excess_na, listed):
+    d = th22_rise_deck()
+    vals = {"lb_0_0": LEAK["s111"], "lb_6_6": LEAK["s111"] + excess_na * 1e-9}
+    got = flow.unsettled(d, vals, LEAK, "g")
+    assert (got.keys() == {"6_6"}) if listed else not got
+    if listed:
+        assert got["6_6"] == pytest.approx(excess_na * 1e-9)
+
+
+def test_unsettled_compares_with_the_end_states_leakage_not_another():
+    d = th22_rise_deck()
+    vals = {"lb_0_0": LEAK["s000"], "lb_6_6": LEAK["s111"]}         # 0_0 ends at s000's level: 0.05 nA off
+    assert not flow.unsettled(d, vals, LEAK, "g")
+    far = {"s111": -20e-9, "s000": -0.45e-9}                        # the same values, the states' swapped
+    assert flow.unsettled(d, {"lb_0_0": -0.45e-9, "lb_6_6": -0.45e-9}, far, "g").keys() == {"0_0", "6_6"}
+
+
+@pytest.mark.parametrize("vals, leaks, says", [
+    ({"lb_0_0": -0.45e-9}, LEAK, "no supply current at the window's end"),
+    ({"lb_0_0": -0.45e-9, "lb_6_6": math.nan}, LEAK, "not finite"),
+    ({"lb_0_0": -0.45e-9, "lb_6_6": -0.45e-9}, {"s000": -0.5e-9}, "no leakage current of its end state A=1 B=1 Y=1"),
+])
+def test_unsettled_refuses_a_missing_or_garbled_current(vals, leaks, says):
+    with pytest.raises(RunError, match=says):
+        flow.unsettled(th22_rise_deck(), vals, leaks, "g")
+
+
+def test_leak_currents_refuse_a_missing_or_garbled_trace():
+    pd = dk.plan(TH22, CORNERS["ss"], "pins", "p", [c for c in flow.pins_copies(TH22) if c.cand.in_edge == "none"])
+    ok = {f"lk_{c.key}": -1e-10 for c in pd.copies}
+    assert set(flow.leak_currents(pd, ok, "p")) == {c.key for c in pd.copies} == {
+        "s000", "s010", "s100", "s011", "s101", "s111"}
+    with pytest.raises(RunError, match="no leakage current lk_s000"):
+        flow.leak_currents(pd, {k: v for k, v in ok.items() if k != "lk_s000"}, "p")
+    with pytest.raises(RunError, match="not finite"):
+        flow.leak_currents(pd, {**ok, "lk_s000": math.inf}, "p")
+
+
+def test_parse_refuses_a_missing_or_garbled_end_current():
+    kinds = {**KINDS, "lb_0_0": "range"}
+    good = read("ok.out") + "lb_0_0              =  -4.5e-10 from=  1.4e-08 to=  1.45e-08\n"
+    assert parse(good, kinds, "ok", 3000)[0]["lb_0_0"] == pytest.approx(-4.5e-10)
+    with pytest.raises(RunError, match="lb_0_0 absent"):
+        parse(read("ok.out"), kinds, "no lb", 3000)
+    with pytest.raises(RunError, match="lb_0_0: garbled line"):
+        parse(read("ok.out") + "lb_0_0              =  -4.5e-1o from=  1.4e-08 to=  1.45e-08\n", kinds, "bad", 3000)
+
+
+def test_lengthen_runs_the_unsettled_copies_later_and_stops_at_the_limits(monkeypatch):
+    d = th22_rise_deck()
+    l1 = flow.lengthen(d, {"6_6": -2e-7}, "g")
+    assert l1.name == "g_l1" and [c.key for c in l1.copies] == ["6_6"] and l1.lengthened == 1
+    assert l1.t0_ns == d.t0_ns and l1.tstop_ns == pytest.approx(d.tstop_ns + dk.LENGTHEN_NS)
+    # copies whose ramps are shorter than the deck's still run LENGTHEN_NS past the deck's stop
+    assert flow.lengthen(d, ["0_0"], "g").tstop_ns == pytest.approx(d.tstop_ns + dk.LENGTHEN_NS)
+    l2 = flow.lengthen(l1, ["6_6"], "g")
+    assert l2.name == "g_l2" and l2.tstop_ns == pytest.approx(d.tstop_ns + 2 * dk.LENGTHEN_NS)
+    with pytest.raises(flow.CharacteriseError, match="not settled after 2 lengthenings"):
+        flow.lengthen(l2, ["6_6"], "g")
+    # a lengthened deck whose stop needs more time points than the limit is not run
+    need = dk.least_points(l1)
+    monkeypatch.setattr(dk, "MAX_POINTS", need - 1)
+    with pytest.raises(flow.CharacteriseError, match=f"needs at least {need} time points"):
+        flow.lengthen(d, ["6_6"], "g")
+    monkeypatch.setattr(dk, "MAX_POINTS", need)
+    assert flow.lengthen(d, ["6_6"], "g").name == "g_l1"
+
+
+def test_settled_energy_against_a_second_simulation_four_times_later(tmp_path):
+    """TH22_1's schematic at ss, A rising at 2507.4 ps into 300 fF: 6 ns after the ramp the supply still
+    gives the load about 0.2 uA, so the copy must be lengthened; the lengthened figure is compared with a
+    deck of the test's own that stops 24 ns after the ramp (four times later) and takes its leakage from the
+    current at its stop. The first window's figure lies over 15 % below, so a figure from an unsettled
+    window fails."""
+    need_ngspice()
+    net = schematic(tmp_path)
+    corner = CORNERS["ss"]
+    d = th22_rise_deck(("6_6",))
+    vals = run_deck(d, net, tmp_path / "g")
+    pd = dk.plan(TH22, corner, "pins", "p", [dk.Copy("s111", Candidate("", "none", (1, 1), 1), 0, 0)])
+    leaks = flow.leak_currents(pd, run_deck(pd, net, tmp_path / "p"), "p")
+    bad = flow.unsettled(d, vals, leaks, "g")
+    assert bad.keys() == {"6_6"} and abs(bad["6_6"]) > 10 * dk.SETTLE_A
+    first = flow.arc_figures(d, vals, "g")["energy"][(6, 6)]
+    l1 = flow.lengthen(d, bad, "g")
+    vals1 = run_deck(l1, net, tmp_path / "g_l1")
+    assert not flow.unsettled(l1, vals1, leaks, "g_l1")
+    settled = flow.arc_figures(l1, vals1, "g_l1")["energy"][(6, 6)]
+
+    vdd, ramp = corner.vdd, dk.SLEWS_NS[6] / 0.6
+    t0 = 5.0
+    stop = t0 + ramp + 4 * dk.SETTLE_NS
+    folder = tmp_path / "second"
+    folder.mkdir()
+    shutil.copy(Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    models = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
+    (folder / "deck.sp").write_text(f"""* second simulation of TH22_1 at ss: A rises with B at 1, Y from 0
+.lib {models}/cornerMOSlv.lib mos_ss
+.include {net}
+.temp 125
+vdd vdd 0 {vdd}
+va a 0 pwl(0 0 {t0}n 0 {t0 + ramp}n {vdd})
+vb b 0 pwl(0 0 1n 0 1.031n {vdd})
+x1 a b y vdd 0 TH22_1
+c1 y 0 300f
+.control
+set num_threads=1
+tran 10p {stop}n 0 10p
+meas tran q integ i(vdd) from={t0}n to={stop}n
+meas tran iend find i(vdd) at={stop}n
+print q iend
+quit
+.endc
+.end
+""")
+    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": pdk_root(), "PDK": "ihp-sg13g2"}
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, check=True, capture_output=True,
+                         text=True).stdout
+    got = {}
+    for line in out.splitlines():
+        f = line.split()
+        if len(f) == 3 and f[0] in ("q", "iend") and f[1] == "=":
+            got[f[0]] = float(f[2])
+    assert got.keys() == {"q", "iend"}, out[-2000:]
+    second = (-(got["q"] - got["iend"] * (stop - t0) * 1e-9) * vdd - 0.3e-12 * vdd * vdd) * 1e12   # pJ
+    assert settled == pytest.approx(second, rel=0.02), (first, settled, second)
+    assert first < 0.85 * second, (first, settled, second)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, signoff/pending release1:energy_window_start: 4 ns after the "
+                   "sequence's last edge an inner node still draws 11 nA, which the leakage taken off at T0 counts")
+def test_energy_does_not_depend_on_the_time_before_t0(tmp_path, monkeypatch):
+    """TH22_1's schematic at ss, B rising at 18.6 ps into 1 fF from A=1 B=0 Y=0 (A rose at 1 ns), in a deck
+    with the grid deck's stop: the energy with the characteriser's PREP_NS (4 ns from A's edge to T0) against
+    the same copy with 24 ns. The window's start belongs to a settled window as much as its end: within
+    0.5 %. Measured during this build: 4.754 against 4.805 fJ, 1.1 % low; the supply current over the
+    0.5 ns before T0 is 11.4 nA with 4 ns and 2.1 nA with 24 ns (decks of these copies outside the
+    repository, during this build)."""
+    need_ngspice()
+    net = schematic(tmp_path)
+    cand = next(c for c in candidates(TH22, "B")["rise"] if c.side(TH22) == "A=1 B=0 Y=0")
+    e = {}
+    for prep in (dk.PREP_NS, 24.0):
+        monkeypatch.setattr(dk, "PREP_NS", prep)
+        # with the grid deck's stop: 6 ns after the slowest ramp (the copy 6_0's)
+        d = dk.plan(TH22, CORNERS["ss"], "grid", f"p{prep:g}", [dk.Copy("0_0", cand, 0, 0), dk.Copy("6_0", cand, 6, 0)])
+        r = Run(tmp_path / d.name, dk.write(d, net, ("A", "B", "Y", "VDD", "VSS"), pdk_root()))
+        run_all([r], 1)
+        kinds = {**dk.measures(d, d.copies[0]), **dk.measures(d, d.copies[1])}
+        vals, _ = parse(r.log.read_text(), kinds, d.name, 10 * dk.MAX_POINTS)
+        e[prep] = flow.arc_figures(d, vals, d.name)["energy"][(0, 0)]
+    assert e[4.0] == pytest.approx(e[24.0], rel=0.005), e

@@ -663,18 +663,24 @@ def _cost(task: tuple) -> float:
 
 
 def run_all(gates: list[Gate], corners: list[Corner], root: Path, slots: int,
-            path: str | None = None) -> tuple[list[VerilogResult], list[SpiceResult]]:
-    """The Verilog runs and the streams' runs in one pool of `slots`, the longest first. Any that fails
-    stops the run with every failure named."""
+            path: str | None = None, out=None) -> tuple[list[VerilogResult], list[SpiceResult]]:
+    """The Verilog runs and the streams' runs in one pool of `slots`, the longest first, each counted on
+    `out` (stdout) as it ends, at least every tenth of the runs. Any that fails stops the run with every
+    failure named."""
     from concurrent.futures import ThreadPoolExecutor
 
     require(["ngspice", "iverilog", "vvp"], path=path if path is not None else os.environ.get("PATH"))
+    print(f"hysteresis: planning the covering streams of {' '.join(g.name for g in gates)} (a least-cost flow "
+          "a gate)", file=out or sys.stdout, flush=True)
     plans = plan_spice(gates, corners, root)
     segs = [s for p in plans for s in p.segments]
+    print(f"hysteresis: {len(segs) + len(gates)} runs planned: {len(segs)} stream segments, {len(gates)} Verilog",
+          file=out or sys.stdout, flush=True)
     for s in segs:
         rn.prepare(s.run)
     tasks = [("spice", s) for s in segs] + [("verilog", g) for g in gates]
     tasks.sort(key=lambda t: -_cost(t))
+    progress = rn.Progress("hysteresis", len(tasks), out=out)
 
     def one(task: tuple):
         kind, item = task
@@ -685,6 +691,9 @@ def run_all(gates: list[Gate], corners: list[Corner], root: Path, slots: int,
             return run_verilog(item, root / item.name / "verilog", model, path)
         except (HysteresisError, ToolError) as e:
             return e
+        finally:
+            progress.finished(f"{item.gate.name} {item.corner.name} {item.run.folder.name}"
+                              if kind == "spice" else f"{item.name} Verilog")
 
     with ThreadPoolExecutor(max_workers=max(1, slots)) as pool:
         done = dict(zip((id(t[1]) for t in tasks), pool.map(one, tasks)))

@@ -52,7 +52,8 @@ def main(argv: list[str] | None = None) -> int:
         out = build / ("char_kit" if a.kit else "char")
         lefs = {c: kit_lef() if a.kit else build / "lef" / f"{c}.lef" for c in a.cells}
         gds = {} if a.kit else {c: build / "gds" / f"{c}.gds" for c in a.cells}
-        res = characterise(specs, corners, out, build / "extracted", lefs, a.j, gds)
+        res = characterise(specs, corners, out, build / "extracted", lefs, a.j, gds,
+                           "characterise (kit cells)" if a.kit else "characterise")
         libdir = out if a.kit else build / "lib"
         libdir.mkdir(parents=True, exist_ok=True)
         written = []

@@ -21,6 +21,7 @@ for every copy of the deck, a straight ramp whose 20 to 80 % time is the grid's 
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -40,6 +41,15 @@ PREP_RAMP_NS = 0.031    # full ramp of a sequence's edges: the grid's least slew
 SETTLE_NS = 6.0         # after the slowest measured ramp ends, before the run stops (a library cell's deck)
 KIT_SETTLE_NS = 12.0    # the same for a kit cell of `make compare`: at 6 ns sg13g2_a221oi_1's rise at ss,
                         # 2.5074 ns and 0.3 pF, had not reached 80 % (review row W21)
+# Energy only from a settled window (spec/cells.md, Characterisation: energy from a settled window). Over the
+# window's last 0.5 ns (lb) each copy's supply current must lie within SETTLE_A of its end state's leakage
+# current at the DC operating point (the pins deck of the same cell and corner). A copy that has not settled
+# runs again in a lengthened deck, LENGTHEN_NS later each time, at most MAX_LENGTHENINGS times; then the run
+# fails with its deck named. A lengthened deck past MAX_POINTS time points (at TRAN_MAX_NS) is not run: it
+# fails with its name.
+SETTLE_A = 10e-9        # 10 nA: about 0.06 fJ of an energy figure (the reason in spec/cells.md)
+LENGTHEN_NS = 6.0       # each lengthening: SETTLE_NS more after the slowest ramp
+MAX_LENGTHENINGS = 2
 TRAN_STEP_NS = 0.01     # tran's print step
 TRAN_MAX_NS = 0.01      # tran's largest internal step
 MAX_POINTS = 3000       # time points a run, at most (design review DR7)
@@ -67,6 +77,7 @@ class Deck:
     copies: tuple[Copy, ...]
     t0_ns: float
     tstop_ns: float
+    lengthened: int = 0     # times LENGTHEN_NS was added to its stop
 
 
 def full_ramp_ns(slew_ns: float) -> float:
@@ -79,17 +90,27 @@ def settle_ns(cell: CellSpec) -> float:
     return KIT_SETTLE_NS if cell.name in KIT_CELLS else SETTLE_NS
 
 
-def plan(cell: CellSpec, corner: Corner, kind: str, name: str, copies: list[Copy]) -> Deck:
+def plan(cell: CellSpec, corner: Corner, kind: str, name: str, copies: list[Copy], lengthened: int = 0) -> Deck:
+    """A deck of `copies`; `lengthened` times LENGTHEN_NS run on after settle_ns(cell) (a window that had not
+    settled)."""
     if not copies:
         raise ModelError(f"{name}: a deck with no copy")
     keys = [c.key for c in copies]
     if len(set(keys)) != len(keys):
         raise ModelError(f"{name}: copy keys repeat")
+    if not 0 <= lengthened <= MAX_LENGTHENINGS:
+        raise ModelError(f"{name}: lengthened {lengthened} times, at most {MAX_LENGTHENINGS}")
     k = max(len(sequence_to(cell, c.cand.vec0, c.cand.y0)) - 1 for c in copies)
     t0 = T_FIRST_NS + k * PREP_NS
     edges = [c for c in copies if c.cand.in_edge != "none"]
-    tstop = t0 + max((full_ramp_ns(SLEWS_NS[c.i]) for c in edges), default=0.0) + settle_ns(cell)
-    return Deck(name, cell, corner, kind, tuple(copies), t0, tstop)
+    tstop = (t0 + max((full_ramp_ns(SLEWS_NS[c.i]) for c in edges), default=0.0) + settle_ns(cell)
+             + lengthened * LENGTHEN_NS)
+    return Deck(name, cell, corner, kind, tuple(copies), t0, tstop, lengthened)
+
+
+def least_points(d: Deck) -> int:
+    """The time points a run of `d` takes at the least: its stop over tran's largest step."""
+    return math.ceil(d.tstop_ns / TRAN_MAX_NS - 1e-9)
 
 
 def _pwl(points: list[tuple[float, float]]) -> str:

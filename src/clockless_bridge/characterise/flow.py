@@ -12,6 +12,7 @@ All decks of a phase go through one pool of slots; runs.txt lists their commands
 
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import re
@@ -23,7 +24,7 @@ from clockless_bridge.characterise import decks as dk
 from clockless_bridge.characterise.logic import (Candidate, CellSpec, candidates, fmt_state, slowest,
                                                  stable_states, timing_sense)
 from clockless_bridge.characterise.model import (Arc, Cell, Corner, InputPin, Leakage, ModelError, Table)
-from clockless_bridge.characterise.run import Run, RunError, parse, pdk_root, run_all, write_list
+from clockless_bridge.characterise.run import Progress, Run, RunError, parse, pdk_root, run_all, write_list
 
 
 class CharacteriseError(Exception):
@@ -35,6 +36,7 @@ class Job:
     deck: dk.Deck
     run: Run
     kinds: dict[str, str]
+    weight: float = 0.0     # for the pool's order only (longest first): netlist bytes x copies x stop
 
 
 def job(deck: dk.Deck, build: Path, netlist: Path, ports: tuple[str, ...]) -> Job:
@@ -42,7 +44,8 @@ def job(deck: dk.Deck, build: Path, netlist: Path, ports: tuple[str, ...]) -> Jo
     kinds: dict[str, str] = {}
     for cp in deck.copies:
         kinds.update(dk.measures(deck, cp))
-    return Job(deck, Run(build / deck.name, text), kinds)
+    weight = netlist.stat().st_size * len(deck.copies) * deck.tstop_ns if netlist.is_file() else 0.0
+    return Job(deck, Run(build / deck.name, text), kinds, weight)
 
 
 def netlist_of(cell: str, extracted: Path, gds: Path | None = None) -> tuple[Path, tuple[str, ...]]:
@@ -114,6 +117,79 @@ def arc_figures(deck: dk.Deck, vals: dict[str, float], where: str) -> dict[str, 
     return out
 
 
+def state_key(c: CellSpec, vec: tuple[int, ...], y: int) -> str:
+    """The key of a stable state's leakage copy in the pins deck (pins_copies)."""
+    return f"s{''.join(map(str, vec))}{y}"
+
+
+def end_state(c: CellSpec, cand: Candidate) -> tuple[tuple[int, ...], int]:
+    vec1 = cand.vec1(c)
+    return vec1, c.next(vec1, cand.y0)
+
+
+def leak_currents(pins: dk.Deck, vals: dict[str, float], where: str) -> dict[str, float]:
+    """Each stable state's supply current (A, the source's sign: negative when it gives power) at the DC
+    operating point, from a pins deck's leakage copies, by state_key."""
+    out = {}
+    for cp in pins.copies:
+        if cp.cand.in_edge != "none":
+            continue
+        name = f"lk_{cp.key}"
+        if name not in vals:
+            raise RunError(f"{where}: no leakage current {name}")
+        v = vals[name]
+        if not math.isfinite(v):
+            raise RunError(f"{where}: leakage current {name} is not finite")
+        out[state_key(pins.cell, cp.cand.vec0, cp.cand.y0)] = v
+    if not out:
+        raise RunError(f"{where}: a pins deck with no leakage copy")
+    return out
+
+
+def unsettled(deck: dk.Deck, vals: dict[str, float], leaks: dict[str, float], where: str) -> dict[str, float]:
+    """The copies of a grid deck whose window has not settled, by key: the supply current over the window's
+    last 0.5 ns (lb) less the end state's leakage current (`leaks`, from leak_currents), where its magnitude
+    is above dk.SETTLE_A. RunError for a missing or non-finite current, or an end state with no leakage."""
+    out = {}
+    for cp in deck.copies:
+        vec1, y1 = end_state(deck.cell, cp.cand)
+        sk = state_key(deck.cell, vec1, y1)
+        if sk not in leaks:
+            raise RunError(f"{where}: copy {cp.key}: no leakage current of its end state "
+                           f"{fmt_state(deck.cell, vec1, y1)}")
+        name = f"lb_{cp.key}"
+        if name not in vals:
+            raise RunError(f"{where}: copy {cp.key}: no supply current at the window's end ({name})")
+        excess = vals[name] - leaks[sk]
+        if not math.isfinite(excess):
+            raise RunError(f"{where}: copy {cp.key}: the supply current at the window's end is not finite")
+        if abs(excess) > dk.SETTLE_A:
+            out[cp.key] = excess
+    return out
+
+
+def lengthen(deck: dk.Deck, keys: list[str] | dict[str, float], base: str) -> dk.Deck:
+    """A deck of `deck`'s copies named in `keys`, run LENGTHEN_NS longer than `deck`, named BASE_lN.
+    CharacteriseError when that is past MAX_LENGTHENINGS, or its run would pass MAX_POINTS time points."""
+    n = deck.lengthened + 1
+    name = f"{base}_l{n}"
+    if n > dk.MAX_LENGTHENINGS:
+        raise CharacteriseError(f"{name}: the window has not settled after {deck.lengthened} lengthenings")
+    d = dk.plan(deck.cell, deck.corner, deck.kind, name, [cp for cp in deck.copies if cp.key in keys], n)
+    if d.tstop_ns < deck.tstop_ns + dk.LENGTHEN_NS:      # copies whose ramps are all shorter than the deck's
+        d = dataclasses.replace(d, tstop_ns=deck.tstop_ns + dk.LENGTHEN_NS)
+    if dk.least_points(d) > dk.MAX_POINTS:
+        raise CharacteriseError(f"{name}: a stop of {d.tstop_ns:g} ns needs at least {dk.least_points(d)} time "
+                                f"points at {dk.TRAN_MAX_NS:g} ns, over {dk.MAX_POINTS} (design review DR7)")
+    return d
+
+
+def unsettled_words(deck: dk.Deck, bad: dict[str, float]) -> str:
+    return (f"{deck.name} (stop {deck.tstop_ns:g} ns): " +
+            ", ".join(f"copy {k} {v * 1e9:+.1f} nA" for k, v in sorted(bad.items())) +
+            f" from the end state's leakage, bound {dk.SETTLE_A * 1e9:g} nA")
+
+
 def search_delays(deck: dk.Deck, vals: dict[str, float]) -> dict[str, tuple[Candidate, tuple[float, float]]]:
     """Each candidate of a search deck, by its side state: (candidate, (delay at the least grid corner, delay
     at the greatest)) in s."""
@@ -144,7 +220,7 @@ def pins_copies(c: CellSpec) -> list[dk.Copy]:
             cand = Candidate(pin, edge, vec, y)
             out.append(dk.Copy(f"{pin.lower()}{edge[0]}_{''.join(map(str, vec))}{y}", cand, i, j))
     for vec, y in stable_states(c):
-        out.append(dk.Copy(f"s{''.join(map(str, vec))}{y}", Candidate("", "none", vec, y), i, j))
+        out.append(dk.Copy(state_key(c, vec, y), Candidate("", "none", vec, y), i, j))
     return out
 
 
@@ -203,7 +279,10 @@ class Outcome:
 
 
 def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extracted: Path,
-                 lefs: dict[str, Path], slots: int, gds: dict[str, Path] | None = None) -> Outcome:
+                 lefs: dict[str, Path], slots: int, gds: dict[str, Path] | None = None,
+                 progress_label: str = "characterise") -> Outcome:
+    """Every cell of `specs` at every corner: search, grid and pins decks in one pool of `slots`, runs done of
+    runs planned printed at least every tenth of the way (Progress)."""
     t_start = time.monotonic()
     build.mkdir(parents=True, exist_ok=True)
     runs_txt = build / "runs.txt"
@@ -215,8 +294,9 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
 
     def execute(jobs: list[Job]) -> dict[str, dict[str, float]]:
         nonlocal max_pts
+        jobs = sorted(jobs, key=lambda j: -j.weight)            # the longest first, so the pool ends together
         write_list([j.run for j in jobs], runs_txt, append=True)
-        secs = run_all([j.run for j in jobs], slots)
+        secs = run_all([j.run for j in jobs], slots, progress=progress)
         out = {}
         for j in jobs:
             where = str(j.run.folder)
@@ -245,6 +325,8 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
                     name = f"{c.name}_{corner.name}_search_{pin}_{edge}"
                     d = dk.plan(c, corner, "search", name, dk.search_copies(cands))
                     search.append(job(d, build, *nets[c.name]))
+    # Every run planned: the search decks, and a grid deck an arc and a pins deck for each cell and corner.
+    progress = Progress(progress_label, len(search) + sum((2 * len(c.inputs) + 1) * len(corners) for c in specs))
     if search:
         res = execute(search)
         for j in search:
@@ -268,6 +350,49 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
             grid.append(job(d, build, *nets[c.name]))
     res = execute(grid)
 
+    # 3. energy only from a settled window: each grid deck's copies whose supply current has not come back
+    # to the end state's leakage run again, lengthened, until they have or the lengthenings run out.
+    leaks = {}
+    for j in grid:
+        if j.deck.kind == "pins":
+            leaks[(j.deck.cell.name, j.deck.corner.name)] = leak_currents(j.deck, res[j.deck.name], str(j.run.folder))
+    held: dict[str, list[tuple[dk.Deck, dict[str, float]]]] = {}   # grid deck: its runs, the last one's copies win
+    todo = []
+    for j in grid:
+        if j.deck.kind == "grid":
+            held[j.deck.name] = [(j.deck, res[j.deck.name])]
+            todo.append((j.deck.name, j.deck, res[j.deck.name], str(j.run.folder)))
+    while todo:
+        longer: list[tuple[str, Job]] = []
+        failed = []
+        for base, d, vals, where in todo:
+            bad = unsettled(d, vals, leaks[(d.cell.name, d.corner.name)], where)
+            if not bad:
+                continue
+            if d.lengthened >= dk.MAX_LENGTHENINGS:
+                failed.append(unsettled_words(d, bad))
+                continue
+            print(f"characterise: lengthened: {unsettled_words(d, bad)}", flush=True)
+            longer.append((base, job(lengthen(d, bad, base), build, *nets[d.cell.name])))
+        if failed:
+            raise CharacteriseError("energy window not settled after "
+                                    f"{dk.MAX_LENGTHENINGS} lengthenings: " + "; ".join(failed))
+        if not longer:
+            break
+        progress.add(len(longer))
+        got = execute([j for _, j in longer])
+        todo = []
+        for base, j in longer:
+            held[base].append((j.deck, got[j.deck.name]))
+            todo.append((base, j.deck, got[j.deck.name], str(j.run.folder)))
+
+    def grid_figures(name: str) -> dict[str, dict[tuple[int, int], float]]:
+        f: dict[str, dict[tuple[int, int], float]] = {"delay": {}, "slew": {}, "energy": {}}
+        for d, vals in held[name]:
+            for kind, pts in arc_figures(d, vals, str(build / d.name)).items():
+                f[kind].update(pts)
+        return f
+
     cells: dict[tuple[str, str], Cell] = {}
     for c in specs:
         for corner in corners:
@@ -275,9 +400,7 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
             for pin in c.inputs:
                 f = {}
                 for edge in ("rise", "fall"):
-                    name = f"{c.name}_{corner.name}_grid_{pin}_{edge}"
-                    d = next(j.deck for j in grid if j.deck.name == name)
-                    f[edge] = arc_figures(d, res[name], str(build / name))
+                    f[edge] = grid_figures(f"{c.name}_{corner.name}_grid_{pin}_{edge}")
                 arcs.append(Arc(
                     pin, timing_sense(c, pin),
                     table(f["rise"]["delay"]), table(f["rise"]["slew"]),

@@ -13,6 +13,8 @@ import re
 import shlex
 import shutil
 import subprocess
+import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -82,10 +84,45 @@ def run_env() -> dict[str, str]:
     return env
 
 
-def execute(folders: list[Path], slots: int, path: str | None = None) -> dict[Path, float]:
+class Progress:
+    """Runs done of runs planned, printed as they finish: a line each time another tenth of the planned runs
+    has finished (so every run when fewer than ten are planned), and at the last. `add` plans more runs (a
+    lengthened deck). Safe to call from the pool's threads."""
+
+    def __init__(self, what: str, planned: int, out=None, clock=time.monotonic):
+        if planned < 0:
+            raise ValueError(f"{what}: {planned} runs planned")
+        self.what, self.planned, self.done = what, planned, 0
+        self.out = out if out is not None else sys.stdout
+        self.clock = clock
+        self.t0 = clock()
+        self.tenth = 0
+        self.lock = threading.Lock()
+
+    def add(self, runs: int) -> None:
+        with self.lock:
+            self.planned += runs
+            self.tenth = self.done * 10 // max(1, self.planned)
+
+    def finished(self, label: str = "") -> None:
+        with self.lock:
+            self.done += 1
+            if self.done > self.planned:
+                raise RuntimeError(f"{self.what}: run {self.done} finished of {self.planned} planned")
+            tenth = self.done * 10 // self.planned
+            if tenth > self.tenth or self.done == self.planned:
+                self.tenth = tenth
+                mins = (self.clock() - self.t0) / 60
+                tail = f", last {label}" if label else ""
+                print(f"{self.what}: {self.done} of {self.planned} runs done ({100 * self.done / self.planned:.0f} %), "
+                      f"{mins:.1f} min{tail}", file=self.out, flush=True)
+
+
+def execute(folders: list[Path], slots: int, path: str | None = None,
+            progress: Progress | None = None) -> dict[Path, float]:
     """`ngspice -b deck.sp` in each prepared folder (output in its ngspice.log), in one pool of `slots`; the
     seconds each took. RunError naming each run whose ngspice exited non-zero; ToolError when ngspice is not
-    on PATH (or on `path`)."""
+    on PATH (or on `path`). `progress` hears of each run as it ends."""
     ngspice = require(["ngspice"], path=path if path is not None else os.environ.get("PATH"))["ngspice"]
     env = run_env()
 
@@ -95,6 +132,8 @@ def execute(folders: list[Path], slots: int, path: str | None = None) -> dict[Pa
         with open(log_path, "w") as log:
             rc = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
+        if progress is not None:
+            progress.finished(folder.name)
         return folder, time.monotonic() - t, None if rc == 0 else f"{folder}: ngspice exited {rc} (log {log_path})"
 
     with ThreadPoolExecutor(max_workers=max(1, slots)) as pool:
@@ -105,13 +144,14 @@ def execute(folders: list[Path], slots: int, path: str | None = None) -> dict[Pa
     return {f: s for f, s, _ in done}
 
 
-def run_all(runs: list[Run], slots: int, path: str | None = None) -> dict[Path, float]:
+def run_all(runs: list[Run], slots: int, path: str | None = None,
+            progress: Progress | None = None) -> dict[Path, float]:
     """Every run prepared (folder, .spiceinit, deck) and executed in one pool of `slots`; the seconds each
     took. ToolError before any folder is touched when ngspice is missing."""
     require(["ngspice"], path=path if path is not None else os.environ.get("PATH"))
     for r in runs:
         prepare(r)
-    return execute([r.folder for r in runs], slots, path)
+    return execute([r.folder for r in runs], slots, path, progress)
 
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

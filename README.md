@@ -25,12 +25,22 @@ rows of signoff/pending.
 
 ## Two commands
 
-    make          # builds the library from source (layout, LEF) and runs sign-off
+    make          # builds, proves and signs off every cell of the signoff configuration
     make test     # runs the tests of the project's own code (pytest)
 
-Sign-off is the machine's `signoff` command: `make` ends with `signoff run signoff/clockless_bridge.toml`.
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
-signoff/pending with its reason; no release is cut while that list holds a row.
+`make` takes every cell that `[library] cells` of signoff/clockless_bridge.toml names (`make cells` prints
+them; tests/test_makefile.py holds the Makefile's default equal to that list) through five stages, each
+printed as `== stage NAME: COUNT` and closed with its minutes: views (layout, LEF, extraction by `signoff
+extract`), characterise (Liberty and Verilog under build/), hysteresis (the proof, report under
+build/hysteresis), route-probe (report under build/route_probe), and signoff, which runs `signoff run
+signoff/clockless_bridge.toml` whole and keeps its output in build/signoff.out. Nothing committed is
+written. Long stages print runs done of runs planned at least every tenth of the way. `make CELLS="TH22_1"`
+narrows the build stages while working; signoff still judges every cell of the configuration.
+
+Sign-off is the machine's `signoff` command, which the project needs on PATH; `make`'s last line is its
+last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed
+in signoff/pending with its reason; no release is cut while that list holds a row. .ci/run installs what
+it uses, then runs `make test` and `make`, prints signoff/pending and judges signoff's last line.
 
 Other targets: `make setup` (the venv), `make layout CELLS="TH22_1"` (GDS of the named cells only),
 `make lef`, `make views` (copies the LEF just built to cells/CELL/CELL.lef: run it and commit the result
@@ -39,15 +49,15 @@ after a layout change; `make` never copies, so a stale committed view fails sign
 Verilog from ngspice runs on the extracted netlists, written under build/lib and build/verilog; `make
 views` copies them to lib/ and cells/CELL/CELL.v), `make compare` (after `make characterise`: the same
 benches on each built cell's nearest kit cell, the Makefile's PAIRS, one report reports/characterise_CELL.md
-a pair), `make spec` (spec/template.md from
-spec/template.toml), `make sizing` (the TH22 sizing sweep: ngspice runs under build/sizing, one thread a
-run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall time), `make route-probe
-CELLS="TH34W2_1 TH23_1 TH22_1"` (OpenROAD places the cells in rows R0 and MX among sg13g2_inv_1 and sg13g2_and2_1
-and routes every pin from Metal2 under the platform's and the tech LEF's tracks, under build/route_probe;
-passes only with 0 detailed_route violations, no open net and every pin reached; writes
-reports/route_probe.md), `make hysteresis` (after `make extract`: the hysteresis proof of every gate, or of
-CELLS=, on the Verilog models and the extracted netlists, under build/hysteresis; writes
-reports/hysteresis.md, or HYSTERESIS_REPORT=).
+a pair), `make signoff` (`signoff run` whole on what is built; builds nothing), `make spec`
+(spec/template.md from spec/template.toml), `make sizing` (the TH22 sizing sweep: ngspice runs under
+build/sizing, one thread a run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall
+time), `make route-probe CELLS="TH34W2_1 TH23_1 TH22_1"` (OpenROAD places the cells in rows R0 and MX among
+sg13g2_inv_1 and sg13g2_and2_1 and routes every pin from Metal2 under the platform's and the tech LEF's
+tracks, under build/route_probe; passes only with 0 detailed_route violations, no open net and every pin
+reached; writes reports/route_probe.md, or ROUTE_PROBE_REPORT=), `make hysteresis` (after `make extract`:
+the hysteresis proof of every gate, or of CELLS=, on the Verilog models and the extracted netlists, under
+build/hysteresis; writes reports/hysteresis.md, or HYSTERESIS_REPORT=).
 
 ## Tools it needs
 
@@ -77,11 +87,13 @@ reports/hysteresis.md, or HYSTERESIS_REPORT=).
     benches/sizing/        the sizing sweep's deck and its 18-device reference netlist
     benches/keeper_hold.sp the keeper_hold row's deck: every hold state of every gate held 100 us
     benches/pwl_scan/      the smallest case of ngspice's PWL scan, which made the hysteresis streams run in segments
+    benches/energy_settle/ a second simulation of TH34W2_1's ss rise energy at stops 6 to 48 ns after the ramp
     benches/route_probe/   the routing probe: OpenROAD Tcl and its runner
-    signoff/               clockless_bridge.limits.toml (locked, a copy of the lock), clockless_bridge.toml, pending
+    signoff/               clockless_bridge.limits.toml (locked, a copy of the lock: corners and area goals),
+                           clockless_bridge.toml, pending
     tests/                 pytest; cases/ own inputs, fixtures/ files taken from elsewhere, faults/ patches
     doc/, reports/         design review cases, review table, sizing and characterisation reports
-    .ci/run                install, test, rebuild, sign off, print the open list
+    .ci/run                install, then `make test` and `make`, print the open list, judge the last line
 
 Generated files never committed: build/ (GDS, LEF as built, extraction, signoff's run folders).
 
@@ -115,6 +127,11 @@ tables compare point for point with sg13g2_stdcell; inputs are straight ramps.
 - Run rules: one ngspice thread a run, one run folder a deck, one pool of nproc slots (J= fewer), at
   most 3,000 time points a run (checked on every run), no random draw. build/char/runs.txt lists the
   runs as one shell command a line, so GNU parallel or a Slurm array can run them unchanged.
+- Energy only from a settled window: a copy whose supply current over the window's last 0.5 ns is more
+  than 10 nA from its end state's DC leakage current runs again in a deck of its own 6 ns later, at most
+  twice, or the run fails with its deck named (spec/cells.md, Characterisation: energy from a settled
+  window). `make compare` runs the kit cells under the same rule.
+- Progress: runs done of runs planned, at least every tenth of the way, with the last run's deck.
 - Outputs: build/char/summary.json gives decks and ngspice minutes per corner. The Liberty files are
   statetable cells with Y on the internal node IQ. Each Verilog model holds IQ in the module (inputs that
   change in one time step change together; x where their orders race, spec/cells.md) with specify delays from

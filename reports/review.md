@@ -24,6 +24,8 @@ signoff/pending that holds it.
 | DR16 | GatPoly wires along the rail edges collide with gate end caps | spec/template.toml [edgewire] (0.22-0.35 um and 3.43-3.56 um; passed NMOS from 0.71 um, at most 0.73 um wide; passed PMOS to 3.07 um, at most 1.01 um) with ten checks; tests/test_template.py: each value 5 nm past its rule fails; Cell.edge_wire refuses a passed channel past them (tests/test_primitives.py); TH23_1 draws three such wires, clean in the kit's deck (drc, same run) | answered |
 | DR17 | width goals denser than the kit density they came from | TH23_1's first clean draft is 12 sites (18 devices, 1.50 a site), the target; TH34W2_1's is 15 sites (22 devices, 1.47 a site), one over its target of 14 and within ceil(22 / 1.37) = 17; signoff/clockless_bridge.toml records both areas (goals TH23_1.area_um2 at most 21.7728 um2, TH34W2_1.area_um2 at most 27.216 um2) and their ratios to sg13g2_a21o_1 and sg13g2_a221oi_1; the lock's own bounds are set at its review from these drafts | answered for TH23_1 and TH34W2_1; the lock's goals are the lock's |
 | DR18 | the Metal2 last way and the pin tracks are stated against tracks the router does not use | `make route-probe CELLS="TH34W2_1 TH23_1 TH22_1"` (reports/route_probe.md): each cell in rows R0 and MX among kit cells, 0 violations and every pin reached by a Via1 under the platform's tracks (make_tracks.tcl: Metal2 0.42 um from the die origin, the verdict) and under the tech LEF's; TH23_1's and TH34W2_1's Metal2 jumpers keep metal2.pin_clear 0.41 um in x from every pin shape (Cell.pin and Cell.metal2_jumper refuse less, tests/test_primitives.py at and 5 nm past it; tests/test_layouts.py) | answered for the cells; the block's tracks wait for ncl_fa1 (release1:block:ncl_fa1) |
+| DR19 | the block's Liberty variable is one the platform ignores (ADDITIONAL_LIBS; the platform reads ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS) | ncl_fa1's flow log listing the library's Liberty files at both corners | pending: release1:block:ncl_fa1 |
+| DR20 | the platform's power grid does not fit a small block (PDN-0185 at 75.6 um TopMetal1 pitch; ODB-0383 where set_dont_touch comes before global connect) | ncl_fa1 routed with its own pdn script, supplies tied before dont_touch; signoff's routed check (LVS of the block) | pending: release1:block:ncl_fa1 |
 | case 1 | stacked or mirrored shifters break NW.b and TGO.e | template checks; the plan's numbers fail them in tests/test_template.py | template: answered; DRC pending review:case1_shifter_stack |
 | case 2 | ISO raised during traffic repeats a token | rule in spec/cells.md; stop-and-restart case of the handshake bench | pending: review:case2_iso_stop |
 | case 3 | the flow may buffer 3.3 V outputs with 1.2 V cells | rule in spec/cells.md; routed-netlist check | pending: review:case3_hv_buffers |
@@ -50,9 +52,12 @@ signoff/pending that holds it.
 | W21 | the characteriser stopped each run 6 ns after the slowest input ramp: sg13g2_a221oi_1's output rise at ss, 2.5074 ns and 0.3 pF had not reached 80 % ("trig(TARG) out of interval" in `make compare`); 0cfdcb5 stretched every deck to 12 ns, which made `make characterise` of the three cells 17.2 min wall and 96.8 min of ngspice | a kit cell's deck runs 12 ns (KIT_SETTLE_NS), the library's 6 ns (SETTLE_NS), src/clockless_bridge/characterise/decks.py; tests/test_characterise.py holds both stops; `make characterise` on the tree of e8f44df: 12.5 min wall, 73.1 min of ngspice, at most 1,962 time points a run; `make compare` on d95e7e2 runs the kit cells through; a measurement still fails loudly where an edge does not finish | answered; the stop's effect on energy is W24 |
 | W22 | an output edge's energy (supply less leakage and the load's C V^2) can be below 0: sg13g2_a221oi_1's rise at ss, 2507.4 ps and 300 fF read -21.3 fJ (reports/characterise_TH34W2_1.md), and `make compare` stopped on the ratio | compare.energy_ratio gives no ratio there and says so in the row; tests/test_compare.py (-21.3, 0 and 0.1 fJ; a figure that is no number stops the report) | answered |
 | W23 | the fault patch of th34w2_weight_swap applies by line numbers to cells/TH34W2_1/layout.py: an edit that moves those lines makes `patch` fail, which signoff's faults check counts as no catch, so CI fails until the patch is remade | stated here and in the patch's header | stated: remake the patch with each edit of TH34W2_1's pins |
-| W24 | an output rise's energy at the grid's last entry depends on the stop: at ss, 2507.4 ps and 300 fF, TH23_1 and TH34W2_1 read 5.4 fJ with the 6 ns stop (`make compare` on d95e7e2) and 7.0 and 7.1 fJ with 12 ns (on 6c7df06); at tt and every other entry reported they move by at most 0.1 fJ. The supply charge still flowing at the stop is not counted while the load's full C VDD^2 is taken off | nothing yet: the figures stand in reports/characterise_TH23_1.md and characterise_TH34W2_1.md as committed in 78d93e3 (12 ns) and after d95e7e2 (6 ns); subtracting C VDD (the measured end level less the start) instead of C VDD^2 would take the stop out of the figure | stated, not closed |
+| W24 | an output rise's energy at the grid's last entry depended on the stop: at ss, 2507.4 ps and 300 fF, TH23_1 and TH34W2_1 read 5.4 fJ with the 6 ns stop (`make compare` on d95e7e2) and 7.0 and 7.1 fJ with 12 ns (on 6c7df06). A second simulation found its size: TH34W2_1's rise_power (C) 5.424 fJ in the Liberty of 6a052d9 against 7.18 fJ settled; 6 ns after the ramp the supply still gave the load about 284 nA, which the leakage taken off at the window's end counted | energy only from a settled window (spec/cells.md, Characterisation: energy from a settled window): the supply current over the window's last 0.5 ns within 10 nA of the end state's DC leakage current, or the copy runs again 6 ns later, at most twice, or the run fails naming its deck (flow.unsettled, flow.lengthen; tests in tests/test_characterise.py at 9.99 and 10.01 nA on each side, a missing or non-finite current, the time-point limit, and TH22_1's schematic at ss against a deck stopped four times later, within 2 %, its first window over 15 % below). `make characterise` of the three cells on the working tree of 6a052d9 with this check: 9 of 36 grid decks lengthened once (every ss rise, the 300 fF column, 10.0 to 283.7 nA), every tt and ss fall figure unchanged; TH34W2_1's ss rise_power (C, 2507.4 ps, 300 fF) 5.424 before, 7.123 fJ after, against 7.171 fJ in benches/energy_settle/energy_settle.py stopped 48 ns after the ramp (0.7 %); at 1263 ps, 6.583 before, 6.932 after, against 6.976 fJ (0.6 %) | answered at the window's end; its start is W32 |
 | W25 | architecture section 11 budgets the hysteresis streams at ~2.5 ms a step and ~94,000 steps for TH34W2_1: measured 14 to 16 ms a step with 8 runs at once (.ci/run on clean clones of e7fa76f and f7998e1), and a covering stream of 127,011 steps for 94,208 pairs (a window seen from 1 needs a Set step or the same held state before it, so the walk repeats windows: 35 % more steps than pairs; the least-cost flow's walk is the shortest closed one) | reports/hysteresis.md: 31.5 and 33.7 min of ngspice for TH34W2_1 at tt and ss, 10.2 min wall on 8 slots; .ci/run prints the hysteresis stage's minutes | stated; on 2 cores CI passes 60 minutes: release1:budget:two_cores |
 | W26 | ngspice scans a PWL source's points from the first at each evaluation: a first run of TH34W2_1's 127,011-step stream in one deck (working tree of f45d3a9) had passed 50 min of ngspice at each corner when it was stopped; a 64,000-point PWL whose points all lie before the window makes 100 us of an RC deck 27.0 s against 5.0 s with 2 points (benches/pwl_scan/pwl_scan.py, the smallest case, on the tree of f7998e1); XSPICE filesource and d_source with dac_bridge, tried on a 20,000-step stream of TH22_1 in decks not in the repository, stopped with 'timestep too small' on an inner VDD node | streams run in segments of 4,096 steps, each from the model's state at the step before (.ic on Y and YB), every window and the step into it in one run (segments(); test_segments_tile_the_stream_with_every_window_in_one_run, test_a_run_starts_in_the_state_the_model_gives: from the wrong .ic state three steps differ, from the right none) | answered |
 | W27 | without its Hold devices TH22_1 fails keeper_hold only in its Y = 1 states: YB floats to 1.053 V (97.5 % of VDD) where Set's and Reset's leakages balance, near the Y = 0 states' own rail, so those read 7.3 and 5.2 % | spec/cells.md, Hysteresis proof and keeper; the fault is still caught at 99.9999 % | stated |
 | W28 | signoff's summary of keeper_hold under th22_hold_removed reads '23 values from 0.00015622 to 100, 1 outside' for 24 printed values of which two, equal at 99.9999 %, are outside: it counts distinct values; the verdict is right | the deck's echo lines name each instance and its figure | stated: review:signoff_value_count |
 | W29 | the keeper-cut faults put the Hold devices' feedback gates on YB, not on a floating net (a floating gate may leave ngspice without an operating point, which would be no catch) | tests/faults/th22_keeper_cut.patch and th22_keeper_cut_layout.patch headers; caught by logic:TH22_1/tt/liberty/Y (9 of 19 steps), the hysteresis run of TH22_1 alone (no pending row for its mismatches), lvs:TH22_1; test_stream_on_the_schematic_agrees_and_a_cut_keeper_does_not | answered |
+| W30 | a new user's `make`, the README's main command, did not sign off the library: the Makefile's `CELLS ?= TH22_1` built and characterised TH22_1 alone, so signoff found no GDS of TH23_1 or TH34W2_1 and the rebuilt Liberty lacked two cells (SIGNOFF FAIL with exit 2 on a fresh clone of 6a052d9 with an empty HOME); CI passed only because .ci/run ran its own stages with the configuration's cells | the Makefile's default cells are read from `[library] cells` of signoff/clockless_bridge.toml, and `make` runs views, characterise, hysteresis, route-probe and `signoff run` whole as stages with their minutes; .ci/run calls `make test` and `make` and judges signoff's last line; tests/test_makefile.py: `make cells` equals the configuration's list (read with tomllib), `make -n` names every cell in each build step, CELLS= narrows them, a configuration without a one-line cells list stops make | answered; the run of `make` on a fresh clone in the closing figures of README, Two commands |
+| W31 | characterisation printed no line for 18.4 min in .ci/run on a clean clone of 6a052d9 on a loaded machine, and the hysteresis stage none while TH34W2_1's streams ran | run.Progress: runs done of runs planned, a line each time another tenth has finished and at the last, with the last run's deck; the characteriser and the hysteresis proof count every run (lengthened decks added as they are planned), and the hysteresis proof prints its planning and its count before the pool starts; tests in tests/test_characterise.py (25 runs print at 3, 5, 8 ... 25; fewer than ten print each; runs added on the way; a run past the plan fails) | answered |
+| W32 | the window's start is not settled where the sequence's last edge lies 4 ns (PREP_NS) before T0: an inner node still draws up to 26 nA at T0 (TH23_1 at ss, B rising from A=1 B=0 C=0 Y=0, 26.4 nA against its start state's 0.65 nA), and the leakage taken off is the mean of the currents at the window's two ends, so the figure reads low: 6.670 against 6.873 fJ at 18.6 ps and 1 fF (3.0 %), 6.988 against 7.156 fJ at 2507.4 ps and 300 fF (2.3 %), with 4 and 24 ns before T0, in a deck with one lengthening on the extracted netlist (decks outside the repository, during this build) | test_energy_does_not_depend_on_the_time_before_t0 (TH22_1's schematic at ss, within 0.5 %: 1.1 % low), a listed miss (xfail, strict); the fix planned: a reference copy in each deck that follows the same sequence without the edge, its charge taken off in place of the leakage | pending: release1:energy_window_start |

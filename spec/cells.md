@@ -114,6 +114,44 @@ Set's and Reset's leakages balance, so the row fails at 99.9999 %; the Y = 0 sta
 under the limit: YB starts above VDD after the rising input and drifts down towards the same 1.053 V,
 near their own rail.
 
+## Characterisation: energy from a settled window
+
+An output edge's energy (rise_power, fall_power) is the supply's charge over the window from T0 to its end,
+times VDD, less the leakage (the mean of the supply currents over 0.5 ns before T0 and over the window's
+last 0.5 ns, times the window) and, on a rise, the load's C VDD^2 (src/clockless_bridge/characterise/flow.py,
+arc_figures). A figure is taken only from a window that has settled:
+
+- Bound: over the window's last 0.5 ns each copy's supply current lies within 10 nA (decks.SETTLE_A) of its
+  end state's supply current at the DC operating point, the pins deck's leakage copy of that state (same
+  cell, corner and netlist).
+- Why a current: a current dI still flowing at the end moves the figure by about dI x VDD x (window / 2 +
+  tau), half the window because the leakage taken off is the mean of the two ends, and tau for the charge
+  still to come. TH34W2_1 at ss, C rising at 2507.4 ps into 300 fF, had 283.7 nA left 6 ns after the ramp and
+  read 5.424 fJ against 7.123 fJ settled, 6.0 fJ a uA: at 10 nA that is 0.06 fJ, 0.8 % of the figure. A bound
+  on the output voltage cannot serve: 1 % of VDD on 300 fF is 3.5 fJ, half the figure.
+- Why not tighter: after an edge some inner nodes drift on subthreshold current (review row W7). With no
+  load, 10 ns after the slowest ramp, TH34W2_1's C fall still drew 7.16 nA over its end state's 0.53 nA at
+  ss and 5.89 nA over 0.15 nA at tt (`make characterise` of the three cells on the working tree of 6a052d9
+  with this check). A drift of 7 nA carries at most 0.08 fJ over the window; the bound stands 1.4 times
+  above it and 28 times below the unsettled case.
+- A copy past the bound runs again in a lengthened deck of the unsettled copies alone, its stop 6 ns
+  (decks.LENGTHEN_NS) later, at most twice (decks.MAX_LENGTHENINGS); its delay, slew and energy are then
+  the lengthened run's. A copy still past the bound after the second lengthening fails the run with its
+  deck, copies and currents named, and a lengthened deck whose stop needs more than 3,000 time points at
+  the 10 ps step (design review DR7) fails before it runs. The kit cells of `make compare` run under the
+  same rule from their 12 ns stop.
+- In the three cells' run (above): 9 of 36 grid decks had copies past the bound, all output rises at ss:
+  the 300 fF column, 10.0 to 283.7 nA; each settled in one lengthening (at most 2.37 nA left, TH34W2_1 A
+  rise at 2507.4 ps) at up to 2,562 time points. Every tt figure and every ss fall figure is unchanged;
+  the ss rises of the 300 fF column rose by up to 33 % (TH34W2_1 D, 2507.4 ps: 4.985 to 6.643 fJ).
+- Second simulations (benches/energy_settle/energy_settle.py, on build/extracted/TH34W2_1.spice of the
+  same run; a deck of its own that takes its leakage from the current 48 ns after the ramp): TH34W2_1's
+  ss rise_power, C at 2507.4 ps and 300 fF, is 7.123 fJ in the rebuilt Liberty against 7.160, 7.169 and
+  7.171 fJ with stops 12, 24 and 48 ns after the ramp (0.7 % from the last); at 1263 ps, 6.932 against
+  6.976 fJ at 48 ns (0.6 %). tests/test_characterise.py holds TH22_1's schematic at ss, A at 2507.4 ps
+  into 300 fF, within 2 % of a deck of its own stopped four times later, and its first window's figure
+  more than 15 % below.
+
 ## TH22_1
 
 Static NCL threshold gate, 2 of 2, with hysteresis (C-element); thesis section 2.2.3.3 and Table 7 row 2.
