@@ -639,22 +639,79 @@ def test_parse_refuses_a_missing_or_garbled_end_current():
 
 def test_lengthen_runs_the_unsettled_copies_later_and_stops_at_the_limits(monkeypatch):
     d = th22_rise_deck()
+    ramp = dk.SLEWS_NS[6] / 0.6
+    assert d.tstop_ns == pytest.approx(d.t0_ns + ramp + dk.SETTLE_NS) and d.tran_max_ns == dk.TRAN_MAX_NS
     l1 = flow.lengthen(d, {"6_6": -2e-7}, "g")
     assert l1.name == "g_l1" and [c.key for c in l1.copies] == ["6_6"] and l1.lengthened == 1
-    assert l1.t0_ns == d.t0_ns and l1.tstop_ns == pytest.approx(d.tstop_ns + dk.LENGTHEN_NS)
-    # copies whose ramps are shorter than the deck's still run LENGTHEN_NS past the deck's stop
-    assert flow.lengthen(d, ["0_0"], "g").tstop_ns == pytest.approx(d.tstop_ns + dk.LENGTHEN_NS)
+    assert l1.t0_ns == d.t0_ns and l1.tstop_ns == pytest.approx(d.t0_ns + ramp + 2 * dk.SETTLE_NS)
+    assert l1.tran_max_ns == dk.ENERGY_TRAN_MAX_NS
+    # copies whose ramps are shorter than the deck's still count from the deck's slowest ramp
+    assert flow.lengthen(d, ["0_0"], "g").tstop_ns == pytest.approx(l1.tstop_ns)
     l2 = flow.lengthen(l1, ["6_6"], "g")
-    assert l2.name == "g_l2" and l2.tstop_ns == pytest.approx(d.tstop_ns + 2 * dk.LENGTHEN_NS)
+    assert l2.name == "g_l2" and l2.tstop_ns == pytest.approx(d.t0_ns + ramp + 4 * dk.SETTLE_NS)
     with pytest.raises(flow.CharacteriseError, match="not settled after 2 lengthenings"):
         flow.lengthen(l2, ["6_6"], "g")
     # a lengthened deck whose stop needs more time points than the limit is not run
-    need = dk.least_points(l1)
+    need = dk.least_points(l2)
+    assert need == math.ceil(l2.tstop_ns / dk.ENERGY_TRAN_MAX_NS - 1e-9)
     monkeypatch.setattr(dk, "MAX_POINTS", need - 1)
     with pytest.raises(flow.CharacteriseError, match=f"needs at least {need} time points"):
-        flow.lengthen(d, ["6_6"], "g")
+        flow.lengthen(l1, ["6_6"], "g")
     monkeypatch.setattr(dk, "MAX_POINTS", need)
-    assert flow.lengthen(d, ["6_6"], "g").name == "g_l1"
+    assert flow.lengthen(l1, ["6_6"], "g").name == "g_l2"
+
+
+def test_lengthened_figures_take_energy_only():
+    """A lengthened deck's delay and slew are not the table's: only its energy replaces the first run's."""
+    d = th22_rise_deck()
+    l1 = flow.lengthen(d, ["6_6"], "g")
+    first = {"d_0_0": 1e-10, "s_0_0": 2e-10, "q_0_0": -1e-14, "la_0_0": -1e-9, "lb_0_0": -1e-9,
+             "d_6_6": 2e-9, "s_6_6": 3e-9, "q_6_6": -3e-13, "la_6_6": -1e-9, "lb_6_6": -2e-7}
+    again = {"d_6_6": 2.5e-9, "s_6_6": 3.5e-9, "q_6_6": -4e-13, "qh_6_6": -2.9e-13, "la_6_6": -1e-9,
+             "lb_6_6": -1e-9}
+    a = flow.arc_figures(d, first, "g")
+    b = flow.arc_figures(l1, again, "g_l1", first)
+    f = flow.merge_figures([(d, a), (l1, b)])
+    assert f["delay"][(6, 6)] == pytest.approx(2.0) and f["slew"][(6, 6)] == pytest.approx(3.0)
+    assert f["energy"][(6, 6)] == b["energy"][(6, 6)] != a["energy"][(6, 6)]
+    assert f["energy"][(0, 0)] == a["energy"][(0, 0)]
+
+
+def test_lengthened_step_keeps_the_energy(tmp_path, monkeypatch):
+    """A lengthened deck runs at ENERGY_TRAN_MAX_NS (20 ps) and gives only the charge after the first window;
+    the first run's charge up to there is at TRAN_MAX_NS (10 ps). TH22_1's schematic at ss, A rising, four
+    grid entries: within 0.2 % of the lengthened deck run whole at 10 ps. Taking the whole charge from the
+    20 ps run read 0.9 % low at 18.6 ps and 1 fF, 0.4 % at 329.4 ps and 300 fF (during this build)."""
+    need_ngspice()
+    net = schematic(tmp_path)
+    keys = ["0_0", "0_6", "3_6", "6_6"]
+    d = th22_rise_deck(keys)
+    first = run_deck(d, net, tmp_path / "first")
+    l1 = flow.lengthen(d, keys, "g")
+    assert l1.tran_max_ns == 0.02 and l1.head_end_ns == pytest.approx(d.tstop_ns - dk.END_NS)
+    e20 = flow.arc_figures(l1, run_deck(l1, net, tmp_path / "s20"), "s20", first)["energy"]
+    monkeypatch.setattr(dk, "ENERGY_TRAN_MAX_NS", dk.TRAN_MAX_NS)
+    assert l1.tran_max_ns == 0.01
+    v10 = run_deck(l1, net, tmp_path / "s10")
+    e10 = flow.arc_figures(l1, {**v10, **{f"qh_{k}": 0.0 for k in keys}}, "s10",
+                           {f"q_{k}": 0.0 for k in keys})["energy"]          # the 10 ps run's whole charge
+    for k in e10:
+        assert e20[k] == pytest.approx(e10[k], rel=0.002), (k, e20[k], e10[k])
+
+
+def test_lengthened_energy_needs_the_first_runs_charge():
+    d = th22_rise_deck(("6_6",))
+    l1 = flow.lengthen(d, ["6_6"], "g")
+    vals = {"d_6_6": 2e-9, "s_6_6": 3e-9, "q_6_6": -4e-13, "qh_6_6": -3e-13, "la_6_6": -1e-9, "lb_6_6": -1e-9}
+    with pytest.raises(RunError, match="needs its first run's charge"):
+        flow.arc_figures(l1, vals, "g_l1")
+    with pytest.raises(RunError, match="no charge of the first run"):
+        flow.arc_figures(l1, vals, "g_l1", {"q_0_0": -1e-13})
+    # the first run's charge to the window's end and this run's after it: -3.1e-13 + (-4e-13 + 3e-13)
+    e = flow.arc_figures(l1, vals, "g_l1", {"q_6_6": -3.1e-13})["energy"][(6, 6)]
+    window = (l1.tstop_ns - dk.END_NS - l1.t0_ns) * 1e-9
+    hand = (4.1e-13 * 1.08 - 1e-9 * 1.08 * window - 0.3e-12 * 1.08 ** 2) * 1e12
+    assert e == pytest.approx(hand, rel=1e-9)
 
 
 def test_settled_energy_against_a_second_simulation_four_times_later(tmp_path):
@@ -676,7 +733,7 @@ def test_settled_energy_against_a_second_simulation_four_times_later(tmp_path):
     l1 = flow.lengthen(d, bad, "g")
     vals1 = run_deck(l1, net, tmp_path / "g_l1")
     assert not flow.unsettled(l1, vals1, leaks, "g_l1")
-    settled = flow.arc_figures(l1, vals1, "g_l1")["energy"][(6, 6)]
+    settled = flow.arc_figures(l1, vals1, "g_l1", vals)["energy"][(6, 6)]
 
     vdd, ramp = corner.vdd, dk.SLEWS_NS[6] / 0.6
     t0 = 5.0

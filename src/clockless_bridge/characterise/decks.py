@@ -44,12 +44,15 @@ KIT_SETTLE_NS = 12.0    # the same for a kit cell of `make compare`: at 6 ns sg1
 # Energy only from a settled window (spec/cells.md, Characterisation: energy from a settled window). Over the
 # window's last 0.5 ns (lb) each copy's supply current must lie within SETTLE_A of its end state's leakage
 # current at the DC operating point (the pins deck of the same cell and corner). A copy that has not settled
-# runs again in a lengthened deck, LENGTHEN_NS later each time, at most MAX_LENGTHENINGS times; then the run
-# fails with its deck named. A lengthened deck past MAX_POINTS time points (at TRAN_MAX_NS) is not run: it
-# fails with its name.
+# runs again in a lengthened deck whose stop after the slowest ramp is twice the last one's, at most
+# MAX_LENGTHENINGS times, at tran's largest step ENERGY_TRAN_MAX_NS. A lengthened deck gives only the charge
+# after the first run's window (its own charge to the stop less its charge to that window's end); the
+# charge up to it, and the delays and slews, stay the first run's at TRAN_MAX_NS. Then the run fails with its
+# deck named. A lengthened deck past MAX_POINTS time points is not run: it fails with its name.
 SETTLE_A = 10e-9        # 10 nA: about 0.06 fJ of an energy figure (the reason in spec/cells.md)
-LENGTHEN_NS = 6.0       # each lengthening: SETTLE_NS more after the slowest ramp
-MAX_LENGTHENINGS = 2
+MAX_LENGTHENINGS = 2    # stops 2 and 4 times the first's after the slowest ramp: 12 and 24 ns (kit: 24, 48)
+ENERGY_TRAN_MAX_NS = 0.02   # largest step of a lengthened deck (tests/test_characterise.py: the energy
+                            # within 0.2 % of the same deck's at TRAN_MAX_NS)
 TRAN_STEP_NS = 0.01     # tran's print step
 TRAN_MAX_NS = 0.01      # tran's largest internal step
 MAX_POINTS = 3000       # time points a run, at most (design review DR7)
@@ -77,7 +80,18 @@ class Deck:
     copies: tuple[Copy, ...]
     t0_ns: float
     tstop_ns: float
-    lengthened: int = 0     # times LENGTHEN_NS was added to its stop
+    lengthened: int = 0     # 0, or how many times its stop after the slowest ramp was doubled (energy only)
+    ramp_ns: float = 0.0    # the slowest ramp, from which the stop counts
+
+    @property
+    def tran_max_ns(self) -> float:
+        return ENERGY_TRAN_MAX_NS if self.lengthened else TRAN_MAX_NS
+
+    @property
+    def head_end_ns(self) -> float:
+        """The end of the first run's window: a lengthened deck's energy is the first run's charge up to
+        here and its own after it (flow.arc_figures)."""
+        return self.t0_ns + self.ramp_ns + settle_ns(self.cell) - END_NS
 
 
 def full_ramp_ns(slew_ns: float) -> float:
@@ -90,9 +104,10 @@ def settle_ns(cell: CellSpec) -> float:
     return KIT_SETTLE_NS if cell.name in KIT_CELLS else SETTLE_NS
 
 
-def plan(cell: CellSpec, corner: Corner, kind: str, name: str, copies: list[Copy], lengthened: int = 0) -> Deck:
-    """A deck of `copies`; `lengthened` times LENGTHEN_NS run on after settle_ns(cell) (a window that had not
-    settled)."""
+def plan(cell: CellSpec, corner: Corner, kind: str, name: str, copies: list[Copy], lengthened: int = 0,
+         ramp_ns: float | None = None) -> Deck:
+    """A deck of `copies`, stopping settle_ns(cell) x 2^lengthened after the slowest ramp (of its copies, or
+    `ramp_ns`: the ramp of the deck a lengthened one comes from)."""
     if not copies:
         raise ModelError(f"{name}: a deck with no copy")
     keys = [c.key for c in copies]
@@ -103,14 +118,14 @@ def plan(cell: CellSpec, corner: Corner, kind: str, name: str, copies: list[Copy
     k = max(len(sequence_to(cell, c.cand.vec0, c.cand.y0)) - 1 for c in copies)
     t0 = T_FIRST_NS + k * PREP_NS
     edges = [c for c in copies if c.cand.in_edge != "none"]
-    tstop = (t0 + max((full_ramp_ns(SLEWS_NS[c.i]) for c in edges), default=0.0) + settle_ns(cell)
-             + lengthened * LENGTHEN_NS)
-    return Deck(name, cell, corner, kind, tuple(copies), t0, tstop, lengthened)
+    ramp = max((full_ramp_ns(SLEWS_NS[c.i]) for c in edges), default=0.0) if ramp_ns is None else ramp_ns
+    tstop = t0 + ramp + settle_ns(cell) * 2 ** lengthened
+    return Deck(name, cell, corner, kind, tuple(copies), t0, tstop, lengthened, ramp)
 
 
 def least_points(d: Deck) -> int:
     """The time points a run of `d` takes at the least: its stop over tran's largest step."""
-    return math.ceil(d.tstop_ns / TRAN_MAX_NS - 1e-9)
+    return math.ceil(d.tstop_ns / d.tran_max_ns - 1e-9)
 
 
 def _pwl(points: list[tuple[float, float]]) -> str:
@@ -149,6 +164,8 @@ def measures(d: Deck, cp: Copy) -> dict[str, str]:
     else:
         out.update({f"d_{k}": "trig", f"s_{k}": "trig", f"q_{k}": "range", f"la_{k}": "range",
                     f"lb_{k}": "range"})
+        if d.lengthened:
+            out[f"qh_{k}"] = "range"
     return out
 
 
@@ -181,6 +198,8 @@ def meas_lines(d: Deck, cp: Copy) -> list[str]:
         f".meas tran la_{k} avg i(vdd_{k}) from={t0 - 0.5:.6g}n to={t0:.6g}n",
         f".meas tran lb_{k} avg i(vdd_{k}) from={te - 0.5:.6g}n to={te:.6g}n",
     ]
+    if d.lengthened:
+        lines.append(f".meas tran qh_{k} integ i(vdd_{k}) from={t0:.6g}n to={d.head_end_ns:.6g}n")
     return lines
 
 
@@ -224,7 +243,7 @@ def write(d: Deck, netlist: Path, ports: tuple[str, ...], pdk_root: str) -> str:
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran {TRAN_STEP_NS:g}n {d.tstop_ns:.6g}n 0 {TRAN_MAX_NS:g}n",
+        f"tran {min(TRAN_STEP_NS, d.tran_max_ns):g}n {d.tstop_ns:.6g}n 0 {d.tran_max_ns:g}n",
         "let npts = length(time)",
         "print npts",
         "quit",

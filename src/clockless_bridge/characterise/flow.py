@@ -12,7 +12,6 @@ All decks of a phase go through one pool of slots; runs.txt lists their commands
 
 from __future__ import annotations
 
-import dataclasses
 import json
 import math
 import re
@@ -95,17 +94,27 @@ def check_rails(deck: dk.Deck, vals: dict[str, float], where: str) -> None:
             raise RunError(f"{where}: copy {cp.key}: output {v:.4g} V at the end, expected {y1 * vdd:g} V")
 
 
-def arc_figures(deck: dk.Deck, vals: dict[str, float], where: str) -> dict[str, dict[tuple[int, int], float]]:
-    """delay and slew (ns) and energy (pJ) of each copy of a grid or search deck, by (i, j)."""
+def arc_figures(deck: dk.Deck, vals: dict[str, float], where: str,
+                head: dict[str, float] | None = None) -> dict[str, dict[tuple[int, int], float]]:
+    """delay and slew (ns) and energy (pJ) of each copy of a grid or search deck, by (i, j). A lengthened
+    deck's supply charge is `head`'s (the first run's measurements) up to the first window's end, and its own
+    from there to its stop."""
     vdd = deck.corner.vdd
     out: dict[str, dict[tuple[int, int], float]] = {"delay": {}, "slew": {}, "energy": {}}
     window_s = (deck.tstop_ns - dk.END_NS - deck.t0_ns) * 1e-9
+    if deck.lengthened and head is None:
+        raise RunError(f"{where}: a lengthened deck's energy needs its first run's charge")
     for cp in deck.copies:
         k = cp.key
         d, s = vals[f"d_{k}"], vals[f"s_{k}"]
         if not (d > 0 and s > 0):
             raise RunError(f"{where}: copy {k}: delay {d:g} s, slew {s:g} s: not both positive")
-        supplied = -vals[f"q_{k}"] * vdd                  # J from vdd_K over [T0, end]
+        q = vals[f"q_{k}"]
+        if deck.lengthened:
+            if f"q_{k}" not in head:
+                raise RunError(f"{where}: copy {k}: no charge of the first run")
+            q = head[f"q_{k}"] + q - vals[f"qh_{k}"]
+        supplied = -q * vdd                              # J from vdd_K over [T0, end]
         leak = -0.5 * (vals[f"la_{k}"] + vals[f"lb_{k}"]) * vdd * window_s
         load = dk.LOADS_PF[cp.j] * 1e-12 * vdd * vdd if cp.cand.out_edge() == "rise" else 0.0
         e = supplied - leak - load
@@ -169,19 +178,32 @@ def unsettled(deck: dk.Deck, vals: dict[str, float], leaks: dict[str, float], wh
 
 
 def lengthen(deck: dk.Deck, keys: list[str] | dict[str, float], base: str) -> dk.Deck:
-    """A deck of `deck`'s copies named in `keys`, run LENGTHEN_NS longer than `deck`, named BASE_lN.
-    CharacteriseError when that is past MAX_LENGTHENINGS, or its run would pass MAX_POINTS time points."""
+    """A deck of `deck`'s copies named in `keys`, named BASE_lN, whose stop after the slowest ramp of the first
+    deck is twice `deck`'s (dk.plan). CharacteriseError when that is past MAX_LENGTHENINGS, or its run would
+    pass MAX_POINTS time points."""
     n = deck.lengthened + 1
     name = f"{base}_l{n}"
     if n > dk.MAX_LENGTHENINGS:
         raise CharacteriseError(f"{name}: the window has not settled after {deck.lengthened} lengthenings")
-    d = dk.plan(deck.cell, deck.corner, deck.kind, name, [cp for cp in deck.copies if cp.key in keys], n)
-    if d.tstop_ns < deck.tstop_ns + dk.LENGTHEN_NS:      # copies whose ramps are all shorter than the deck's
-        d = dataclasses.replace(d, tstop_ns=deck.tstop_ns + dk.LENGTHEN_NS)
+    d = dk.plan(deck.cell, deck.corner, deck.kind, name, [cp for cp in deck.copies if cp.key in keys], n,
+                ramp_ns=deck.ramp_ns)
+    if d.t0_ns != deck.t0_ns:
+        raise CharacteriseError(f"{name}: T0 {d.t0_ns:g} ns, the deck it lengthens {deck.t0_ns:g} ns")
     if dk.least_points(d) > dk.MAX_POINTS:
         raise CharacteriseError(f"{name}: a stop of {d.tstop_ns:g} ns needs at least {dk.least_points(d)} time "
-                                f"points at {dk.TRAN_MAX_NS:g} ns, over {dk.MAX_POINTS} (design review DR7)")
+                                f"points at {d.tran_max_ns:g} ns, over {dk.MAX_POINTS} (design review DR7)")
     return d
+
+
+def merge_figures(runs: list[tuple[dk.Deck, dict[str, dict[tuple[int, int], float]]]]) -> dict[str, dict[tuple[int, int], float]]:
+    """One arc's figures from its first run and its lengthened runs, in order: delay and slew of the first
+    run (at TRAN_MAX_NS), energy of the last run that held the copy."""
+    f: dict[str, dict[tuple[int, int], float]] = {"delay": {}, "slew": {}, "energy": {}}
+    for d, figs in runs:
+        for kind, pts in figs.items():
+            if kind == "energy" or not d.lengthened:
+                f[kind].update(pts)
+    return f
 
 
 def unsettled_words(deck: dk.Deck, bad: dict[str, float]) -> str:
@@ -387,11 +409,9 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
             todo.append((base, j.deck, got[j.deck.name], str(j.run.folder)))
 
     def grid_figures(name: str) -> dict[str, dict[tuple[int, int], float]]:
-        f: dict[str, dict[tuple[int, int], float]] = {"delay": {}, "slew": {}, "energy": {}}
-        for d, vals in held[name]:
-            for kind, pts in arc_figures(d, vals, str(build / d.name)).items():
-                f[kind].update(pts)
-        return f
+        first = held[name][0][1]
+        return merge_figures([(d, arc_figures(d, vals, str(build / d.name), first if d.lengthened else None))
+                              for d, vals in held[name]])
 
     cells: dict[tuple[str, str], Cell] = {}
     for c in specs:

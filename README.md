@@ -128,9 +128,9 @@ tables compare point for point with sg13g2_stdcell; inputs are straight ramps.
   most 3,000 time points a run (checked on every run), no random draw. build/char/runs.txt lists the
   runs as one shell command a line, so GNU parallel or a Slurm array can run them unchanged.
 - Energy only from a settled window: a copy whose supply current over the window's last 0.5 ns is more
-  than 10 nA from its end state's DC leakage current runs again in a deck of its own 6 ns later, at most
-  twice, or the run fails with its deck named (spec/cells.md, Characterisation: energy from a settled
-  window). `make compare` runs the kit cells under the same rule.
+  than 10 nA from its end state's DC leakage current runs again in a deck of its own whose stop after the
+  ramp is twice as long, at most twice, or the run fails with its deck named (spec/cells.md,
+  Characterisation: energy from a settled window). `make compare` runs the kit cells under the same rule.
 - Progress: runs done of runs planned, at least every tenth of the way, with the last run's deck.
 - Outputs: build/char/summary.json gives decks and ngspice minutes per corner. The Liberty files are
   statetable cells with Y on the internal node IQ. Each Verilog model holds IQ in the module (inputs that

@@ -52,7 +52,7 @@ signoff/pending that holds it.
 | W21 | the characteriser stopped each run 6 ns after the slowest input ramp: sg13g2_a221oi_1's output rise at ss, 2.5074 ns and 0.3 pF had not reached 80 % ("trig(TARG) out of interval" in `make compare`); 0cfdcb5 stretched every deck to 12 ns, which made `make characterise` of the three cells 17.2 min wall and 96.8 min of ngspice | a kit cell's deck runs 12 ns (KIT_SETTLE_NS), the library's 6 ns (SETTLE_NS), src/clockless_bridge/characterise/decks.py; tests/test_characterise.py holds both stops; `make characterise` on the tree of e8f44df: 12.5 min wall, 73.1 min of ngspice, at most 1,962 time points a run; `make compare` on d95e7e2 runs the kit cells through; a measurement still fails loudly where an edge does not finish | answered; the stop's effect on energy is W24 |
 | W22 | an output edge's energy (supply less leakage and the load's C V^2) can be below 0: sg13g2_a221oi_1's rise at ss, 2507.4 ps and 300 fF read -21.3 fJ (reports/characterise_TH34W2_1.md), and `make compare` stopped on the ratio | compare.energy_ratio gives no ratio there and says so in the row; tests/test_compare.py (-21.3, 0 and 0.1 fJ; a figure that is no number stops the report) | answered |
 | W23 | the fault patch of th34w2_weight_swap applies by line numbers to cells/TH34W2_1/layout.py: an edit that moves those lines makes `patch` fail, which signoff's faults check counts as no catch, so CI fails until the patch is remade | stated here and in the patch's header | stated: remake the patch with each edit of TH34W2_1's pins |
-| W24 | an output rise's energy at the grid's last entry depended on the stop: at ss, 2507.4 ps and 300 fF, TH23_1 and TH34W2_1 read 5.4 fJ with the 6 ns stop (`make compare` on d95e7e2) and 7.0 and 7.1 fJ with 12 ns (on 6c7df06). A second simulation found its size: TH34W2_1's rise_power (C) 5.424 fJ in the Liberty of 6a052d9 against 7.18 fJ settled; 6 ns after the ramp the supply still gave the load about 284 nA, which the leakage taken off at the window's end counted | energy only from a settled window (spec/cells.md, Characterisation: energy from a settled window): the supply current over the window's last 0.5 ns within 10 nA of the end state's DC leakage current, or the copy runs again 6 ns later, at most twice, or the run fails naming its deck (flow.unsettled, flow.lengthen; tests in tests/test_characterise.py at 9.99 and 10.01 nA on each side, a missing or non-finite current, the time-point limit, and TH22_1's schematic at ss against a deck stopped four times later, within 2 %, its first window over 15 % below). `make characterise` of the three cells on the working tree of 6a052d9 with this check: 9 of 36 grid decks lengthened once (every ss rise, the 300 fF column, 10.0 to 283.7 nA), every tt and ss fall figure unchanged; TH34W2_1's ss rise_power (C, 2507.4 ps, 300 fF) 5.424 before, 7.123 fJ after, against 7.171 fJ in benches/energy_settle/energy_settle.py stopped 48 ns after the ramp (0.7 %); at 1263 ps, 6.583 before, 6.932 after, against 6.976 fJ (0.6 %) | answered at the window's end; its start is W32 |
+| W24 | an output rise's energy at the grid's last entry depended on the stop: at ss, 2507.4 ps and 300 fF, TH23_1 and TH34W2_1 read 5.4 fJ with the 6 ns stop (`make compare` on d95e7e2) and 7.0 and 7.1 fJ with 12 ns (on 6c7df06). A second simulation found its size: TH34W2_1's rise_power (C) 5.424 fJ in the Liberty of 6a052d9 against 7.18 fJ settled; 6 ns after the ramp the supply still gave the load about 284 nA, which the leakage taken off at the window's end counted | energy only from a settled window (spec/cells.md, Characterisation: energy from a settled window): the supply current over the window's last 0.5 ns within 10 nA of the end state's DC leakage current, or the copy runs again with its stop after the ramp doubled, at most twice, or the run fails naming its deck (flow.unsettled, flow.lengthen; tests in tests/test_characterise.py at 9.99 and 10.01 nA on each side, a missing or non-finite current, the time-point limit, and TH22_1's schematic at ss against a deck stopped four times later, within 2 %, its first window over 15 % below). `make characterise` of the three cells on the working tree of 6a052d9 with this check: 9 of 36 grid decks lengthened once (every ss rise, the 300 fF column, 10.0 to 283.7 nA), every tt and ss fall figure unchanged; TH34W2_1's ss rise_power (C, 2507.4 ps, 300 fF) 5.424 before, 7.123 fJ after, against 7.171 fJ in benches/energy_settle/energy_settle.py stopped 48 ns after the ramp (0.7 %); at 1263 ps, 6.583 before, 6.932 after, against 6.976 fJ (0.6 %) | answered at the window's end; its start is W32 |
 | W25 | architecture section 11 budgets the hysteresis streams at ~2.5 ms a step and ~94,000 steps for TH34W2_1: measured 14 to 16 ms a step with 8 runs at once (.ci/run on clean clones of e7fa76f and f7998e1), and a covering stream of 127,011 steps for 94,208 pairs (a window seen from 1 needs a Set step or the same held state before it, so the walk repeats windows: 35 % more steps than pairs; the least-cost flow's walk is the shortest closed one) | reports/hysteresis.md: 31.5 and 33.7 min of ngspice for TH34W2_1 at tt and ss, 10.2 min wall on 8 slots; .ci/run prints the hysteresis stage's minutes | stated; on 2 cores CI passes 60 minutes: release1:budget:two_cores |
 | W26 | ngspice scans a PWL source's points from the first at each evaluation: a first run of TH34W2_1's 127,011-step stream in one deck (working tree of f45d3a9) had passed 50 min of ngspice at each corner when it was stopped; a 64,000-point PWL whose points all lie before the window makes 100 us of an RC deck 27.0 s against 5.0 s with 2 points (benches/pwl_scan/pwl_scan.py, the smallest case, on the tree of f7998e1); XSPICE filesource and d_source with dac_bridge, tried on a 20,000-step stream of TH22_1 in decks not in the repository, stopped with 'timestep too small' on an inner VDD node | streams run in segments of 4,096 steps, each from the model's state at the step before (.ic on Y and YB), every window and the step into it in one run (segments(); test_segments_tile_the_stream_with_every_window_in_one_run, test_a_run_starts_in_the_state_the_model_gives: from the wrong .ic state three steps differ, from the right none) | answered |
 | W27 | without its Hold devices TH22_1 fails keeper_hold only in its Y = 1 states: YB floats to 1.053 V (97.5 % of VDD) where Set's and Reset's leakages balance, near the Y = 0 states' own rail, so those read 7.3 and 5.2 % | spec/cells.md, Hysteresis proof and keeper; the fault is still caught at 99.9999 % | stated |

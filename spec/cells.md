@@ -134,12 +134,18 @@ arc_figures). A figure is taken only from a window that has settled:
   ss and 5.89 nA over 0.15 nA at tt (`make characterise` of the three cells on the working tree of 6a052d9
   with this check). A drift of 7 nA carries at most 0.08 fJ over the window; the bound stands 1.4 times
   above it and 28 times below the unsettled case.
-- A copy past the bound runs again in a lengthened deck of the unsettled copies alone, its stop 6 ns
-  (decks.LENGTHEN_NS) later, at most twice (decks.MAX_LENGTHENINGS); its delay, slew and energy are then
-  the lengthened run's. A copy still past the bound after the second lengthening fails the run with its
-  deck, copies and currents named, and a lengthened deck whose stop needs more than 3,000 time points at
-  the 10 ps step (design review DR7) fails before it runs. The kit cells of `make compare` run under the
-  same rule from their 12 ns stop.
+- A copy past the bound runs again in a lengthened deck of the unsettled copies alone, whose stop after the
+  slowest ramp is twice the last one's (6, 12, 24 ns; a kit cell's 12, 24, 48 ns), at most twice
+  (decks.MAX_LENGTHENINGS). To stay within 3,000 time points (design review DR7) a lengthened deck runs at
+  a largest step of 20 ps (decks.ENERGY_TRAN_MAX_NS) and gives only the charge after the first window's
+  end (its charge to the stop less its charge to that end); the charge up to there, the delay and the slew
+  stay the first run's at 10 ps. tests/test_characterise.py holds that within 0.2 % of the same deck run
+  whole at 10 ps; the whole charge from a 20 ps run read 0.9 % low at 18.6 ps and 1 fF. A copy still past
+  the bound after the second lengthening fails the run with its deck, copies and currents named, and a
+  lengthened deck whose stop needs more than 3,000 time points fails before it runs. The kit cells of
+  `make compare` run under the same rule: sg13g2_a221oi_1's output rise at ss, through its stack of three
+  PMOS, still drew 2.9 to 3.1 uA at 2507.4 ps and 300 fF 12 ns after the ramp and 18.5 to 22.0 nA after 24
+  ns, and settled by 48 ns.
 - In the three cells' run (above): 9 of 36 grid decks had copies past the bound, all output rises at ss:
   the 300 fF column, 10.0 to 283.7 nA; each settled in one lengthening (at most 2.37 nA left, TH34W2_1 A
   rise at 2507.4 ps) at up to 2,562 time points. Every tt figure and every ss fall figure is unchanged;
