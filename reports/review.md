@@ -11,7 +11,7 @@ signoff/pending that holds it.
 | DR3 | nothing checks voltages across devices | own device-voltage check and its fault | pending: release1:device_voltage, release1:fault:thin_pmos_vddh |
 | DR4 | the hysteresis stream tests races | src/clockless_bridge/hysteresis.py: each step goes through a & b, falling inputs at 0.1 ns, rising at 1.5 ns after the gate has settled, and the reference model steps the same vector (Gate.step); tests test_falling_inputs_go_first_design_review_dr4 (TH34W2_1 from 1 under 0110 to 1000 resets), test_rises_start_after_falls_have_ended; reports/hysteresis.md (`make hysteresis` in .ci/run on a clean clone of e7fa76f): 0 steps differ at tt and ss | answered |
 | DR5 | double-height template leaves no place for the 3.3 V well | spec/template.toml section double and its checks (tests/test_template.py); DRC and abutment of LSUP_DR_1 | template: answered; cell: pending release1:cell:LSUP_DR_1 |
-| DR6 | CI cannot meet 60 minutes on 2 cores | .ci/run prints each stage's count and minutes | answered for the stages built so far: .ci/run on a clean clone of c8278c1 took 3.2 min on 8 cores and 6.6 min under `taskset -c 0,1` (install 0.6 and 0.6, test 0.4 and 0.7, views with extraction 0.8 and 0.7, characterise 1.2 and 3.8, signoff run 0.2 and 0.8 min). A TH22_1 deck costs 0.8 min of ngspice (10 decks, 8.2 min); the architecture's ~120 decks of release 1 at that cost are ~100 min of ngspice, ~50 min on 2 cores: near the bar, measured again as cells land. With three cells, .ci/run on a clean clone of 4641687 took 15.8 min on 8 cores (install 0.4, test 0.6, views 0.6, characterise 12.8, route probe 0.1, signoff 1.1 min); its characterisation is 56 decks and 73.3 min of ngspice, at least 36.7 min on 2 slots, not run on 2 cores in this build. With the hysteresis proof, .ci/run on a clean clone of e7fa76f took 23.1 min on 8 cores (install 0.3, test 0.6, views 0.5, characterise 9.2, hysteresis 10.1, route probe 0.1, signoff 2.3 min); the hysteresis stage is 67.8 min of ngspice and 1.3 min of Icarus, at least 35 min on 2 slots: with characterisation, about 75 min of the two stages on 2 cores, over the 60-minute bar (estimated from these counts, not run under `taskset -c 0,1`) | pending: release1:budget:two_cores |
+| DR6 | CI cannot meet 60 minutes on 2 cores | each stage prints its count and minutes: .ci/run's install and test, and `make`'s views, characterise, hysteresis, route-probe and signoff (the Makefile's stage macro) | answered for the stages built so far: .ci/run on a clean clone of c8278c1 took 3.2 min on 8 cores and 6.6 min under `taskset -c 0,1` (install 0.6 and 0.6, test 0.4 and 0.7, views with extraction 0.8 and 0.7, characterise 1.2 and 3.8, signoff run 0.2 and 0.8 min). A TH22_1 deck costs 0.8 min of ngspice (10 decks, 8.2 min); the architecture's ~120 decks of release 1 at that cost are ~100 min of ngspice, ~50 min on 2 cores: near the bar, measured again as cells land. With three cells, .ci/run on a clean clone of 4641687 took 15.8 min on 8 cores (install 0.4, test 0.6, views 0.6, characterise 12.8, route probe 0.1, signoff 1.1 min); its characterisation is 56 decks and 73.3 min of ngspice, at least 36.7 min on 2 slots, not run on 2 cores in this build. With the hysteresis proof, .ci/run on a clean clone of e7fa76f took 23.1 min on 8 cores (install 0.3, test 0.6, views 0.5, characterise 9.2, hysteresis 10.1, route probe 0.1, signoff 2.3 min); the hysteresis stage is 67.8 min of ngspice and 1.3 min of Icarus, at least 35 min on 2 slots: with characterisation, about 75 min of the two stages on 2 cores, over the 60-minute bar (estimated from these counts, not run under `taskset -c 0,1`) | pending: release1:budget:two_cores |
 | DR7 | characterisation grid unbounded, threads oversubscribed | the characteriser (src/clockless_bridge/characterise): the kit's 7 x 7 grid; one deck per arc and corner holds its 49 points; every run's count of time points is checked against 3,000 (tests/test_characterise.py: 3,000 passes, 3,001 fails); one ngspice thread a run, one pool of nproc slots; the `characterise` stage line of .ci/run. `make characterise` on e281bd9: 5 decks a corner, at most 1,556 time points a run, 4.1 min of ngspice a corner, 1.2 min wall on 8 slots | answered |
 | DR8 | hold-only windows seen from one start state | a pair is a window with the state under its first vector where that vector holds (after the falling inputs); the covering stream holds every pair: TH22_1 384, TH23_1 5,632, TH34W2_1 94,208, all covered at tt and ss (reports/hysteresis.md); tests test_pairs_of_th22_counted_by_hand, test_coverage_of_a_short_th22_stream_counted_by_hand, test_stream_covers_every_pair_from_the_reset_vector | answered |
 | DR9 | fault entries re-run whole checks | `make layout CELLS=...` remakes one cell; each fault names one CHECK:ITEM: th34w2_weight_swap (tests/faults/th34w2_weight_swap.patch, A and B swapped in TH34W2_1's schematic and layout.py) has build `make layout CELLS=TH34W2_1` and fails `logic:TH34W2_1/tt/liberty/Y`; signoff's faults check catches it (20 of 144 steps differ; 60 s in the signoff stage of `.ci/run` on a clean clone of b80125f) | answered for the faults built; the other faults pending: release1:fault:* |
@@ -50,9 +50,9 @@ signoff/pending that holds it.
 | W19 | TH34W2_1 is 15 sites, one over its 14-site target: each band's strip runs between its network's two odd-degree nodes (VSS and m1, VDD and q0), so the inverter shares no rail node at the end beside Y's column and stands on its own islands past an Activ break; node 10 is 0.80 um for YB's drop between two pads | spec/cells.md, TH34W2_1 (the width accounting); the goal TH34W2_1.area_um2 holds the draft at 27.216 um2 | pending: release1:area:TH34W2_1 |
 | W20 | TH34W2_1's Reset is a stack of four at 1.01 um (the widest PMOS an edge wire passes), not the sweep's 1.12 um, and its Set stack B.C.D has three devices; no sweep of its own networks was run | spec/cells.md, TH34W2_1; its figures beside sg13g2_a221oi_1 (reports/characterise_TH34W2_1.md) | stated |
 | W21 | the characteriser stopped each run 6 ns after the slowest input ramp: sg13g2_a221oi_1's output rise at ss, 2.5074 ns and 0.3 pF had not reached 80 % ("trig(TARG) out of interval" in `make compare`); 0cfdcb5 stretched every deck to 12 ns, which made `make characterise` of the three cells 17.2 min wall and 96.8 min of ngspice | a kit cell's deck runs 12 ns (KIT_SETTLE_NS), the library's 6 ns (SETTLE_NS), src/clockless_bridge/characterise/decks.py; tests/test_characterise.py holds both stops; `make characterise` on the tree of e8f44df: 12.5 min wall, 73.1 min of ngspice, at most 1,962 time points a run; `make compare` on d95e7e2 runs the kit cells through; a measurement still fails loudly where an edge does not finish | answered; the stop's effect on energy is W24 |
-| W22 | an output edge's energy (supply less leakage and the load's C V^2) can be below 0: sg13g2_a221oi_1's rise at ss, 2507.4 ps and 300 fF read -21.3 fJ (reports/characterise_TH34W2_1.md), and `make compare` stopped on the ratio | compare.energy_ratio gives no ratio there and says so in the row; tests/test_compare.py (-21.3, 0 and 0.1 fJ; a figure that is no number stops the report) | answered |
+| W22 | an output edge's energy (supply less leakage and the load's C V^2) can be below 0: sg13g2_a221oi_1's rise at ss, 2507.4 ps and 300 fF read -21.3 fJ (reports/characterise_TH34W2_1.md), and `make compare` stopped on the ratio | compare.energy_ratio gives no ratio there and says so in the row; tests/test_compare.py (-21.3, 0 and 0.1 fJ; a figure that is no number stops the report). The -21.3 fJ itself came from an unsettled window (W24): 12 ns after the ramp sg13g2_a221oi_1 still drew 2.9 to 3.1 uA there; under the settle rule it reads 11.1 fJ, ratio 0.64 (`make compare` on the clean tree of d77d913, reports/characterise_TH34W2_1.md) | answered |
 | W23 | the fault patch of th34w2_weight_swap applies by line numbers to cells/TH34W2_1/layout.py: an edit that moves those lines makes `patch` fail, which signoff's faults check counts as no catch, so CI fails until the patch is remade | stated here and in the patch's header | stated: remake the patch with each edit of TH34W2_1's pins |
-| W24 | an output rise's energy at the grid's last entry depended on the stop: at ss, 2507.4 ps and 300 fF, TH23_1 and TH34W2_1 read 5.4 fJ with the 6 ns stop (`make compare` on d95e7e2) and 7.0 and 7.1 fJ with 12 ns (on 6c7df06). A second simulation found its size: TH34W2_1's rise_power (C) 5.424 fJ in the Liberty of 6a052d9 against 7.18 fJ settled; 6 ns after the ramp the supply still gave the load about 284 nA, which the leakage taken off at the window's end counted | energy only from a settled window (spec/cells.md, Characterisation: energy from a settled window): the supply current over the window's last 0.5 ns within 10 nA of the end state's DC leakage current, or the copy runs again with its stop after the ramp doubled, at most twice, or the run fails naming its deck (flow.unsettled, flow.lengthen; tests in tests/test_characterise.py at 9.99 and 10.01 nA on each side, a missing or non-finite current, the time-point limit, and TH22_1's schematic at ss against a deck stopped four times later, within 2 %, its first window over 15 % below). `make characterise` of the three cells on the working tree of 6a052d9 with this check: 9 of 36 grid decks lengthened once (every ss rise, the 300 fF column, 10.0 to 283.7 nA), every tt and ss fall figure unchanged; TH34W2_1's ss rise_power (C, 2507.4 ps, 300 fF) 5.424 before, 7.123 fJ after, against 7.171 fJ in benches/energy_settle/energy_settle.py stopped 48 ns after the ramp (0.7 %); at 1263 ps, 6.583 before, 6.932 after, against 6.976 fJ (0.6 %) | answered at the window's end; its start is W32 |
+| W24 | an output rise's energy at the grid's last entry depended on the stop: at ss, 2507.4 ps and 300 fF, TH23_1 and TH34W2_1 read 5.4 fJ with the 6 ns stop (`make compare` on d95e7e2) and 7.0 and 7.1 fJ with 12 ns (on 6c7df06). A second simulation found its size: TH34W2_1's rise_power (C) 5.424 fJ in the Liberty of 6a052d9 against 7.18 fJ settled; 6 ns after the ramp the supply still gave the load about 284 nA, which the leakage taken off at the window's end counted | energy only from a settled window (spec/cells.md, Characterisation: energy from a settled window): the supply current over the window's last 0.5 ns within 10 nA of the end state's DC leakage current, or the copy runs again with its stop after the ramp doubled, at most twice, or the run fails naming its deck (flow.unsettled, flow.lengthen; tests in tests/test_characterise.py at 9.99 and 10.01 nA on each side, a missing or non-finite current, the time-point limit, and TH22_1's schematic at ss against a deck stopped four times later, within 2 %, its first window over 15 % below). `make characterise` and `make compare` on the clean tree of d77d913: 9 of 36 grid decks lengthened once (every ss rise in the 300 fF column, 10.0 to 283.7 nA; at most 2.37 nA left), every tt and ss fall figure as before; TH34W2_1's ss rise_power (C, 2507.4 ps, 300 fF) 5.424 fJ before (Liberty of 6a052d9), 7.120 fJ after, against 7.171 fJ in benches/energy_settle/energy_settle.py stopped 48 ns after the ramp (0.7 %); at 1263 ps, 6.583 before, 6.929 after, against 6.976 fJ (0.7 %); a lengthened deck's 20 ps tail within 0.2 % of the deck run whole at 10 ps (test_lengthened_step_keeps_the_energy) | answered at the window's end; its start is W32 |
 | W25 | architecture section 11 budgets the hysteresis streams at ~2.5 ms a step and ~94,000 steps for TH34W2_1: measured 14 to 16 ms a step with 8 runs at once (.ci/run on clean clones of e7fa76f and f7998e1), and a covering stream of 127,011 steps for 94,208 pairs (a window seen from 1 needs a Set step or the same held state before it, so the walk repeats windows: 35 % more steps than pairs; the least-cost flow's walk is the shortest closed one) | reports/hysteresis.md: 31.5 and 33.7 min of ngspice for TH34W2_1 at tt and ss, 10.2 min wall on 8 slots; .ci/run prints the hysteresis stage's minutes | stated; on 2 cores CI passes 60 minutes: release1:budget:two_cores |
 | W26 | ngspice scans a PWL source's points from the first at each evaluation: a first run of TH34W2_1's 127,011-step stream in one deck (working tree of f45d3a9) had passed 50 min of ngspice at each corner when it was stopped; a 64,000-point PWL whose points all lie before the window makes 100 us of an RC deck 27.0 s against 5.0 s with 2 points (benches/pwl_scan/pwl_scan.py, the smallest case, on the tree of f7998e1); XSPICE filesource and d_source with dac_bridge, tried on a 20,000-step stream of TH22_1 in decks not in the repository, stopped with 'timestep too small' on an inner VDD node | streams run in segments of 4,096 steps, each from the model's state at the step before (.ic on Y and YB), every window and the step into it in one run (segments(); test_segments_tile_the_stream_with_every_window_in_one_run, test_a_run_starts_in_the_state_the_model_gives: from the wrong .ic state three steps differ, from the right none) | answered |
 | W27 | without its Hold devices TH22_1 fails keeper_hold only in its Y = 1 states: YB floats to 1.053 V (97.5 % of VDD) where Set's and Reset's leakages balance, near the Y = 0 states' own rail, so those read 7.3 and 5.2 % | spec/cells.md, Hysteresis proof and keeper; the fault is still caught at 99.9999 % | stated |

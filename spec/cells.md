@@ -127,13 +127,14 @@ arc_figures). A figure is taken only from a window that has settled:
 - Why a current: a current dI still flowing at the end moves the figure by about dI x VDD x (window / 2 +
   tau), half the window because the leakage taken off is the mean of the two ends, and tau for the charge
   still to come. TH34W2_1 at ss, C rising at 2507.4 ps into 300 fF, had 283.7 nA left 6 ns after the ramp and
-  read 5.424 fJ against 7.123 fJ settled, 6.0 fJ a uA: at 10 nA that is 0.06 fJ, 0.8 % of the figure. A bound
+  read 5.424 fJ against 7.120 fJ settled, 6.0 fJ a uA: at 10 nA that is 0.06 fJ, 0.8 % of the figure. A bound
   on the output voltage cannot serve: 1 % of VDD on 300 fF is 3.5 fJ, half the figure.
 - Why not tighter: after an edge some inner nodes drift on subthreshold current (review row W7). With no
   load, 10 ns after the slowest ramp, TH34W2_1's C fall still drew 7.16 nA over its end state's 0.53 nA at
   ss and 5.89 nA over 0.15 nA at tt (`make characterise` of the three cells on the working tree of 6a052d9
-  with this check). A drift of 7 nA carries at most 0.08 fJ over the window; the bound stands 1.4 times
-  above it and 28 times below the unsettled case.
+  with this check; the first windows of the run on d77d913 below are the same decks). A drift of 7 nA
+  carries at most 0.08 fJ over the window; the bound stands 1.4 times above it and 28 times below the
+  unsettled case.
 - A copy past the bound runs again in a lengthened deck of the unsettled copies alone, whose stop after the
   slowest ramp is twice the last one's (6, 12, 24 ns; a kit cell's 12, 24, 48 ns), at most twice
   (decks.MAX_LENGTHENINGS). To stay within 3,000 time points (design review DR7) a lengthened deck runs at
@@ -146,17 +147,21 @@ arc_figures). A figure is taken only from a window that has settled:
   `make compare` run under the same rule: sg13g2_a221oi_1's output rise at ss, through its stack of three
   PMOS, still drew 2.9 to 3.1 uA at 2507.4 ps and 300 fF 12 ns after the ramp and 18.5 to 22.0 nA after 24
   ns, and settled by 48 ns.
-- In the three cells' run (above): 9 of 36 grid decks had copies past the bound, all output rises at ss:
-  the 300 fF column, 10.0 to 283.7 nA; each settled in one lengthening (at most 2.37 nA left, TH34W2_1 A
-  rise at 2507.4 ps) at up to 2,562 time points. Every tt figure and every ss fall figure is unchanged;
-  the ss rises of the 300 fF column rose by up to 33 % (TH34W2_1 D, 2507.4 ps: 4.985 to 6.643 fJ).
+- `make characterise` and `make compare` on the clean tree of d77d913: 9 of the three cells' 36 grid
+  decks had copies past the bound, every output rise at ss in the 300 fF column, 10.0 to 283.7 nA; each
+  settled in one lengthening (at most 2.37 nA left, TH34W2_1 A rise at 2507.4 ps; lengthened decks at most
+  1,304 time points, first runs 1,962). Every tt figure and every ss fall figure is as before; the ss rises
+  of the 300 fF column rose by up to 33 % (TH34W2_1 D, 2507.4 ps: 4.985 to 6.643 fJ).
 - Second simulations (benches/energy_settle/energy_settle.py, on build/extracted/TH34W2_1.spice of the
   same run; a deck of its own that takes its leakage from the current 48 ns after the ramp): TH34W2_1's
-  ss rise_power, C at 2507.4 ps and 300 fF, is 7.123 fJ in the rebuilt Liberty against 7.160, 7.169 and
-  7.171 fJ with stops 12, 24 and 48 ns after the ramp (0.7 % from the last); at 1263 ps, 6.932 against
-  6.976 fJ at 48 ns (0.6 %). tests/test_characterise.py holds TH22_1's schematic at ss, A at 2507.4 ps
-  into 300 fF, within 2 % of a deck of its own stopped four times later, and its first window's figure
-  more than 15 % below.
+  ss rise_power, C at 2507.4 ps and 300 fF, is 5.424 fJ in the Liberty of 6a052d9 and 7.120 fJ rebuilt,
+  against 7.160, 7.169 and 7.171 fJ with stops 12, 24 and 48 ns after the ramp (0.7 % from the last); at
+  1263 ps, 6.583 before and 6.929 fJ rebuilt against 6.976 fJ at 48 ns (0.7 %). tests/test_characterise.py
+  holds TH22_1's schematic at ss, A at 2507.4 ps into 300 fF, within 2 % of a deck of its own stopped four
+  times later, and its first window's figure more than 15 % below.
+- The window's start is not checked yet: where the sequence's last edge lies 4 ns before T0 an inner node
+  can still draw up to 26 nA there, and figures read up to 3 % low (review row W32; signoff/pending
+  release1:energy_window_start).
 
 ## TH22_1
 
