@@ -35,7 +35,9 @@ extract`), characterise (Liberty and Verilog under build/), hysteresis (the proo
 build/hysteresis), route-probe (report under build/route_probe), and signoff, which runs `signoff run
 signoff/clockless_bridge.toml` whole and keeps its output in build/signoff.out. Nothing committed is
 written. Long stages print runs done of runs planned at least every tenth of the way. `make CELLS="TH22_1"`
-narrows the build stages while working; signoff still judges every cell of the configuration.
+narrows the build stages while working; signoff still judges every cell of the configuration. On 8 cores
+`make` takes about 23 minutes: on a fresh clone of 59d465b with an empty HOME, views 0.5, characterise 8.6,
+hysteresis 11.7, route-probe 0.1 and signoff 2.3 min, 23.3 min in all, after `make test` in 1.2 min.
 
 Sign-off is the machine's `signoff` command, which the project needs on PATH; `make`'s last line is its
 last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed
