@@ -280,6 +280,16 @@ def need_ngspice():
     assert shutil.which("ngspice"), "ngspice is not on PATH: these tests need it"
 
 
+def own_deck(folder: Path, text: str) -> str:
+    """A deck of a test's own, not written by decks.py, run in `folder` with the kit's .spiceinit; its stdout."""
+    folder.mkdir()
+    shutil.copy(Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": pdk_root(), "PDK": "ihp-sg13g2"}
+    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, check=True, capture_output=True,
+                          text=True).stdout
+
+
 def run_deck(d: dk.Deck, netlist: Path, folder: Path) -> dict[str, float]:
     text = dk.write(d, netlist, ("A", "B", "Y", "VDD", "VSS"), pdk_root())
     r = Run(folder, text)
@@ -320,10 +330,8 @@ def test_delay_and_slew_against_a_second_simulation(tmp_path):
     # (Y falls); ramps of 0.0966 / 0.6 ns; 23.4 fF on Y.
     vdd, ramp = corner.vdd, 0.0966 / 0.6
     folder = tmp_path / "second"
-    folder.mkdir()
-    shutil.copy(Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     models = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
-    (folder / "deck.sp").write_text(f"""* second simulation of TH22_1 at tt
+    own_deck(folder, f"""* second simulation of TH22_1 at tt
 .lib {models}/cornerMOSlv.lib mos_tt
 .include {net}
 .temp 27
@@ -341,8 +349,6 @@ quit
 .endc
 .end
 """)
-    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": pdk_root(), "PDK": "ihp-sg13g2"}
-    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, check=True, capture_output=True)
     t, va, vy = [], [], []
     for line in (folder / "waves.txt").read_text().split("\n"):
         f = line.split()
@@ -396,11 +402,8 @@ def test_energy_and_leakage_against_hand_calculation(tmp_path):
 
     pd = dk.plan(TH22, corner, "pins", "p", [copies[2]])
     pv = run_deck(pd, net, tmp_path / "p")
-    folder = tmp_path / "op"
-    folder.mkdir()
-    shutil.copy(Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     models = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
-    (folder / "deck.sp").write_text(f"""* plain operating point of TH22_1, A = B = 1
+    out = own_deck(tmp_path / "op", f"""* plain operating point of TH22_1, A = B = 1
 .lib {models}/cornerMOSlv.lib mos_tt
 .include {net}
 .temp 27
@@ -415,9 +418,6 @@ quit
 .endc
 .end
 """)
-    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": pdk_root(), "PDK": "ihp-sg13g2"}
-    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, check=True, capture_output=True,
-                         text=True).stdout
     cur = {n: float(next(l for l in out.splitlines() if l.startswith(f"i({n})")).split("=")[1])
            for n in ("vdd", "va", "vb")}
     p_op = -1.2 * (cur["vdd"] + cur["va"] + cur["vb"]) * 1e12
@@ -738,11 +738,8 @@ def test_settled_energy_against_a_second_simulation_four_times_later(tmp_path):
     vdd, ramp = corner.vdd, dk.SLEWS_NS[6] / 0.6
     t0 = 5.0
     stop = t0 + ramp + 4 * dk.SETTLE_NS
-    folder = tmp_path / "second"
-    folder.mkdir()
-    shutil.copy(Path(pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     models = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
-    (folder / "deck.sp").write_text(f"""* second simulation of TH22_1 at ss: A rises with B at 1, Y from 0
+    out = own_deck(tmp_path / "second", f"""* second simulation of TH22_1 at ss: A rises with B at 1, Y from 0
 .lib {models}/cornerMOSlv.lib mos_ss
 .include {net}
 .temp 125
@@ -753,7 +750,7 @@ x1 a b y vdd 0 TH22_1
 c1 y 0 300f
 .control
 set num_threads=1
-tran 10p {stop}n 0 10p
+tran 10p {stop + 0.1}n 0 10p
 meas tran q integ i(vdd) from={t0}n to={stop}n
 meas tran iend find i(vdd) at={stop}n
 print q iend
@@ -761,9 +758,6 @@ quit
 .endc
 .end
 """)
-    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": pdk_root(), "PDK": "ihp-sg13g2"}
-    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, check=True, capture_output=True,
-                         text=True).stdout
     got = {}
     for line in out.splitlines():
         f = line.split()
