@@ -58,6 +58,6 @@ signoff/pending that holds it.
 | W27 | without its Hold devices TH22_1 fails keeper_hold only in its Y = 1 states: YB floats to 1.053 V (97.5 % of VDD) where Set's and Reset's leakages balance, near the Y = 0 states' own rail, so those read 7.3 and 5.2 % | spec/cells.md, Hysteresis proof and keeper; the fault is still caught at 99.9999 % | stated |
 | W28 | signoff's summary of keeper_hold under th22_hold_removed reads '23 values from 0.00015622 to 100, 1 outside' for 24 printed values of which two, equal at 99.9999 %, are outside: it counts distinct values; the verdict is right | the deck's echo lines name each instance and its figure | stated: review:signoff_value_count |
 | W29 | the keeper-cut faults put the Hold devices' feedback gates on YB, not on a floating net (a floating gate may leave ngspice without an operating point, which would be no catch) | tests/faults/th22_keeper_cut.patch and th22_keeper_cut_layout.patch headers; caught by logic:TH22_1/tt/liberty/Y (9 of 19 steps), the hysteresis run of TH22_1 alone (no pending row for its mismatches), lvs:TH22_1; test_stream_on_the_schematic_agrees_and_a_cut_keeper_does_not | answered |
-| W30 | a new user's `make`, the README's main command, did not sign off the library: the Makefile's `CELLS ?= TH22_1` built and characterised TH22_1 alone, so signoff found no GDS of TH23_1 or TH34W2_1 and the rebuilt Liberty lacked two cells (SIGNOFF FAIL with exit 2 on a fresh clone of 6a052d9 with an empty HOME); CI passed only because .ci/run ran its own stages with the configuration's cells | the Makefile's default cells are read from `[library] cells` of signoff/clockless_bridge.toml, and `make` runs views, characterise, hysteresis, route-probe and `signoff run` whole as stages with their minutes; .ci/run calls `make test` and `make` and judges signoff's last line; tests/test_makefile.py: `make cells` equals the configuration's list (read with tomllib), `make -n` names every cell in each build step, CELLS= narrows them, a configuration without a one-line cells list stops make | answered: on a fresh clone of 59d465b with an empty HOME, `make test` 287 passed and 1 listed miss (1.2 min), and `make` ended SIGNOFF OPEN with 13 passed, open: routed (23.3 min; lock not applicable there, the clone lay where no ../shared was beside it) |
+| W30 | a new user's `make`, the README's main command, did not sign off the library: the Makefile's `CELLS ?= TH22_1` built and characterised TH22_1 alone, so signoff found no GDS of TH23_1 or TH34W2_1 and the rebuilt Liberty lacked two cells (SIGNOFF FAIL with exit 2 on a fresh clone of 6a052d9 with an empty HOME); CI passed only because .ci/run ran its own stages with the configuration's cells | the Makefile's default cells are read from `[library] cells` of signoff/clockless_bridge.toml, and `make` runs views, characterise, hysteresis, route-probe and `signoff run` whole as stages with their minutes; .ci/run calls `make test` and `make` and judges signoff's last line; tests/test_makefile.py: `make cells` equals the configuration's list (read with tomllib), `make -n` names every cell in each build step, CELLS= narrows them, a configuration without a one-line cells list stops make | answered: on a fresh clone of 59d465b with an empty HOME, `make test` 287 passed and 1 listed miss (1.2 min), and `make` ended SIGNOFF OPEN with 13 passed, open: routed (23.3 min; lock not applicable: no lock lay beside that clone); .ci/run on a fresh clone of b20a837 beside the lock, the same two commands, ended SIGNOFF OPEN with 14 passed (lock too), open: routed, in 24.1 min |
 | W31 | characterisation printed no line for 18.4 min in .ci/run on a clean clone of 6a052d9 on a loaded machine, and the hysteresis stage none while TH34W2_1's streams ran | run.Progress: runs done of runs planned, a line each time another tenth has finished and at the last, with the last run's deck; the characteriser and the hysteresis proof count every run (lengthened decks added as they are planned), and the hysteresis proof prints its planning and its count before the pool starts; tests in tests/test_characterise.py (25 runs print at 3, 5, 8 ... 25; fewer than ten print each; runs added on the way; a run past the plan fails) | answered |
 | W32 | the window's start is not settled where the sequence's last edge lies 4 ns (PREP_NS) before T0: an inner node still draws up to 26 nA at T0 (TH23_1 at ss, B rising from A=1 B=0 C=0 Y=0, 26.4 nA against its start state's 0.65 nA), and the leakage taken off is the mean of the currents at the window's two ends, so the figure reads low: 6.670 against 6.873 fJ at 18.6 ps and 1 fF (3.0 %), 6.988 against 7.156 fJ at 2507.4 ps and 300 fF (2.3 %), with 4 and 24 ns before T0, in a deck with one lengthening on the extracted netlist (decks outside the repository, during this build) | test_energy_does_not_depend_on_the_time_before_t0 (TH22_1's schematic at ss, within 0.5 %: 1.1 % low), a listed miss (xfail, strict); the fix planned: a reference copy in each deck that follows the same sequence without the edge, its charge taken off in place of the leakage | pending: release1:energy_window_start |

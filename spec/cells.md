@@ -146,7 +146,7 @@ arc_figures). A figure is taken only from a window that has settled:
   lengthened deck whose stop needs more than 3,000 time points fails before it runs. The kit cells of
   `make compare` run under the same rule: sg13g2_a221oi_1's output rise at ss, through its stack of three
   PMOS, still drew 2.9 to 3.1 uA at 2507.4 ps and 300 fF 12 ns after the ramp and 18.5 to 22.0 nA after 24
-  ns, and settled by 48 ns.
+  ns, and settled by 48 ns (`make compare` on the clean tree of d77d913).
 - `make characterise` and `make compare` on the clean tree of d77d913: 9 of the three cells' 36 grid
   decks had copies past the bound, every output rise at ss in the 300 fF column, 10.0 to 283.7 nA; each
   settled in one lengthening (at most 2.37 nA left, TH34W2_1 A rise at 2507.4 ps; lengthened decks at most
