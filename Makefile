@@ -98,13 +98,15 @@ extract: tools lef
 characterise: setup
 	$(PY) -m clockless_bridge.characterise $(CELLS) $(if $(J),-j $(J))
 
-# Each built cell and its nearest kit cell (spec/cells.md).
-PAIRS := TH22_1:sg13g2_and2_1 TH23_1:sg13g2_a21o_1 TH34W2_1:sg13g2_a221oi_1
-KIT_CELLS = $(foreach p,$(PAIRS),$(word 2,$(subst :, ,$(p))))
+# Each built cell and its nearest kit cell (spec/cells.md); CELL:KIT:N where N kit cells stand for one cell.
+PAIRS := TH22_1:sg13g2_and2_1 TH23_1:sg13g2_a21o_1 TH34W2_1:sg13g2_a221oi_1 TH22R_1:sg13g2_dlhrq_1 \
+	ISO_NULL_1:sg13g2_and2_1:2
+KIT_CELLS = $(sort $(foreach p,$(PAIRS),$(word 2,$(subst :, ,$(p)))))
 compare: tools setup
 	signoff extract $(CONFIG) $(KIT_CELLS)
 	$(PY) -m clockless_bridge.characterise --kit $(KIT_CELLS) $(if $(J),-j $(J))
-	$(PY) -m clockless_bridge.characterise.compare $(foreach p,$(PAIRS),--pair $(subst :, ,$(p)))
+	$(PY) -m clockless_bridge.characterise.compare $(foreach p,$(PAIRS),--pair $(wordlist 1,2,$(subst :, ,$(p))) \
+	  $(if $(word 3,$(subst :, ,$(p))),--per $(word 1,$(subst :, ,$(p))) $(word 3,$(subst :, ,$(p)))))
 
 # Signoff's whole output is kept in build/signoff.out (its last line is the verdict; .ci/run reads it).
 signoff: tools

@@ -1,4 +1,4 @@
-* keeper_hold: every hold state of TH22_1, TH23_1 and TH34W2_1 held 100 us; YB and Y against their rails
+* keeper_hold: every hold state of TH22_1, TH23_1, TH34W2_1 and TH22R_1 held 100 us; YB and Y against their rails
 * Architecture, section 3 "Keeper requirement": at ss, 1.08 V, 125 C, after each hold state is held for
 * 100 us of simulated time, the inner node YB and Y stay within 10 % of their rails (design review DR12:
 * 1 us would pass a gate with no Hold devices). signoff supplies the models, .temp, {vdd} and the
@@ -8,7 +8,8 @@
 * hold vector in port order (A B [C [D]]). Hold vectors are those with 1 <= weighted sum < threshold:
 *   TH22_1   A+B >= 2        10 01                                  2 vectors x 2 states
 *   TH23_1   A+B+C >= 2      100 010 001                            3 x 2
-*   TH34W2_1 2A+B+C+D >= 3   1000 0100 0010 0001 0110 0101 0011     7 x 2        = 24 instances
+*   TH34W2_1 2A+B+C+D >= 3   1000 0100 0010 0001 0110 0101 0011     7 x 2
+*   TH22R_1  A+B >= 2        10 01, RESET_B at VDD throughout       2 x 2        = 28 instances
 * Reaching a state without a race, all copies in one transient:
 *   s1: inputs at VDD from 0 s (Set: the operating point is unique), then at t_edge only the inputs that
 *       the vector holds at 0 fall (net fall); every vector passed on the way holds or sets, none resets.
@@ -75,6 +76,12 @@ xs0_th34w2_0110 0 rise rise 0 y_s0_th34w2_0110 vdd 0 TH34W2_1
 xs0_th34w2_0101 0 rise 0 rise y_s0_th34w2_0101 vdd 0 TH34W2_1
 xs0_th34w2_0011 0 0 rise rise y_s0_th34w2_0011 vdd 0 TH34W2_1
 
+* TH22R_1: A B RESET_B Y VDD VSS (RESET_B released: the hold states of TH22)
+xs1_th22r_10 hi fall hi y_s1_th22r_10 vdd 0 TH22R_1
+xs1_th22r_01 fall hi hi y_s1_th22r_01 vdd 0 TH22R_1
+xs0_th22r_10 rise 0 hi y_s0_th22r_10 vdd 0 TH22R_1
+xs0_th22r_01 0 rise hi y_s0_th22r_01 vdd 0 TH22R_1
+
 * loads: 23.4 fF, the characteriser's entry (1, 1)
 cl_s1_th22_10 y_s1_th22_10 0 23.4f
 cl_s1_th22_01 y_s1_th22_01 0 23.4f
@@ -100,6 +107,10 @@ cl_s0_th34w2_0001 y_s0_th34w2_0001 0 23.4f
 cl_s0_th34w2_0110 y_s0_th34w2_0110 0 23.4f
 cl_s0_th34w2_0101 y_s0_th34w2_0101 0 23.4f
 cl_s0_th34w2_0011 y_s0_th34w2_0011 0 23.4f
+cl_s1_th22r_10 y_s1_th22r_10 0 23.4f
+cl_s1_th22r_01 y_s1_th22r_01 0 23.4f
+cl_s0_th22r_10 y_s0_th22r_10 0 23.4f
+cl_s0_th22r_01 y_s0_th22r_01 0 23.4f
 
 * Gear integration: with steps of 100 ns against YB's time constant under the keeper (7.8 kOhm x about
 * 6 fF, about 50 ps), the trapezoidal rule rings +-100 uV on YB from step to step, 20 times the DC level
@@ -119,6 +130,7 @@ set worst_name = none
 * s1: YB sits on VSS, Y on VDD
 set names = ( th22_10 th22_01 th23_100 th23_010 th23_001 )
 set names = ( $names th34w2_1000 th34w2_0100 th34w2_0010 th34w2_0001 th34w2_0110 th34w2_0101 th34w2_0011 )
+set names = ( $names th22r_10 th22r_01 )
 foreach n $names
   let dyb = 100 * vecmax(abs(v(xs1_{$n}.yb)) * win) / rail
   let dy = 100 * vecmax(abs(rail - v(y_s1_{$n})) * win) / rail

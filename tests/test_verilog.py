@@ -380,9 +380,9 @@ def test_refuses_function(function):
 
 
 @pytest.mark.parametrize("specify", [False, True])
-@pytest.mark.parametrize("name", ["TH22_1", "TH23_1", "TH34W2_1"])
+@pytest.mark.parametrize("name", ["TH22_1", "TH23_1", "TH34W2_1", "TH22R_1"])
 def test_committed_models_take_changes_together(tmp_path, name, specify):
-    """The committed models cells/CELL/CELL.v of TH22_1, TH23_1 and TH34W2_1 (written by `make characterise`, copied
+    """The committed models cells/CELL/CELL.v of TH22_1, TH23_1, TH34W2_1 and TH22R_1 (written by `make characterise`, copied
     by `make views`) against every_order over the cell's own statetable (characterise.logic.CELLS): every
     pair of vectors from state 0 and 1, each driven the four ways of WAYS, 1 ns apart; with the specify
     delays (-gspecify, at most 0.37 ns here: TH34W2_1's D fall) and without."""

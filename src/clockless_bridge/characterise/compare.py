@@ -2,6 +2,7 @@
 report a pair.
 
     python -m clockless_bridge.characterise.compare --pair TH22_1 sg13g2_and2_1 [--pair CELL KIT_CELL ...]
+        [--per CELL N]     N kit cells stand for one CELL (ISO_NULL_1 beside two sg13g2_and2_1)
 
 Reads the Liberty that `make characterise` wrote (build/lib) and the one that the same characteriser wrote
 for the kit cells (build/char_kit), with both runs' build/char*/summary.json, and names the commit of the
@@ -61,8 +62,8 @@ def cell(lib: Library, name: str) -> Cell:
 
 
 def worst(c: Cell, table: str, i: int, j: int) -> float:
-    """The greatest value over the cell's arcs (its inputs) at one grid entry."""
-    return max(getattr(a, table).at(i, j) for a in c.arcs)
+    """The greatest value over the cell's arcs (its inputs, to every output) at one grid entry."""
+    return max(getattr(a, table).at(i, j) for a in c.all_arcs)
 
 
 def rows(ours: Cell, kit: Cell) -> list[str]:
@@ -81,14 +82,20 @@ def rows(ours: Cell, kit: Cell) -> list[str]:
     return out
 
 
-def pin_rows(ours: Cell, kit: Cell) -> list[str]:
+def pin_rows(ours: Cell, kit: Cell, per: int = 1) -> list[str]:
+    """Input capacitance, leakage and area; with `per` kit cells standing for one library cell (ISO_NULL_1
+    beside two sg13g2_and2_1), the kit's leakage and area are `per` times one cell's."""
+    if per < 1:
+        raise CompareError(f"{ours.name}: {per} kit cells for one; at least one")
     cap = lambda c: max(p.capacitance_pf for p in c.inputs) * 1000
-    return [f"| figure | {ours.name} | {kit.name} | ratio |", "|---|---|---|---|",
+    name = kit.name if per == 1 else f"{count(per)} {kit.name}"
+    leak, area = kit.cell_leakage_pw * per, kit.area_um2 * per
+    return [f"| figure | {ours.name} | {name} | ratio |", "|---|---|---|---|",
             f"| input capacitance, greatest pin | {cap(ours):.2f} fF | {cap(kit):.2f} fF | "
             f"{ratio(cap(ours), cap(kit), kit.name + ' input capacitance')} |",
-            f"| leakage, mean of states | {ours.cell_leakage_pw:.1f} pW | {kit.cell_leakage_pw:.1f} pW | "
-            f"{ratio(ours.cell_leakage_pw, kit.cell_leakage_pw, kit.name + ' leakage')} |",
-            f"| area | {ours.area_um2:.3f} um2 | {kit.area_um2:.3f} um2 | {ratio(ours.area_um2, kit.area_um2, kit.name + ' area')} |"]
+            f"| leakage, mean of states | {ours.cell_leakage_pw:.1f} pW | {leak:.1f} pW | "
+            f"{ratio(ours.cell_leakage_pw, leak, kit.name + ' leakage')} |",
+            f"| area | {ours.area_um2:.3f} um2 | {area:.3f} um2 | {ratio(ours.area_um2, area, kit.name + ' area')} |"]
 
 
 SUMMARY_KEYS = ("cells", "slots", "decks", "ngspice_minutes", "wall_minutes", "max_time_points",
@@ -144,12 +151,14 @@ def count(n: int) -> str:
 
 def over_inputs(ours: Cell, kit: Cell) -> str:
     n, m = len(ours.inputs), len(kit.inputs)
+    outs = len(ours.outputs)
+    tail = f", to each of {ours.name}'s {count(outs)} outputs" if outs > 1 else ""
     if n == m:
-        return f"the cell's {count(n)} inputs"
-    return f"each cell's inputs ({ours.name} {count(n)}, {kit.name} {count(m)})"
+        return f"the cell's {count(n)} inputs{tail}"
+    return f"each cell's inputs ({ours.name} {count(n)}, {kit.name} {count(m)}){tail}"
 
 
-def report(ours_name: str, kit_name: str) -> str:
+def report(ours_name: str, kit_name: str, per: int = 1) -> str:
     build = ROOT / "build"
     p_ours, p_kit = build / "char" / "summary.json", build / "char_kit" / "summary.json"
     s_ours, s_kit = summary(p_ours), summary(p_kit)
@@ -171,11 +180,15 @@ def report(ours_name: str, kit_name: str) -> str:
         f"Each figure is the slowest (greatest) over {over_inputs(*pairs['tt'])} at that grid entry.",
         "",
     ]
+    if per > 1:
+        lines[-1:-1] = [f"{count(per).capitalize()} {kit_name} stand for one {ours_name}: the kit's leakage and area "
+                        f"are {count(per)} times one cell's; delays, slews, energies and input capacitance are one "
+                        "cell's, edge for edge."]
     for corner in ("tt", "ss"):
         ours, kit = pairs[corner]
         k = CORNERS[corner]
         lines += [f"## {corner}: mos_{k.process}, {k.temp_c:g} C, VDD {k.vdd:.2f} V", ""]
-        lines += rows(ours, kit) + [""] + pin_rows(ours, kit) + [""]
+        lines += rows(ours, kit) + [""] + pin_rows(ours, kit, per) + [""]
     lines += ["## Runs", "", "| run | corner | decks | ngspice minutes (summed over runs) |", "|---|---|---|---|"]
     for label, s in ((run_ours, s_ours), (run_kit, s_kit)):
         for corner in ("tt", "ss"):
@@ -202,14 +215,32 @@ def check_pairs(pairs: list[list[str]]) -> None:
         seen.add(ours)
 
 
+def check_per(per: list[list[str]], cells: list[str]) -> dict[str, int]:
+    """--per CELL N: a cell of a pair, N a whole number of at least 1, each cell once."""
+    out: dict[str, int] = {}
+    for name, n in per:
+        if name not in cells:
+            raise CompareError(f"--per {name} {n}: {name} is in no --pair")
+        if not n.isdigit() or int(n) < 1:
+            raise CompareError(f"--per {name} {n}: {n!r} is not a whole number of at least 1")
+        if name in out:
+            raise CompareError(f"--per {name} {n}: {name} given twice")
+        out[name] = int(n)
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m clockless_bridge.characterise.compare")
     ap.add_argument("--pair", nargs=2, action="append", default=[], metavar=("CELL", "KIT_CELL"),
                     help="a library cell and its nearest kit cell: reports/characterise_CELL.md")
+    ap.add_argument("--per", nargs=2, action="append", default=[], metavar=("CELL", "N"),
+                    help="N kit cells stand for one CELL (area and leakage)")
     a = ap.parse_args(argv)
     try:
         check_pairs(a.pair)
-        texts = {ROOT / "reports" / f"characterise_{ours}.md": report(ours, kit) for ours, kit in a.pair}
+        per = check_per(a.per, [ours for ours, _ in a.pair])
+        texts = {ROOT / "reports" / f"characterise_{ours}.md": report(ours, kit, per.get(ours, 1))
+                 for ours, kit in a.pair}
     except (CompareError, LibertyError) as e:
         print(f"compare: {e}", file=sys.stderr)
         return 1

@@ -3,12 +3,15 @@ supply source, input sources and load, all simulated in one transient, so the ki
 deck and every copy is measured at the same corner.
 
 Kinds of deck, one each per corner:
-- grid: one arc (an input pin and the output's edge) at its chosen side state, at every point of the grid;
+- grid: one arc (an input pin and an output's edge) at its chosen side state, at every point of the grid;
+  in a cell of more than one output, the measured output is y_K and the others are open (no load);
 - search: one arc's candidate side states at the two grid corners, where there are two or more;
 - pins: input capacitance (every input, both edges, from every stable state) and leakage (every stable
   state, the power that every source gives the cell (supply and inputs: an input's gate current is the
   cell's leakage too), at the DC operating point: inputs held at the state's vector from time 0, the output held at its
-  rail by .ic during the transient's operating point and read LEAK_AT_NS after it. A state reached by
+  rail by .ic during the transient's operating point (in a hold state also the inner nodes that hold a
+  latch's state, CellSpec.state_nodes; a vector that forces the output sets them itself: sg13g2_dlhrq_1 in
+  reset keeps qint at D while Q is 0) and read LEAK_AT_NS after it. A state reached by
   input edges instead did not settle within 30 ns (hold states read up to 8 times the operating point), and
   a plain op with .nodeset lost the state where ngspice fell back to gmin stepping (ss, 125 C).
 
@@ -25,7 +28,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from clockless_bridge.characterise.logic import KIT_CELLS, Candidate, CellSpec, sequence_to
+from clockless_bridge.characterise.logic import KIT_CELLS, Candidate, CellSpec, forced, sequence_to
 from clockless_bridge.characterise.model import Corner, ModelError
 
 # The kit's grid (sg13g2_stdcell_typ_1p20V_25C.lib, template TIMING_DELAY_7x7ds1): 20-80 % slew in ns and
@@ -174,7 +177,10 @@ def meas_lines(d: Deck, cp: Copy) -> list[str]:
     k, t0, ts = cp.key, d.t0_ns, d.tstop_ns
     y = f"y_{k}"
     if cp.cand.in_edge == "none":
-        return [f".ic v({y})={cp.cand.y0 * vdd:g}",
+        held = forced(d.cell, cp.cand.vec0) is None      # a forcing vector sets the inner nodes itself
+        return [f".ic v({y})={cp.cand.y0 * vdd:g}"] + [
+                f".ic v(x_{k}.{n})={(cp.cand.y0 if same else 1 - cp.cand.y0) * vdd:g}"
+                for n, same in d.cell.state_nodes if held] + [
                 f".meas tran lk_{k} find i(vdd_{k}) at={LEAK_AT_NS:g}n",
                 f".meas tran yop_{k} find v({y}) at={LEAK_AT_NS:g}n"] + [
                 f".meas tran li_{p.lower()}_{k} find i(vin_{p.lower()}_{k}) at={LEAK_AT_NS:g}n" for p in d.cell.inputs]
@@ -206,7 +212,7 @@ def meas_lines(d: Deck, cp: Copy) -> list[str]:
 def write(d: Deck, netlist: Path, ports: tuple[str, ...], pdk_root: str) -> str:
     """The deck's text. `ports` is the subcircuit's port order in `netlist` (from its .subckt line)."""
     c, corner = d.cell, d.corner
-    need = {*c.inputs, c.output, "VDD", "VSS"}
+    need = {*c.inputs, *c.outputs, "VDD", "VSS"}
     if set(ports) != need:
         raise ModelError(f"{netlist}: ports {' '.join(ports)}, expected {' '.join(sorted(need))}")
     models = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
@@ -233,6 +239,8 @@ def write(d: Deck, netlist: Path, ports: tuple[str, ...], pdk_root: str) -> str:
             lines.append(f"vin_{pin.lower()}_{k} {pin.lower()}_{k} 0 {_pwl(pts)}")
         nodes = {p: f"{p.lower()}_{k}" for p in c.inputs}
         nodes[c.output] = f"y_{k}"
+        for o in c.outputs[1:]:                 # a further output: open, no load
+            nodes[o] = f"open_{o.lower()}_{k}"
         nodes["VDD"] = f"vdd_{k}"
         nodes["VSS"] = "0"
         lines.append(f"x_{k} " + " ".join(nodes[p] for p in ports) + f" {c.name}")

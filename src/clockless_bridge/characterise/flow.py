@@ -22,7 +22,7 @@ from pathlib import Path
 from clockless_bridge.characterise import decks as dk
 from clockless_bridge.characterise.logic import (Candidate, CellSpec, candidates, fmt_state, slowest,
                                                  stable_states, timing_sense)
-from clockless_bridge.characterise.model import (Arc, Cell, Corner, InputPin, Leakage, ModelError, Table)
+from clockless_bridge.characterise.model import (Arc, Cell, Corner, InputPin, Leakage, ModelError, Output, Table)
 from clockless_bridge.characterise.run import Progress, Run, RunError, parse, pdk_root, run_all, write_list
 
 
@@ -127,8 +127,27 @@ def arc_figures(deck: dk.Deck, vals: dict[str, float], where: str,
 
 
 def state_key(c: CellSpec, vec: tuple[int, ...], y: int) -> str:
-    """The key of a stable state's leakage copy in the pins deck (pins_copies)."""
-    return f"s{''.join(map(str, vec))}{y}"
+    """The key of a stable state's leakage copy in the pins deck (pins_copies): the vector, and the output of
+    a statetable cell (a combinational cell's outputs follow from the vector, whichever output `y` is)."""
+    return f"s{''.join(map(str, vec))}{y if c.sequential else ''}"
+
+
+def arc_list(c: CellSpec) -> list[tuple[str, str]]:
+    """(output, input) of every arc: each output in order, each input that switches it (a candidate for
+    either edge) in the cell's input order. A statetable cell's output has an arc from every input."""
+    out = []
+    for o in c.outputs:
+        v = c.view(o)
+        for pin in c.inputs:
+            if any(candidates(v, pin).values()):
+                out.append((o, pin))
+    return out
+
+
+def deck_name(c: CellSpec, corner: Corner, kind: str, out: str, pin: str, edge: str) -> str:
+    """CELL_CORNER_KIND_PIN_EDGE, with the output before the pin in a cell of more than one output."""
+    o = f"{out}_" if len(c.outputs) > 1 else ""
+    return f"{c.name}_{corner.name}_{kind}_{o}{pin}_{edge}"
 
 
 def end_state(c: CellSpec, cand: Candidate) -> tuple[tuple[int, ...], int]:
@@ -333,22 +352,23 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
         return out
 
     # 1. search
-    picks: dict[tuple[str, str, str, str], Candidate] = {}
+    picks: dict[tuple[str, str, str, str, str], Candidate] = {}
     search: list[Job] = []
     for c in specs:
         for corner in corners:
-            for pin in c.inputs:
-                for edge, cands in candidates(c, pin).items():
+            for out, pin in arc_list(c):
+                v = c.view(out)
+                for edge, cands in candidates(v, pin).items():
                     if not cands:
-                        raise CharacteriseError(f"{c.name}: no candidate for {pin} -> {c.output} {edge}")
+                        raise CharacteriseError(f"{c.name}: no candidate for {pin} -> {out} {edge}")
                     if len(cands) == 1:
-                        picks[(c.name, corner.name, pin, edge)] = cands[0]
+                        picks[(c.name, corner.name, out, pin, edge)] = cands[0]
                         continue
-                    name = f"{c.name}_{corner.name}_search_{pin}_{edge}"
-                    d = dk.plan(c, corner, "search", name, dk.search_copies(cands))
+                    d = dk.plan(v, corner, "search", deck_name(c, corner, "search", out, pin, edge),
+                                dk.search_copies(cands))
                     search.append(job(d, build, *nets[c.name]))
     # Every run planned: the search decks, and a grid deck an arc and a pins deck for each cell and corner.
-    progress = Progress(progress_label, len(search) + sum((2 * len(c.inputs) + 1) * len(corners) for c in specs))
+    progress = Progress(progress_label, len(search) + sum((2 * len(arc_list(c)) + 1) * len(corners) for c in specs))
     if search:
         res = execute(search)
         for j in search:
@@ -357,16 +377,17 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
             by_side = search_delays(d, res[d.name])
             best = slowest({side: v for side, (_, v) in by_side.items()})
             c0 = by_side[best][0]
-            picks[(d.cell.name, d.corner.name, c0.pin, c0.out_edge())] = c0
+            picks[(d.cell.name, d.corner.name, d.cell.output, c0.pin, c0.out_edge())] = c0
 
     # 2. grid and pins
     grid: list[Job] = []
     for c in specs:
         for corner in corners:
-            for pin in c.inputs:
+            for out, pin in arc_list(c):
                 for edge in ("rise", "fall"):
-                    cand = picks[(c.name, corner.name, pin, edge)]
-                    d = dk.plan(c, corner, "grid", f"{c.name}_{corner.name}_grid_{pin}_{edge}", dk.grid_copies(cand))
+                    cand = picks[(c.name, corner.name, out, pin, edge)]
+                    d = dk.plan(c.view(out), corner, "grid", deck_name(c, corner, "grid", out, pin, edge),
+                                dk.grid_copies(cand))
                     grid.append(job(d, build, *nets[c.name]))
             d = dk.plan(c, corner, "pins", f"{c.name}_{corner.name}_pins", pins_copies(c))
             grid.append(job(d, build, *nets[c.name]))
@@ -416,22 +437,24 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
     cells: dict[tuple[str, str], Cell] = {}
     for c in specs:
         for corner in corners:
-            arcs = []
-            for pin in c.inputs:
+            arcs: dict[str, list[Arc]] = {o: [] for o in c.outputs}
+            for out, pin in arc_list(c):
+                v = c.view(out)
                 f = {}
                 for edge in ("rise", "fall"):
-                    f[edge] = grid_figures(f"{c.name}_{corner.name}_grid_{pin}_{edge}")
-                arcs.append(Arc(
-                    pin, timing_sense(c, pin),
+                    f[edge] = grid_figures(deck_name(c, corner, "grid", out, pin, edge))
+                arcs[out].append(Arc(
+                    pin, timing_sense(v, pin),
                     table(f["rise"]["delay"]), table(f["rise"]["slew"]),
                     table(f["fall"]["delay"]), table(f["fall"]["slew"]),
                     table(f["rise"]["energy"]), table(f["fall"]["energy"]),
-                    side_rise=picks[(c.name, corner.name, pin, "rise")].side(c),
-                    side_fall=picks[(c.name, corner.name, pin, "fall")].side(c)))
+                    side_rise=picks[(c.name, corner.name, out, pin, "rise")].side(v),
+                    side_fall=picks[(c.name, corner.name, out, pin, "fall")].side(v)))
             name = f"{c.name}_{corner.name}_pins"
             d = next(j.deck for j in grid if j.deck.name == name)
             pins, leaks = pins_figures(c, d, res[name], str(build / name))
+            others = tuple(Output(o, tuple(arcs[o]), fn) for o, fn in c.others)
             cells[(c.name, corner.name)] = Cell(
-                c.name, area_um2(c.name, lefs[c.name]), pins, c.output, tuple(arcs), leaks,
-                function=c.function, statetable=c.statetable)
+                c.name, area_um2(c.name, lefs[c.name]), pins, c.output, tuple(arcs[c.output]), leaks,
+                function=c.function, statetable=c.statetable, others=others)
     return Outcome(cells, decks_run, cpu, max_pts, time.monotonic() - t_start)

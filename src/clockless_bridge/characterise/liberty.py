@@ -19,7 +19,7 @@ from dataclasses import dataclass, field
 from typing import NoReturn
 
 from clockless_bridge.characterise.model import (
-    Arc, Cell, Corner, InputPin, Leakage, Library, ModelError, StateTable, Table,
+    Arc, Cell, Corner, InputPin, Leakage, Library, ModelError, Output, StateTable, Table,
 )
 
 
@@ -99,7 +99,7 @@ def _check_cell(c: Cell) -> None:
     _finite(c.area_um2, f"{c.name}: area")
     if c.area_um2 <= 0:
         raise LibertyError(f"{c.name}: area {c.area_um2} um2 is zero or below")
-    names = [p.name for p in c.inputs] + [c.output]
+    names = [p.name for p in c.inputs] + [o.name for o in c.outputs]
     if c.statetable is not None:
         names.append(c.statetable.node)
     for n in names:
@@ -107,10 +107,11 @@ def _check_cell(c: Cell) -> None:
             raise LibertyError(f"{c.name}: pin name {n!r} is not a Liberty identifier")
     dup = sorted({n for n in names if names.count(n) > 1})
     if dup:
-        raise LibertyError(f"{c.name}: pin names collide: {dup} (inputs, output, statetable node)")
-    if not c.arcs:
-        raise LibertyError(f"{c.name}: no timing arc (min/max_capacitance and max_transition come from the tables)")
-    pins = set(p.name for p in c.inputs) | {c.output}
+        raise LibertyError(f"{c.name}: pin names collide: {dup} (inputs, outputs, statetable node)")
+    if any(not o.arcs for o in c.outputs):
+        raise LibertyError(f"{c.name}: an output with no timing arc (min/max_capacitance and max_transition "
+                           f"come from the tables)")
+    pins = set(p.name for p in c.inputs) | {o.name for o in c.outputs}
     for p in c.inputs:
         for what, v in (("capacitance", p.capacitance_pf), ("rise_capacitance", p.rise_capacitance_pf),
                         ("fall_capacitance", p.fall_capacitance_pf)):
@@ -128,12 +129,14 @@ def _check_cell(c: Cell) -> None:
         if unknown:
             raise LibertyError(f"{c.name}: leakage when {lk.when!r} names {unknown}, not pins of the cell "
                                f"{sorted(pins)}")
-    if c.function is not None:
-        unknown = [t for t in _bool_pins(c.function) if t not in {p.name for p in c.inputs}]
-        if unknown or not c.function.strip():
-            raise LibertyError(f"{c.name}: function {c.function!r} names {unknown}, not inputs of the cell")
-    for a in c.arcs:
-        where = f"{c.name}/{c.output} from {a.related_pin}"
+    for o in c.outputs:
+        if o.function is not None:
+            unknown = [t for t in _bool_pins(o.function) if t not in {p.name for p in c.inputs}]
+            if unknown or not o.function.strip():
+                raise LibertyError(f"{c.name}/{o.name}: function {o.function!r} names {unknown}, not inputs of "
+                                   f"the cell")
+    for o, a in ((o, a) for o in c.outputs for a in o.arcs):
+        where = f"{c.name}/{o.name} from {a.related_pin}"
         for side in (a.side_rise, a.side_fall):
             if any(s in side for s in ('"', "*/", "\n", "\\")):
                 raise LibertyError(f"{where}: side state {side!r} holds a quote, */, newline or backslash")
@@ -188,7 +191,7 @@ def _size(t: Table) -> str:
 
 
 def _cell_lines(c: Cell) -> list[str]:
-    tables = [t for a in c.arcs for _, t in _arc_tables(a)]
+    tables = [t for a in c.all_arcs for _, t in _arc_tables(a)]
     max_slew = max(t.slews_ns[-1] for t in tables)
     out = [f"  cell ({c.name}) {{",
            f"    area : {_num(c.area_um2)};",
@@ -219,15 +222,24 @@ def _cell_lines(c: Cell) -> list[str]:
                 '      direction : "internal";',
                 f"      internal_node : {_q(st.node)};",
                 "    }"]
-    out += [f"    pin ({c.output}) {{",
-            '      direction : "output";']
+    for o in c.outputs:
+        out += _output_lines(c, o)
+    out.append("  }")
+    return out
+
+
+def _output_lines(c: Cell, o: Output) -> list[str]:
+    """One output pin: its function, limits from its own tables, its timing and internal_power groups."""
+    tables = [t for a in o.arcs for _, t in _arc_tables(a)]
+    out = [f"    pin ({o.name}) {{",
+           '      direction : "output";']
     if c.statetable is not None:
         out.append(f"      state_function : {_q(c.statetable.node)};")
     else:
-        out.append(f"      function : {_q(c.function or '')};")
+        out.append(f"      function : {_q(o.function or '')};")
     out += [f"      min_capacitance : {_num(min(t.loads_pf[0] for t in tables))};",
             f"      max_capacitance : {_num(max(t.loads_pf[-1] for t in tables))};"]
-    for a in c.arcs:
+    for a in o.arcs:
         out += ["      timing () {",
                 f"        related_pin : {_q(a.related_pin)};",
                 f"        timing_sense : {a.sense};",
@@ -239,14 +251,14 @@ def _cell_lines(c: Cell) -> list[str]:
             t = getattr(a, name)
             out += _table_lines(name, f"delay_{_size(t)}", t, "        ")
         out.append("      }")
-    for a in c.arcs:
+    for a in o.arcs:
         out += ["      internal_power () {",
                 f"        related_pin : {_q(a.related_pin)};"]
         for name in _POWER_TABLES:
             t = getattr(a, name)
             out += _table_lines(name, f"energy_{_size(t)}", t, "        ")
         out.append("      }")
-    out += ["    }", "  }"]
+    out.append("    }")
     return out
 
 
@@ -277,7 +289,7 @@ def write_library(lib: Library) -> str:
             f"  default_operating_conditions : {name};"]
     first: dict[str, Table] = {}
     for c in lib.cells:
-        for a in c.arcs:
+        for a in c.all_arcs:
             first.setdefault(_size(a.cell_rise), a.cell_rise)
     if first:
         out.append("  /* rise_power, fall_power: energy per output transition in pJ (1 pF x 1 V^2), "
@@ -667,13 +679,16 @@ def _cell(g: _Group, where: str, templates: dict) -> Cell:
             internal.append((pg, _Body(pg, where, attrs=("direction", "internal_node"))))
         else:
             _fail(where, direction[0].line, f"pin ({pname}) direction {d!r}, not input, output or internal")
-    if len(outputs) != 1:
-        _fail(where, outputs[1][0].line if outputs else g.line, f"cell {name} has {len(outputs)} outputs, not one")
+    if not outputs:
+        _fail(where, g.line, f"cell {name} has no output")
     og, ob = outputs[0]
     arcs = _output_arcs(ob, where, templates)
     statetable = None
     function = None
+    others: list[Output] = []
     sts = b.named("statetable")
+    if sts and len(outputs) > 1:
+        _fail(where, outputs[1][0].line, f"cell {name}: a statetable cell with {len(outputs)} outputs, not one")
     if sts:
         sg = b.one("statetable")
         ins, node = _args(sg, 2, where)
@@ -697,18 +712,25 @@ def _cell(g: _Group, where: str, templates: dict) -> Cell:
     else:
         if internal:
             _fail(where, internal[0][0].line, "internal pin without a statetable")
-        if "state_function" in ob.attrs:
-            _fail(where, ob.attr("state_function").line, "state_function without a statetable")
+        for xg, xb in outputs:
+            if "state_function" in xb.attrs:
+                _fail(where, xb.attr("state_function").line, "state_function without a statetable")
+            if xg is not og:
+                others.append(Output(xg.args[0].text, tuple(_output_arcs(xb, where, templates)), xb.text("function")))
         function = ob.text("function")
     try:
         cell = Cell(name, b.number("area"), tuple(p for _, p in inputs), og.args[0].text, tuple(arcs),
-                    tuple(leakage), function=function, statetable=statetable)
+                    tuple(leakage), function=function, statetable=statetable,
+                    others=tuple(others))
     except ModelError as e:
         _fail(where, g.line, str(e))
     # What the writer derives from the tables and states; compared as written (6 significant digits).
-    tables = [t for a in cell.arcs for _, t in _arc_tables(a)]
-    derived = [(ob, "min_capacitance", min(t.loads_pf[0] for t in tables)),
-               (ob, "max_capacitance", max(t.loads_pf[-1] for t in tables))]
+    tables = [t for a in cell.all_arcs for _, t in _arc_tables(a)]
+    derived = []
+    for (_, xb), o in zip(outputs, cell.outputs):
+        own = [t for a in o.arcs for _, t in _arc_tables(a)]
+        derived += [(xb, "min_capacitance", min(t.loads_pf[0] for t in own)),
+                    (xb, "max_capacitance", max(t.loads_pf[-1] for t in own))]
     derived += [(pb, "max_transition", max(t.slews_ns[-1] for t in tables)) for pb, _ in inputs]
     for body, attr, want in derived:
         if body.number(attr) != float(_num(want)):

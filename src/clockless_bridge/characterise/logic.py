@@ -18,12 +18,28 @@ Vector = tuple[int, ...]          # one level per input, in the cell's input ord
 
 @dataclass(frozen=True)
 class CellSpec:
+    """A cell's inputs and what its output does. `output` and `function` (or `statetable`) are the first
+    output's; `others` lists a combinational cell's further outputs as (name, function). `legal`, a Liberty
+    boolean over the inputs, bounds the vectors the cell is used with (a dual-rail pair never 11): no
+    state, edge or sequence of the benches leaves it, and signoff's [[cell]] legal holds the same."""
     name: str
     inputs: tuple[str, ...]
     output: str
     statetable: StateTable | None = None
     function: str | None = None     # Liberty syntax, combinational cells only
     why: str = ""
+    others: tuple[tuple[str, str], ...] = ()
+    legal: str | None = None
+    # Inner nodes that hold a statetable cell's state where its output does not feed back (a kit latch):
+    # (net of the extracted netlist, 1 where it equals the output, 0 where it is the complement). A leakage
+    # copy sets them with the output by .ic (decks.meas_lines).
+    state_nodes: tuple[tuple[str, int], ...] = ()
+
+    def __post_init__(self) -> None:
+        if self.statetable is not None and self.others:
+            raise ModelError(f"{self.name}: a statetable cell has one output")
+        if self.legal is not None and not any(self.is_legal(v) for v in itertools.product((0, 1), repeat=len(self.inputs))):
+            raise ModelError(f"{self.name}: legal {self.legal!r} allows no input vector")
 
     def next(self, vec: Vector, state: int) -> int:
         """The output once settled, for input vector `vec` from output `state`."""
@@ -32,23 +48,46 @@ class CellSpec:
             return self.statetable.next(levels, state)
         return evaluate(self.function or "", levels)
 
+    def is_legal(self, vec: Vector) -> bool:
+        return self.legal is None or bool(evaluate(self.legal, dict(zip(self.inputs, vec))))
+
     @property
     def sequential(self) -> bool:
         return self.statetable is not None
 
+    @property
+    def outputs(self) -> tuple[str, ...]:
+        return (self.output, *(name for name, _ in self.others))
+
+    def view(self, out: str) -> "CellSpec":
+        """The cell seen from output `out`: that output first (output, function), the others after it."""
+        if out == self.output:
+            return self
+        fns = {self.output: self.function or "", **dict(self.others)}
+        if out not in fns:
+            raise ModelError(f"{self.name}: no output {out}")
+        rest = tuple((o, fns[o]) for o in self.outputs if o != out)
+        return CellSpec(self.name, self.inputs, out, function=fns[out], why=self.why, others=rest,
+                        legal=self.legal)
+
 
 def threshold_gate(name: str, inputs: tuple[str, ...], weights: tuple[int, ...], threshold: int,
-                   why: str) -> CellSpec:
+                   why: str, reset_b: str | None = None) -> CellSpec:
     """TH_mn / TH_mnW_w: Set when the weighted sum of the inputs reaches `threshold`, Reset when every input
-    is 0, otherwise hold (thesis section 2.2.3)."""
+    is 0, otherwise hold (thesis section 2.2.3). With `reset_b`, a last input that forces 0 while it is 0
+    (architecture section 2: TH22R_1)."""
     if len(weights) != len(inputs) or threshold < 1 or threshold > sum(weights):
         raise ModelError(f"{name}: weights {weights} and threshold {threshold} for inputs {inputs}")
+    pins = inputs + ((reset_b,) if reset_b else ())
     rows = []
-    for vec in itertools.product((0, 1), repeat=len(inputs)):
-        s = sum(w * v for w, v in zip(weights, vec))
-        nxt = "H" if s >= threshold else ("L" if not any(vec) else "N")
+    for vec in itertools.product((0, 1), repeat=len(pins)):
+        data = vec[:len(inputs)]
+        s = sum(w * v for w, v in zip(weights, data))
+        nxt = "H" if s >= threshold else ("L" if not any(data) else "N")
+        if reset_b and not vec[-1]:
+            nxt = "L"
         rows.append(("".join("H" if v else "L" for v in vec), nxt))
-    return CellSpec(name, inputs, "Y", StateTable(inputs, "IQ", tuple(rows)), why=why)
+    return CellSpec(name, pins, "Y", StateTable(pins, "IQ", tuple(rows)), why=why)
 
 
 def evaluate(expr: str, levels: dict[str, int]) -> int:
@@ -128,7 +167,18 @@ CELLS = {
                              "carry gate of the full adder, thesis Table 7 row 4"),
     "TH34W2_1": threshold_gate("TH34W2_1", ("A", "B", "C", "D"), (2, 1, 1, 1), 3,
                                "sum gate of the full adder, thesis Table 7 row 13; A carries weight 2"),
+    "TH22R_1": threshold_gate("TH22R_1", ("A", "B"), (1, 1), 2,
+                              "register gate that resets to NULL: TH22, Y = 0 while RESET_B = 0 (architecture "
+                              "section 2)", reset_b="RESET_B"),
+    "ISO_NULL_1": CellSpec("ISO_NULL_1", ("A_T", "A_F", "ISO"), "Y_T", function="(A_T&!ISO)",
+                           others=(("Y_F", "(A_F&!ISO)"),), legal="!(A_T&A_F)",
+                           why="dual-rail NULL clamp (architecture section 2); a pair is never 11"),
 }
+# sg13g2_dlhrq_1: a latch, transparent while GATE = 1, Q = 0 while RESET_B = 0 (the kit's Liberty: latch
+# with enable GATE, data_in D, clear !RESET_B); here as a statetable over (D, GATE, RESET_B).
+DLHRQ = StateTable(("D", "GATE", "RESET_B"), "IQ", tuple(
+    ("".join("H" if v else "L" for v in (d, g, r)), "L" if not r else ("N" if not g else ("H" if d else "L")))
+    for d, g, r in itertools.product((0, 1), repeat=3)))
 KIT_CELLS = {
     "sg13g2_and2_1": CellSpec("sg13g2_and2_1", ("A", "B"), "X", function="(A&B)",
                               why="nearest kit cell of TH22_1 (spec/cells.md)"),
@@ -138,6 +188,11 @@ KIT_CELLS = {
     "sg13g2_a221oi_1": CellSpec("sg13g2_a221oi_1", ("A1", "A2", "B1", "B2", "C1"), "Y",
                                 function="!((A1&A2)|(B1&B2)|C1)",
                                 why="nearest kit cell of TH34W2_1 (spec/cells.md)"),
+    # Q = qint & RESET_B through qint_b (the kit's CDL: MN7/MN8/MP7/MP8 and the inverter MN9/MP9); Q does
+    # not feed back, so a leakage copy sets qint and qint_b with it.
+    "sg13g2_dlhrq_1": CellSpec("sg13g2_dlhrq_1", ("D", "GATE", "RESET_B"), "Q", DLHRQ,
+                               why="nearest kit cell of TH22R_1 (spec/cells.md)",
+                               state_nodes=(("qint", 1), ("qint_b", 0))),
 }
 
 
@@ -153,12 +208,17 @@ def spec(name: str) -> CellSpec:
 # States, sequences and arcs.
 
 def vectors(c: CellSpec) -> list[Vector]:
+    """Every input vector, in binary order (first input most significant)."""
     return list(itertools.product((0, 1), repeat=len(c.inputs)))
 
 
+def legal_vectors(c: CellSpec) -> list[Vector]:
+    return [v for v in vectors(c) if c.is_legal(v)]
+
+
 def stable_states(c: CellSpec) -> list[tuple[Vector, int]]:
-    """Every (input vector, output) the cell can rest in: next(vec, y) == y."""
-    return [(v, y) for v in vectors(c) for y in (0, 1) if c.next(v, y) == y]
+    """Every (input vector, output) the cell can rest in: next(vec, y) == y, over the legal vectors."""
+    return [(v, y) for v in legal_vectors(c) for y in (0, 1) if c.next(v, y) == y]
 
 
 def forced(c: CellSpec, vec: Vector) -> int | None:
@@ -173,7 +233,7 @@ def sequence_to(c: CellSpec, vec: Vector, y: int) -> list[Vector]:
     in order of forced vectors (binary order) and of inputs. ModelError when the state cannot be reached."""
     if c.next(vec, y) != y:
         raise ModelError(f"{c.name}: {fmt_state(c, vec, y)} is not a stable state")
-    starts = [(v, forced(c, v)) for v in vectors(c) if forced(c, v) is not None]
+    starts = [(v, forced(c, v)) for v in legal_vectors(c) if forced(c, v) is not None]
     prev: dict[tuple[Vector, int], tuple[Vector, int] | None] = {}
     queue: deque[tuple[Vector, int]] = deque()
     for s in starts:
@@ -192,6 +252,8 @@ def sequence_to(c: CellSpec, vec: Vector, y: int) -> list[Vector]:
         v, s = cur
         for k in range(len(v)):
             nv = v[:k] + (1 - v[k],) + v[k + 1:]
+            if not c.is_legal(nv):
+                continue
             nxt = (nv, c.next(nv, s))
             if nxt not in prev:
                 prev[nxt] = cur
@@ -234,7 +296,7 @@ def candidates(c: CellSpec, pin: str) -> dict[str, list[Candidate]]:
     for vec0, y0 in stable_states(c):
         edge = "rise" if vec0[k] == 0 else "fall"
         cand = Candidate(pin, edge, vec0, y0)
-        if c.next(cand.vec1(c), y0) != y0:
+        if c.is_legal(cand.vec1(c)) and c.next(cand.vec1(c), y0) != y0:
             out[cand.out_edge()].append(cand)
     return out
 

@@ -108,9 +108,21 @@ class StateTable:
 
 
 @dataclass(frozen=True)
+class Output:
+    """An output pin of a combinational cell with more than one output: its function (Liberty syntax with
+    & | !) and its arcs, one from each input that can switch it."""
+    name: str
+    arcs: tuple[Arc, ...]
+    function: str | None
+
+
+@dataclass(frozen=True)
 class Cell:
     """One cell at one corner. Exactly one of `function` (a combinational output, Liberty syntax with
-    & | !) and `statetable` (the output is its node) is given."""
+    & | !) and `statetable` (the output is its node) is given. `output`, `arcs` and `function` belong to the
+    first output; `others` holds the further outputs of a combinational cell (ISO_NULL_1's Y_F), each with
+    its own function and arcs. Each output has at most one arc from an input, and every input has an arc to
+    some output (one output: an arc from every input; the writers refuse an output with none)."""
     name: str
     area_um2: float
     inputs: tuple[InputPin, ...]
@@ -119,21 +131,43 @@ class Cell:
     leakage: tuple[Leakage, ...]
     function: str | None = None
     statetable: StateTable | None = None
+    others: tuple[Output, ...] = ()
 
     def __post_init__(self) -> None:
         if (self.function is None) == (self.statetable is None):
             raise ModelError(f"{self.name}: give exactly one of function and statetable")
+        if self.statetable is not None and self.others:
+            raise ModelError(f"{self.name}: a statetable cell has one output")
+        if any(not o.function for o in self.others):
+            raise ModelError(f"{self.name}: an output of {[o.name for o in self.others]} has no function")
         names = [p.name for p in self.inputs]
         if self.statetable is not None and tuple(names) != self.statetable.inputs:
             raise ModelError(f"{self.name}: inputs {names} differ from the statetable's {self.statetable.inputs}")
-        related = [a.related_pin for a in self.arcs]
-        if sorted(related) != sorted(names):
-            raise ModelError(f"{self.name}: arcs from {related}, inputs {names}: one arc per input")
+        outs = [o.name for o in self.outputs]
+        if len(set(outs)) != len(outs):
+            raise ModelError(f"{self.name}: outputs {outs} repeat")
+        for o in self.outputs:
+            related = [a.related_pin for a in o.arcs]
+            if len(set(related)) != len(related) or not set(related) <= set(names):
+                raise ModelError(f"{self.name}: arcs of {o.name} from {related}, inputs {names}: at most one arc "
+                                 f"per input")
+        covered = {a.related_pin for a in self.all_arcs}
+        if covered != set(names):
+            raise ModelError(f"{self.name}: inputs {sorted(set(names) - covered)} have no arc")
         if not self.leakage:
             raise ModelError(f"{self.name}: no leakage state")
         whens = [l.when for l in self.leakage]
         if len(set(whens)) != len(whens):
             raise ModelError(f"{self.name}: a leakage state is listed twice: {whens}")
+
+    @property
+    def outputs(self) -> tuple[Output, ...]:
+        """Every output, the first one first (its function is None in a statetable cell)."""
+        return (Output(self.output, self.arcs, self.function), *self.others)
+
+    @property
+    def all_arcs(self) -> tuple[Arc, ...]:
+        return tuple(a for o in self.outputs for a in o.arcs)
 
     @property
     def cell_leakage_pw(self) -> float:

@@ -1,6 +1,6 @@
 """Verilog model of a cell (cells/CELL/CELL.v), written from the cell as characterised at the typical corner.
 
-Form of the kit's sg13g2_stdcell.v (module sg13g2_and2_1): `celldefine, output port first, then the inputs
+Form of the kit's sg13g2_stdcell.v (module sg13g2_and2_1): `celldefine, output ports first, then the inputs
 in the cell's order, no supply ports, one edge-sensitive path per input edge in a specify block (with the
 arc's polarity, +: or -:, where the kit writes none).
 `timescale 1ns/1ps: the kit has 1ns/10ps; 1 ps is the precision of the delays here, written to 3 decimals
@@ -16,7 +16,7 @@ the statetable, exact over 0/1/x (each combination of the inputs and the state o
 values all resolve, through StateTable.next, to one next state is a case item; the others give x; an
 input at z reads as x); function CELL_settle takes every order at once, r[m] being the state after the
 changes in m over every order. No initial statement: the model starts at x, as a powered-up C-element
-does. A combinational cell is an `assign` of its Liberty function (& | ! to & | ~).
+does. A combinational cell is an `assign` of each output's Liberty function (& | ! to & | ~).
 
 Delays: cell_rise and cell_fall at table entry ENTRY = (index_1 1, index_2 1). On the kit's
 TIMING_DELAY_7x7ds1 grid (sg13g2_stdcell_typ_1p20V_25C.lib: slews 0.0186 to 2.5074 ns, loads 0.001 to
@@ -53,7 +53,7 @@ def _delay_grid(cell: Cell) -> tuple[float, float]:
     """(slew ns, load pF) of ENTRY, the same in every cell_rise and cell_fall table of the cell."""
     i, j = ENTRY
     grid = set()
-    for arc in cell.arcs:
+    for arc in cell.all_arcs:
         for kind in ("cell_rise", "cell_fall"):
             t = getattr(arc, kind)
             if not (len(t.slews_ns) > i and len(t.loads_pf) > j and len(t.values) > i and len(t.values[i]) > j):
@@ -75,11 +75,10 @@ def _delay(cell: Cell, pin: str, kind: str, value: float) -> str:
     return text
 
 
-def _function(cell: Cell) -> str:
-    """The Liberty function (input pins, & | ! and parentheses) as a Verilog expression. It is parsed by
-    logic.evaluate, the same reader the characteriser's benches use."""
+def _function(cell: Cell, text: str) -> str:
+    """A Liberty function of the cell's inputs (& | ! and parentheses) as a Verilog expression. It is parsed
+    by logic.evaluate, the same reader the characteriser's benches use."""
     pins = [p.name for p in cell.inputs]
-    text = cell.function or ""
     try:
         tokens = tokenize(text)
         evaluate(text, {p: 0 for p in pins})        # parses the whole expression; refuses names not pins
@@ -186,12 +185,14 @@ def _statetable(cell: Cell, out: str) -> list[str]:
 def write_verilog(cell: Cell) -> str:
     """The whole text of cells/CELL/CELL.v for `cell`, as characterised at the typical corner (tt)."""
     name = _ident(cell.name, "cell name")
-    out = _ident(cell.output, "output")
+    outs = [_ident(o.name, "output") for o in cell.outputs]
+    out = outs[0]
     ins = [_ident(p.name, "input") for p in cell.inputs]
-    if out in ins:
-        raise VerilogError(f"{name}: output {out} is also an input")
-    if not cell.arcs:
-        raise VerilogError(f"{name}: no timing arcs")
+    both = sorted(set(outs) & set(ins))
+    if both:
+        raise VerilogError(f"{name}: output {', '.join(both)} is also an input")
+    if any(not o.arcs for o in cell.outputs):
+        raise VerilogError(f"{name}: an output with no timing arcs")
     slew_ns, load_pf = _delay_grid(cell)
     lib = CORNERS["tt"].library_name
     lines = [
@@ -207,27 +208,28 @@ def write_verilog(cell: Cell) -> str:
     if cell.statetable is not None:
         body = _statetable(cell, out)
     else:
-        body = ["\t// Function", f"\tassign {out} = {_function(cell)};"]
+        body = ["\t// Function"] + [f"\tassign {o.name} = {_function(cell, o.function or '')};" for o in cell.outputs]
     order = {p: k for k, p in enumerate(ins)}
     specify = []
-    for arc in sorted(cell.arcs, key=lambda a: order.get(a.related_pin, len(order))):
-        pin = arc.related_pin
-        if pin not in order:
-            raise VerilogError(f"{name}: arc from {pin}, which is not an input")
-        rise = _delay(cell, pin, "cell_rise", arc.cell_rise.at(*ENTRY))
-        fall = _delay(cell, pin, "cell_fall", arc.cell_fall.at(*ENTRY))
-        for edge in ("posedge", "negedge"):
-            specify.append(f"\t\t({edge} {pin} => ({out}{POLARITY[arc.sense]} {pin})) = ({rise}, {fall});")
+    for o in cell.outputs:
+        for arc in sorted(o.arcs, key=lambda a: order.get(a.related_pin, len(order))):
+            pin = arc.related_pin
+            if pin not in order:
+                raise VerilogError(f"{name}: arc from {pin}, which is not an input")
+            rise = _delay(cell, pin, "cell_rise", arc.cell_rise.at(*ENTRY))
+            fall = _delay(cell, pin, "cell_fall", arc.cell_fall.at(*ENTRY))
+            for edge in ("posedge", "negedge"):
+                specify.append(f"\t\t({edge} {pin} => ({o.name}{POLARITY[arc.sense]} {pin})) = ({rise}, {fall});")
     lines += [
         "`celldefine",
-        f"module {name} ({out}, {', '.join(ins)});",
+        f"module {name} ({', '.join(outs)}, {', '.join(ins)});",
         "",
-        f"\toutput {out};",
+        f"\toutput {', '.join(outs)};",
         f"\tinput {', '.join(ins)};",
         "",
         *body,
         "",
-        "\t// Timing: (rise, fall) of the output, ns",
+        f"\t// Timing: (rise, fall) of the output{'s' if len(outs) > 1 else ''}, ns",
         "\tspecify",
         *specify,
         "\tendspecify",

@@ -10,18 +10,21 @@ The plan is the architecture and its design review (shared with the project); th
 spec/template.md, the cells spec/cells.md, the open items signoff/pending.
 
 State: TH22_1 (static C-element, 14 devices in 8 sites, Set and Reset widths from the sizing sweep in
-reports/sizing_TH22_1.md), TH23_1 (2 of 3 with hysteresis, 18 devices in 12 sites) and TH34W2_1 (3 of 4 with
+reports/sizing_TH22_1.md), TH23_1 (2 of 3 with hysteresis, 18 devices in 12 sites), TH34W2_1 (3 of 4 with
 A of weight 2, the full adder's sum gate, 22 devices in 15 sites, one over its 14-site goal: a row of
-signoff/pending) are drawn and characterised; TH23_1 and TH34W2_1 use the kit's wiring ways and one Metal2
-jumper each (architecture section 4). All three pass signoff's drc, abutment (with kit cells, every flip),
-lvs, pex (with wire resistance), lef, original, liberty, logic (tt and ss), arcs, rebuilt, goals and the
-keeper_hold row (every hold state held 100 us at ss), and the route probe reaches every pin. The hysteresis
-proof (`make hysteresis`, reports/hysteresis.md) finds the three gates' Verilog models and extracted
-netlists at tt and ss equal to the reference model on every pair of its covering streams. Five faults are
-caught: TH34W2_1's weight-2 input swapped, TH22_1's keeper cut (by logic and by the hysteresis run), the cut
-in the layout alone (by lvs) and its Hold devices removed (by keeper_hold). The run ends SIGNOFF OPEN on its
-routed check: no block is placed and routed yet. Every other cell, the block ncl_fa1 and the studies are
-rows of signoff/pending.
+signoff/pending), TH22R_1 (TH22 that resets to NULL while RESET_B = 0, the register gate, 16 devices in 9
+sites) and ISO_NULL_1 (the dual-rail NULL clamp, Y_T = A_T & !ISO and Y_F = A_F & !ISO, 14 devices in 10
+sites) are drawn and characterised; TH23_1 and TH34W2_1 use the kit's wiring ways and one Metal2 jumper
+each (architecture section 4). All five pass signoff's drc, abutment (with kit cells, every flip), lvs, pex
+(with wire resistance), lef, original, liberty, logic (tt and ss), arcs, rebuilt, goals and the
+keeper_hold row (every hold state of the four gates held 100 us at ss), and the route probe reaches every
+pin. The hysteresis proof (`make hysteresis`, reports/hysteresis.md) finds the four gates' Verilog models
+and extracted netlists at tt and ss equal to the reference model on every pair of its covering streams
+(TH22R_1 with RESET_B as a third input). Six faults are caught: TH34W2_1's weight-2 input swapped, TH22_1's
+keeper cut (by logic and by the hysteresis run), the cut in the layout alone (by lvs), its Hold devices
+removed (by keeper_hold), and ISO_NULL_1's enable sense inverted (by logic). The run ends SIGNOFF OPEN on
+its routed check: no block is placed and routed yet. The shifter LSUP_DR_1, the block ncl_fa1 and the
+studies are rows of signoff/pending.
 
 ## Two commands
 
@@ -50,11 +53,11 @@ after a layout change; `make` never copies, so a stale committed view fails sign
 `make extract` (build/extracted/CELL.spice by `signoff extract`), `make characterise` (Liberty and
 Verilog from ngspice runs on the extracted netlists, written under build/lib and build/verilog; `make
 views` copies them to lib/ and cells/CELL/CELL.v), `make compare` (after `make characterise`: the same
-benches on each built cell's nearest kit cell, the Makefile's PAIRS, one report reports/characterise_CELL.md
-a pair), `make signoff` (`signoff run` whole on what is built; builds nothing), `make spec`
+benches on each built cell's nearest kit cell, the Makefile's PAIRS (CELL:KIT, or CELL:KIT:N where N kit
+cells stand for one cell: ISO_NULL_1 beside two sg13g2_and2_1), one report reports/characterise_CELL.md a pair), `make signoff` (`signoff run` whole on what is built; builds nothing), `make spec`
 (spec/template.md from spec/template.toml), `make sizing` (the TH22 sizing sweep: ngspice runs under
 build/sizing, one thread a run; writes reports/sizing_TH22_1.md, which names its commit, runs and wall
-time), `make route-probe CELLS="TH34W2_1 TH23_1 TH22_1"` (OpenROAD places the cells in rows R0 and MX among
+time), `make route-probe CELLS="TH34W2_1 TH23_1 TH22_1 TH22R_1 ISO_NULL_1"` (OpenROAD places the cells in rows R0 and MX among
 sg13g2_inv_1 and sg13g2_and2_1 and routes every pin from Metal2 under the platform's and the tech LEF's
 tracks, under build/route_probe; passes only with 0 detailed_route violations, no open net and every pin
 reached; writes reports/route_probe.md, or ROUTE_PROBE_REPORT=), `make hysteresis` (after `make extract`:

@@ -6,7 +6,7 @@ signoff/pending that holds it.
 
 | id | finding | answered by | state |
 |---|---|---|---|
-| DR1 | isolation sits on the side that loses power | ISO_NULL_1's entry in spec/cells.md states it; bench supply_off | pending: release1:spec:supply_off, release1:cell:ISO_NULL_1 |
+| DR1 | isolation sits on the side that loses power | ISO_NULL_1 built, the 1.2 V clamp of the brief; its entry in spec/cells.md states that it clamps only while VDD is up and that LSUP_DR_1's outputs are then undefined; bench supply_off measures it | cell: answered; pending: release1:spec:supply_off |
 | DR2 | shifter sized at its easy corner | shifter spec rows at temp -40 and 125 C, vddh 3.0 and 3.6 V | pending: release1:spec:lsup_flip, lsup_delay, lsup_dcd |
 | DR3 | nothing checks voltages across devices | own device-voltage check and its fault | pending: release1:device_voltage, release1:fault:thin_pmos_vddh |
 | DR4 | the hysteresis stream tests races | src/clockless_bridge/hysteresis.py: each step goes through a & b, falling inputs at 0.1 ns, rising at 1.5 ns after the gate has settled, and the reference model steps the same vector (Gate.step); tests test_falling_inputs_go_first_design_review_dr4 (TH34W2_1 from 1 under 0110 to 1000 resets), test_rises_start_after_falls_have_ended; reports/hysteresis.md (`make hysteresis` in .ci/run on a clean clone of e7fa76f): 0 steps differ at tt and ss | answered |
@@ -56,8 +56,12 @@ signoff/pending that holds it.
 | W25 | architecture section 11 budgets the hysteresis streams at ~2.5 ms a step and ~94,000 steps for TH34W2_1: measured 14 to 16 ms a step with 8 runs at once (.ci/run on clean clones of e7fa76f and f7998e1), and a covering stream of 127,011 steps for 94,208 pairs (a window seen from 1 needs a Set step or the same held state before it, so the walk repeats windows: 35 % more steps than pairs; the least-cost flow's walk is the shortest closed one) | reports/hysteresis.md: 31.5 and 33.7 min of ngspice for TH34W2_1 at tt and ss, 10.2 min wall on 8 slots; .ci/run prints the hysteresis stage's minutes | stated; on 2 cores CI passes 60 minutes: release1:budget:two_cores |
 | W26 | ngspice scans a PWL source's points from the first at each evaluation: a first run of TH34W2_1's 127,011-step stream in one deck (working tree of f45d3a9) had passed 50 min of ngspice at each corner when it was stopped; a 64,000-point PWL whose points all lie before the window makes 100 us of an RC deck 27.0 s against 5.0 s with 2 points (benches/pwl_scan/pwl_scan.py, the smallest case, on the tree of f7998e1); XSPICE filesource and d_source with dac_bridge, tried on a 20,000-step stream of TH22_1 in decks not in the repository, stopped with 'timestep too small' on an inner VDD node | streams run in segments of 4,096 steps, each from the model's state at the step before (.ic on Y and YB), every window and the step into it in one run (segments(); test_segments_tile_the_stream_with_every_window_in_one_run, test_a_run_starts_in_the_state_the_model_gives: from the wrong .ic state three steps differ, from the right none) | answered |
 | W27 | without its Hold devices TH22_1 fails keeper_hold only in its Y = 1 states: YB floats to 1.053 V (97.5 % of VDD) where Set's and Reset's leakages balance, near the Y = 0 states' own rail, so those read 7.3 and 5.2 % | spec/cells.md, Hysteresis proof and keeper; the fault is still caught at 99.9999 % | stated |
-| W28 | signoff's summary of keeper_hold under th22_hold_removed reads '23 values from 0.00015622 to 100, 1 outside' for 24 printed values of which two, equal at 99.9999 %, are outside: it counts distinct values; the verdict is right | the deck's echo lines name each instance and its figure | stated: review:signoff_value_count |
+| W28 | signoff's summary of keeper_hold under th22_hold_removed reads '23 values from 0.00015622 to 100, 1 outside' for 24 printed values of which two, equal at 99.9999 %, are outside (with TH22R_1's four instances: '27 values ... 1 outside' for 28, `make signoff` on the working tree of this change): it counts distinct values; the verdict is right | the deck's echo lines name each instance and its figure | stated: review:signoff_value_count |
 | W29 | the keeper-cut faults put the Hold devices' feedback gates on YB, not on a floating net (a floating gate may leave ngspice without an operating point, which would be no catch) | tests/faults/th22_keeper_cut.patch and th22_keeper_cut_layout.patch headers; caught by logic:TH22_1/tt/liberty/Y (9 of 19 steps), the hysteresis run of TH22_1 alone (no pending row for its mismatches), lvs:TH22_1; test_stream_on_the_schematic_agrees_and_a_cut_keeper_does_not | answered |
 | W30 | a new user's `make`, the README's main command, did not sign off the library: the Makefile's `CELLS ?= TH22_1` built and characterised TH22_1 alone, so signoff found no GDS of TH23_1 or TH34W2_1 and the rebuilt Liberty lacked two cells (SIGNOFF FAIL with exit 2 on a fresh clone of 6a052d9 with an empty HOME); CI passed only because .ci/run ran its own stages with the configuration's cells | the Makefile's default cells are read from `[library] cells` of signoff/clockless_bridge.toml, and `make` runs views, characterise, hysteresis, route-probe and `signoff run` whole as stages with their minutes; .ci/run calls `make test` and `make` and judges signoff's last line; tests/test_makefile.py: `make cells` equals the configuration's list (read with tomllib), `make -n` names every cell in each build step, CELLS= narrows them, a configuration without a one-line cells list stops make | answered: on a fresh clone of 59d465b with an empty HOME, `make test` 287 passed and 1 listed miss (1.2 min), and `make` ended SIGNOFF OPEN with 13 passed, open: routed (23.3 min; lock not applicable: no lock lay beside that clone); .ci/run on a fresh clone of b20a837 beside the lock, the same two commands, ended SIGNOFF OPEN with 14 passed (lock too), open: routed, in 24.1 min |
 | W31 | characterisation printed no line for 18.4 min in .ci/run on a clean clone of 6a052d9 on a loaded machine, and the hysteresis stage none while TH34W2_1's streams ran | run.Progress: runs done of runs planned, a line each time another tenth has finished and at the last, with the last run's deck; the characteriser and the hysteresis proof count every run (lengthened decks added as they are planned), and the hysteresis proof prints its planning and its count before the pool starts; tests in tests/test_characterise.py (25 runs print at 3, 5, 8 ... 25; fewer than ten print each; runs added on the way; a run past the plan fails) | answered |
 | W32 | the window's start is not settled where the sequence's last edge lies 4 ns (PREP_NS) before T0: an inner node still draws up to 26 nA at T0 (TH23_1 at ss, B rising from A=1 B=0 C=0 Y=0, 26.4 nA against its start state's 0.65 nA), and the leakage taken off is the mean of the currents at the window's two ends, so the figure reads low: 6.670 against 6.873 fJ at 18.6 ps and 1 fF (3.0 %), 6.988 against 7.156 fJ at 2507.4 ps and 300 fF (2.3 %), with 4 and 24 ns before T0, in a deck with one lengthening on the extracted netlist (decks outside the repository, during this build) | test_energy_does_not_depend_on_the_time_before_t0 (TH22_1's schematic at ss, within 0.5 %: 1.1 % low), a listed miss (xfail, strict); the fix planned: a reference copy in each deck that follows the same sequence without the edge, its charge taken off in place of the leakage | pending: release1:energy_window_start |
+| W33 | the characteriser knew one output a cell (model.Cell, the decks' ports, Liberty, Verilog, the comparison), and ISO_NULL_1 has two | model.Output for further outputs; CellSpec.view(output) for the decks, which leave the other output open and unloaded; arcs per output from the inputs that switch it (flow.arc_list); tests/test_cells_release1.py: a two-output Liberty round trip, a garbled second output, the Verilog model on Icarus over every legal vector, deck ports | answered |
+| W34 | a dual-rail pair's 11 is no state of use, but the characteriser took every vector: an arc of ISO on Y_T could be picked with A_F = 1, where Y_F switches too and the energy of both outputs lands on one arc | CellSpec.legal "!(A_T&A_F)", the same as signoff's [[cell]] legal: no state, edge or sequence leaves it (logic.stable_states, sequence_to, candidates); test_iso_arcs_per_output_and_no_11_side_state, test_legal_sequences_never_pass_an_illegal_vector | answered |
+| W35 | the kit's latch sg13g2_dlhrq_1 does not feed Q back, so a leakage copy's .ic on Q did not set its state: the first run of its pins deck read Q at 0.69 uV where the held state is 1.2 V (tt, D=0 GATE=0 RESET_B=1 Q=1); with its inner nodes set by .ic in every state, the reset states pinned qint against D, and the grid deck of RESET_B falling drew 91 nA more than that leakage copy at every point | CellSpec.state_nodes (qint, qint_b) set by .ic only in hold states (a forcing vector sets them itself); test_latch_leakage_copies_set_inner_nodes_only_where_the_state_holds; `make compare` | answered |
+| W36 | `make route-probe CELLS=NEW` reads the committed LEF (cells/CELL/CELL.lef), so a new cell is probed only after `make views`: run on the built LEF (`--lef CELL=build/lef/CELL.lef`) while TH22R_1 and ISO_NULL_1 were drawn; in `make` the probe reads the committed views, which signoff's rebuilt check holds equal to the built ones | stated here | stated |

@@ -4,8 +4,8 @@ Function, pins, sizes with their reasons, and the nearest kit cell of each cell.
 spec/template.md (generated from spec/template.toml). Rules are those of "SG13G2 Layout Rules" Rev. 0.4;
 the thesis is "Null Convention Logic Circuits for Asynchronous Computer Architecture".
 
-Built: TH22_1, TH23_1, TH34W2_1. Not built yet, each a row of signoff/pending: TH22R_1, ISO_NULL_1,
-LSUP_DR_1. Their entries below hold the rules that bind them already.
+Built: TH22_1, TH23_1, TH34W2_1, TH22R_1, ISO_NULL_1. Not built yet, a row of signoff/pending: LSUP_DR_1.
+Its entry below holds the rules that bind it already.
 
 ## Sizing rules of every static NCL gate
 
@@ -414,22 +414,104 @@ against 149.9 pW. At ss 125 C, the same entry: 383.8 and 568.7 ps against 518.4 
 2.06). Arcs: an input rising as the last to complete Set (the slowest side state that its search decks
 found) with Y at 0; falling as the last to leave Hold1 with the other inputs at 0 and Y at 1.
 
-## TH22R_1 (not built)
+## TH22R_1
 
-Pins A, B, RESET_B, Y. Y = 0 while RESET_B = 0, otherwise TH22. The reset device forces YB and cuts the
-opposing network: no path from VDD to VSS during reset. Nearest kit cell sg13g2_dlhrq_1.
+Static NCL threshold gate, 2 of 2, with hysteresis, that resets to NULL: the register gate of an NCL
+pipeline (architecture sections 2 and 6). TH22 (thesis section 2.2.3.3 and Table 7 row 2) with an
+active-low reset.
 
-## ISO_NULL_1 (not built)
+| pin | direction | function |
+|---|---|---|
+| A, B | input | |
+| RESET_B | input | active low: Y = 0 while RESET_B = 0 |
+| Y | output | while RESET_B = 1: Y = 1 when A = B = 1; Y = 0 when A = B = 0; otherwise Y holds |
+| VDD, VSS | supply | 1.2 V core |
 
-Pins A_T, A_F, ISO, Y_T, Y_F. Y_T = A_T & !ISO, Y_F = A_F & !ISO; static CMOS, one ISO inverter shared.
-Nearest kit cell: two sg13g2_and2_1.
+YB is pulled down by (Set + Hold1.Y).RESET_B and up by Reset + Hold0.Y' + RESET_B'. While RESET_B = 0 the
+reset PMOS MP8 forces YB to VDD and the reset NMOS MN8, in series between YB and the top of the whole
+pull-down network (node x), cuts every pull-down path: no path joins VDD and VSS during reset
+(architecture section 3), whatever A, B and the state were. Released with A = B = 1 the gate sets (the
+statetable's row HHH; a Liberty arc RESET_B rising to Y rising); a register is released with its inputs
+at NULL. 16 devices (cells/TH22R_1/TH22R_1.cdl; each device's term is beside it).
+
+| devices | term | W um | reason |
+|---|---|---|---|
+| MN1-MN6, MP1-MP6, MN7, MP7 | TH22_1's Set, Reset, Hold and output inverter | as TH22_1 | the TH22 sizing sweep's point and hold.w (TH22_1 above) |
+| MN8 | reset: RESET_B in series with Set + Hold1.Y | 0.74 | nmos.w_max, the widest NMOS of a _1 cell: every pull-down path runs through it, a third device in Set's stack |
+| MP8 | reset: RESET_B' in parallel with Reset + Hold0.Y' | 0.50 | charges YB only, against nothing (MN8 is off): small, so RESET_B, a net that fans out to every register, stays under 2 fF |
+
+The kit's sg13g2_dlhrq_1 resets the same way (its MN8 0.74 um in series at the foot of qint_b's
+pull-down, MP8 1.0 um in parallel; the kit's CDL).
+
+Layout (cells/TH22R_1/layout.py): 9 sites, 4.32 x 3.78 um = 16.330 um2 (signoff figure TH22R_1.area_um2,
+RUN_AREA). Nearest kit cell: sg13g2_dlhrq_1, 15 sites, 7.20 x 3.78 um = 27.216 um2 (SIZE in the kit's
+sg13g2_stdcell.lef): 0.60 times its area, for 16 devices against 20. The template's width target is
+ceil(16 / 1.5) = 11 sites, the bound of architecture section 4 ceil(16 / 1.37) = 12 sites.
+
+- Strip: TH22_1's seven columns where TH22_1 has them and a RESET_B column at the right end: YB A Y Y B B A
+  RESET_B; NMOS nodes Y VSS m1 x m2 VSS n1 x YB, PMOS nodes Y VDD q1 YB q2 VDD p1 YB VDD. Of the six
+  orders in which both strips run unbroken with one net a column, every one puts RESET_B at a strip end.
+- 8 sites do not hold it: 8 columns (1.04 um), two ends (gap.end, 0.68 um), five contacted nodes
+  (gap.contacted, 1.90 um) and two plain ones (gap.plain, 0.36 um) make 3.98 um against 3.84 - 2 x 0.11
+  (edge.pactiv) = 3.62 um.
+- x joins NMOS nodes 3 and 7 along the NMOS band (link.n_y0 0.94 um), where TH22_1 joins YB; YB joins PMOS
+  nodes 3 and 7 along the PMOS band (link.p_y0 2.54 um) and the NMOS end node 8 by a jog at y = 2.40 um,
+  0.26 um (M1.b 0.18) under the VDD contact of PMOS node 8.
+- Pins: Y (0.48, 1.26), A (1.44, 2.10), B (2.88, 2.10), RESET_B (3.36, 2.10) um, each with room for a Via1
+  on a Metal2 x track and a Metal1 y track; no Metal2, no edge wire. ROUTE_TH22R
+
+FIGS_TH22R
+
+## ISO_NULL_1
+
+Dual-rail NULL clamp (architecture section 2): a 1.2 V row cell that holds a pair at NULL while ISO = 1.
+
+| pin | direction | function |
+|---|---|---|
+| A_T, A_F | input | a dual-rail pair {rail1, rail0}: never both 1 (signoff's [[cell]] legal = "!(A_T & A_F)") |
+| ISO | input | 1 clamps the pair to NULL |
+| Y_T | output | Y_T = A_T & !ISO |
+| Y_F | output | Y_F = A_F & !ISO |
+| VDD, VSS | supply | 1.2 V core |
+
+Static CMOS (architecture section 3): one ISO inverter (ISO to ISOB) shared by two AND functions, each a
+NAND of its rail and ISOB and an output inverter. 14 devices (cells/ISO_NULL_1/ISO_NULL_1.cdl).
+
+| devices | part | W um | reason |
+|---|---|---|---|
+| MN2, MN3 / MN5, MN6 | NAND of A_T / A_F and ISOB, series (the rail at VSS) | 0.64 | sg13g2_and2_1's NAND stage (the kit's CDL) |
+| MP2, MP3 / MP5, MP6 | NAND, parallel | 0.84 | the same |
+| MN4, MP4 / MN7, MP7 | output inverters | 0.74, 1.12 | sg13g2_and2_1's (= sg13g2_inv_1) |
+| MN1, MP1 | ISO inverter, drives four NAND gates (2.96 um of gate) | 0.64, 0.84 | the NAND stage's widths: ISO is a mode input, its arcs are no data path |
 
 - It clamps the pair to NULL while VDD is up. It does not protect the 3.3 V side while VDD is off:
-  LSUP_DR_1's outputs are then undefined, possibly 11 (design review DR1; bench supply_off).
+  LSUP_DR_1's outputs are then undefined, possibly 11 (design review DR1; bench supply_off). LSUPI_DR_1
+  (release 2) clamps from the VDDH side.
+- The pair is never 11 at its inputs (NCL's encoding, architecture section 2). The characteriser's states,
+  edges and sequences stay within that set (CellSpec.legal), as signoff's logic and arcs do: an arc of ISO
+  on Y_T is measured with A_F = 0, so Y_F does not switch with it and its energy is Y_T's alone. On 11 the
+  cell still gives A_T & !ISO and A_F & !ISO (static CMOS); nothing here measures it.
 - When ISO may change (review case 2): ISO may rise only while every output pair it clamps is NULL and
   the receiver's acknowledge KI is held at 0; it may fall at any time. Raising it while a pair holds
   DATA that the receiver has already taken makes the receiver see a false NULL, and the same DATA again
   when ISO falls. The handshake bench's stop-and-restart case checks the token count (pending).
+
+Layout (cells/ISO_NULL_1/layout.py): 10 sites, 4.80 x 3.78 um = 18.144 um2 (signoff figure
+ISO_NULL_1.area_um2, RUN_AREA), the template's width target ceil(14 / 1.5) = 10 sites; the bound of
+architecture section 4 is ceil(14 / 1.37) = 11. Nearest kit cells: two sg13g2_and2_1, 2 x 9.072 =
+18.144 um2: the same area, one ISO inverter more than two AND gates hold.
+
+- 9 sites do not hold it: the NMOS band's graph has six nodes of odd degree (Y_T, nt, ISOB, nf, Y_F, and
+  VSS of degree 5), so three Activ islands at least: 6 ends x 0.34 (gap.end) + 7 gates x 0.13 + t1, f1 x
+  0.18 (gap.plain) + 2 nodes x 0.38 (gap.contacted) + 2 breaks x 0.21 (Act.b) = 4.49 um, + 2 x 0.105
+  (edge.activ) = 4.70 um against 4.32 um.
+- Mirror order nt A_T ISOB ISO ISOB A_F nf; NMOS islands Y_T VSS t1 nt | VSS ISOB | nf f1 VSS Y_F, PMOS
+  islands Y_T VDD nt VDD ISOB | VDD nf VDD Y_F. A VSS-edge GatPoly wire joins the two ISOB NMOS gates,
+  passing the ISO NMOS (from 0.71 um up, edgewire.pass_n_y0); ISOB and ISO jog between the bands.
+- Pins: Y_T (0.48, 2.10), A_T (0.96, 2.10), ISO (1.92, 2.10), A_F (3.84, 2.10), Y_F (4.32, 2.10) um, each
+  with room for a Via1; no Metal2. ROUTE_ISO
+
+FIGS_ISO
 
 ## LSUP_DR_1 (not built)
 
