@@ -101,11 +101,12 @@ figures from reports/hysteresis.md.
   signoff/pending; the run fails where one has no row, or a row has nothing under it.
 
 keeper_hold ([[spec]] row, benches/keeper_hold.sp, ss only: architecture section 3 names ss, 1.08 V,
-125 C): each of the 24 hold states (TH22_1 2 vectors, TH23_1 3, TH34W2_1 7, each with Y = 0 and 1)
-reached without a race and held 100 us; droop_pct = 100 max(|YB - rail|, |Y - rail|) / VDD from 100 ns
+125 C): each of the 28 hold states (TH22_1 2 vectors, TH23_1 3, TH34W2_1 7, TH22R_1 2 with RESET_B at 1,
+each with Y = 0 and 1) reached without a race and held 100 us; droop_pct = 100 max(|YB - rail|, |Y - rail|) / VDD from 100 ns
 after the edge to the end, at most 10. Figures of the signoff run in .ci/run on a clean clone of f7998e1
 (its run log of keeper_hold at ss): worst 0.00111 % (TH23_1, 100, Y = 0), Y at most 6.4e-5 %; TH22_1, 10,
-Y = 1: YB 0.000431 % of 1.08 V = 4.65 uV. Hand check in the deck, from DC operating points of the extracted
+Y = 1: YB 0.000431 % of 1.08 V = 4.65 uV. TH22R_1 (`make signoff` on the working tree that became ad22401,
+the same worst): at most 0.000801 % (01, Y = 1, YB); its Y = 0 states 0.000204 %. Hand check in the deck, from DC operating points of the extracted
 TH22_1 with YB held by a source (decks not in the repository, tree of f45d3a9 with this change): YB =
 0.596 nA / 0.128 mS = 4.66 uV; without the Hold devices YB (5.9 fF, 0.41 nA) loses 10 % in 2.4 us by hand,
 2.27 us in a transient of the same decks. With the Hold devices removed (the fault th22_hold_removed; the
@@ -444,7 +445,8 @@ The kit's sg13g2_dlhrq_1 resets the same way (its MN8 0.74 um in series at the f
 pull-down, MP8 1.0 um in parallel; the kit's CDL).
 
 Layout (cells/TH22R_1/layout.py): 9 sites, 4.32 x 3.78 um = 16.330 um2 (signoff figure TH22R_1.area_um2,
-RUN_AREA). Nearest kit cell: sg13g2_dlhrq_1, 15 sites, 7.20 x 3.78 um = 27.216 um2 (SIZE in the kit's
+16.3296 um2 in build/signoff/clockless_bridge/report.json of `make signoff` on the working tree that became
+ad22401). Nearest kit cell: sg13g2_dlhrq_1, 15 sites, 7.20 x 3.78 um = 27.216 um2 (SIZE in the kit's
 sg13g2_stdcell.lef): 0.60 times its area, for 16 devices against 20. The template's width target is
 ceil(16 / 1.5) = 11 sites, the bound of architecture section 4 ceil(16 / 1.37) = 12 sites.
 
@@ -458,9 +460,26 @@ ceil(16 / 1.5) = 11 sites, the bound of architecture section 4 ceil(16 / 1.37) =
   nodes 3 and 7 along the PMOS band (link.p_y0 2.54 um) and the NMOS end node 8 by a jog at y = 2.40 um,
   0.26 um (M1.b 0.18) under the VDD contact of PMOS node 8.
 - Pins: Y (0.48, 1.26), A (1.44, 2.10), B (2.88, 2.10), RESET_B (3.36, 2.10) um, each with room for a Via1
-  on a Metal2 x track and a Metal1 y track; no Metal2, no edge wire. ROUTE_TH22R
+  on a Metal2 x track and a Metal1 y track; no Metal2, no edge wire. `make route-probe CELLS="TH34W2_1 TH23_1
+  TH22_1 TH22R_1 ISO_NULL_1"` on the clean tree of ad22401 (reports/route_probe.md): in rows R0 and MX among
+  kit cells every pin reached by a Via1, 0 violations under the platform's and the tech LEF's tracks.
+- Extraction (`parasitics = "rc"`): 4.530 fF of wiring (signoff figure TH22R_1.wiring_fF, the same run as
+  the area).
 
-FIGS_TH22R
+Timing and power (lib/, cells/TH22R_1/TH22R_1.v; reports/characterise_TH22R_1.md, `make characterise` on
+the working tree that became ad22401 and `make compare` on ad22401): at tt 27 C, 96.6 ps input slew and
+23.4 fF, the slowest input gives delays of 235.3 ps rising (A) and 199.7 ps falling (A), slews of 121.3 and
+95.8 ps, and energies of 8.2 and 15.2 fJ per output edge; TH22_1 at the same entry is 200.2 and 192.6 ps:
+MN8 is a third device in Set's stack, 1.18 times TH22_1's rise. RESET_B falling clears Y in 193.0 ps (side
+state A=0 B=1 Y=1, the slowest of three that its search found); RESET_B rising with A = B = 1 sets it in
+203.9 ps. sg13g2_dlhrq_1 through the same benches (its slowest of D, GATE and RESET_B) gives 279.2 and
+272.7 ps, 105.8 and 80.0 ps, and 19.2 and 21.1 fJ: TH22R_1 takes 0.84 and 0.73 times its time, at 0.60
+times its area. Input capacitance 3.72 fF on A (RESET_B 1.96 fF) against 2.98 fF; mean leakage 166.4
+against 386.4 pW. At ss 125 C, the same entry: 361.0 and 299.9 ps against 425.1 and 421.4 ps (0.85 and
+0.71). A latch and a C-element are not the same function: the comparison is of the register cell a
+designer would otherwise take. signoff's liberty check asks for no recovery, removal or pulse-width
+constraint of RESET_B on this statetable cell ("0 arcs are missing"); its arcs check re-simulates the
+RESET_B arcs within 5 %.
 
 ## ISO_NULL_1
 
@@ -497,7 +516,7 @@ NAND of its rail and ISOB and an output inverter. 14 devices (cells/ISO_NULL_1/I
   when ISO falls. The handshake bench's stop-and-restart case checks the token count (pending).
 
 Layout (cells/ISO_NULL_1/layout.py): 10 sites, 4.80 x 3.78 um = 18.144 um2 (signoff figure
-ISO_NULL_1.area_um2, RUN_AREA), the template's width target ceil(14 / 1.5) = 10 sites; the bound of
+ISO_NULL_1.area_um2, 18.144 um2 in the same run), the template's width target ceil(14 / 1.5) = 10 sites; the bound of
 architecture section 4 is ceil(14 / 1.37) = 11. Nearest kit cells: two sg13g2_and2_1, 2 x 9.072 =
 18.144 um2: the same area, one ISO inverter more than two AND gates hold.
 
@@ -509,9 +528,21 @@ architecture section 4 is ceil(14 / 1.37) = 11. Nearest kit cells: two sg13g2_an
   islands Y_T VDD nt VDD ISOB | VDD nf VDD Y_F. A VSS-edge GatPoly wire joins the two ISOB NMOS gates,
   passing the ISO NMOS (from 0.71 um up, edgewire.pass_n_y0); ISOB and ISO jog between the bands.
 - Pins: Y_T (0.48, 2.10), A_T (0.96, 2.10), ISO (1.92, 2.10), A_F (3.84, 2.10), Y_F (4.32, 2.10) um, each
-  with room for a Via1; no Metal2. ROUTE_ISO
+  with room for a Via1; no Metal2. The route probe of the same run as TH22R_1's reaches every pin.
+- Extraction (`parasitics = "rc"`): 4.551 fF of wiring (signoff figure ISO_NULL_1.wiring_fF, the same run
+  as the area).
 
-FIGS_ISO
+Timing and power (lib/, cells/ISO_NULL_1/ISO_NULL_1.v; reports/characterise_ISO_NULL_1.md, the same runs
+as TH22R_1's): at tt 27 C, 96.6 ps input slew and 23.4 fF, a rail gives 160.6 ps rising and 142.7 ps
+falling (A_T to Y_T), and ISO 200.5 ps (Y_T rising as ISO falls) and 167.9 ps (Y_T clamped as ISO rises),
+through one stage more, the ISO inverter; the slowest arc, ISO to Y_F, 202.6 and 169.6 ps. One
+sg13g2_and2_1 through the same benches gives 159.7 and 142.9 ps: a rail of ISO_NULL_1 is 1.01 and 1.00
+times it, ISO 1.27 and 1.19 times. Slews 105.3 and 79.9 ps against 104.5 and 79.2 ps (the same output
+inverter). Energy per output edge: 12.0 and 9.6 fJ on ISO's arcs (the ISO inverter and both NANDs' gates
+switch), a rail 5.1 to 5.3 and 7.6 to 7.8 fJ, against 3.8 and 9.1 fJ. Input capacitance at most 2.62 fF
+(ISO) against 2.40 fF; mean leakage 305.5 pW against 269.7 pW for two sg13g2_and2_1 (1.13 times); area
+18.144 um2, equal. At ss 125 C, the slowest arc: 300.8 and 252.9 ps against 238.2 and 208.8 ps (1.26 and
+1.21).
 
 ## LSUP_DR_1 (not built)
 
