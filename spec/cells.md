@@ -67,7 +67,8 @@ figures from reports/hysteresis.md.
 - A pair is a window of 4 vectors and, where its first vector holds, the state under it: the state after
   the falling inputs, so a hold vector reached through 0000 counts as seen from 0 only (DR8). Pairs needed:
   V^4 + H V^3 for V vectors of which H hold: TH22_1 256 + 128 = 384, TH23_1 4,096 + 1,536 = 5,632,
-  TH34W2_1 65,536 + 28,672 = 94,208.
+  TH34W2_1 65,536 + 28,672 = 94,208, TH22R_1 (RESET_B a third input: 8 vectors, 2 hold, 01 and 10 with
+  RESET_B at 1) 4,096 + 1,024 = 5,120.
 - Verilog: from each start state (a forcing vector: inputs all 0 or all 1) every sequence of 4 vectors,
   its prefixes the sequences of 1 to 3: 2 V^4 runs of 5 steps, falls then rises 2 ns apart, Y read at each
   step's end, Icarus with -gspecify. TH34W2_1: 131,072 runs, 655,360 steps, 76 s.
@@ -79,8 +80,9 @@ figures from reports/hysteresis.md.
 - The stream is a closed walk from the reset vector over the graph whose nodes are the last three vectors
   with the state under the first where it holds, each edge one pair. A window seen from 1 needs a Set step
   or the same held state before it, so some windows repeat: a least-cost flow (network simplex) adds the
-  fewest. TH22_1 567 steps (1.48 a pair), TH23_1 7,729 (1.37), TH34W2_1 127,011 (1.35), against
-  architecture section 11's ~300, ~5,000 and ~94,000, which counted each pair once.
+  fewest. TH22_1 567 steps (1.48 a pair), TH23_1 7,729 (1.37), TH34W2_1 127,011 (1.35), TH22R_1 7,959
+  (1.55), against architecture section 11's ~300, ~5,000, ~94,000 and "about as many as TH23", which
+  counted each pair once.
 - ngspice scans a PWL source's points from the first at every evaluation: a 64,000-point PWL whose points
   all lie before the run's window makes 100 us of an RC deck 27.0 s against 5.0 s with 2 points
   (benches/pwl_scan/pwl_scan.py, its smallest case, on the tree of f7998e1). A first run of TH34W2_1's whole
@@ -92,11 +94,12 @@ figures from reports/hysteresis.md.
 - Saved: time, the inputs, YB and Y, one sample a step (.options interp), as ngspice binary raw, 8 bytes a
   value: TH34W2_1's stream 7.12 MB over its 32 runs, under DR10's 10 MB. wrdata's text at the 7 digits the
   time needs would be 12.6 MB.
-- Result (reports/hysteresis.md: `make hysteresis` in .ci/run on a clean clone of e7fa76f, 10.2 min wall
-  on 8 slots): every pair covered at both corners, no step differs; the Verilog models of the three gates
-  agree on every sequence. ngspice time a stream: TH22_1 0.1 min, TH23_1 1.2 min, TH34W2_1 31.5 min at
-  tt and 33.7 at ss; 14 to 16 ms a step with 8 runs at once in .ci/run on clean clones of e7fa76f and
-  f7998e1, where architecture section 11 assumed 2.5 ms.
+- Result (reports/hysteresis.md: `make hysteresis J=4` on the clean tree of a05c804, 23.7 min wall on 4
+  slots beside `make compare J=4`): every pair covered at both corners, no step differs; the Verilog models
+  of the four gates agree on every sequence. ngspice time a stream: TH22_1 0.1 min, TH23_1 1.8 and
+  1.6 min, TH22R_1 1.6 and 1.4 min, TH34W2_1 41.0 min at tt and 38.1 at ss (19 ms a step with 8 runs of
+  two programs at once). On 8 slots alone, .ci/run on clean clones of e7fa76f and f7998e1: 10.2 min
+  wall, TH34W2_1 31.5 and 33.7 min, 14 to 16 ms a step, where architecture section 11 assumed 2.5 ms.
 - A mismatch or an uncovered pair is a row release1:hysteresis:CELL:CORNER (or :verilog) of
   signoff/pending; the run fails where one has no row, or a row has nothing under it.
 
@@ -467,8 +470,8 @@ ceil(16 / 1.5) = 11 sites, the bound of architecture section 4 ceil(16 / 1.37) =
   the area).
 
 Timing and power (lib/, cells/TH22R_1/TH22R_1.v; reports/characterise_TH22R_1.md, `make characterise` on
-the working tree that became ad22401 and `make compare` on ad22401): at tt 27 C, 96.6 ps input slew and
-23.4 fF, the slowest input gives delays of 235.3 ps rising (A) and 199.7 ps falling (A), slews of 121.3 and
+the working tree that became ad22401, `make compare` on ad22401, its report step on 13c5080): at tt 27 C,
+96.6 ps input slew and 23.4 fF, the slowest input gives delays of 235.3 ps rising (A) and 199.7 ps falling (A), slews of 121.3 and
 95.8 ps, and energies of 8.2 and 15.2 fJ per output edge; TH22_1 at the same entry is 200.2 and 192.6 ps:
 MN8 is a third device in Set's stack, 1.18 times TH22_1's rise. RESET_B falling clears Y in 193.0 ps (side
 state A=0 B=1 Y=1, the slowest of three that its search found); RESET_B rising with A = B = 1 sets it in
