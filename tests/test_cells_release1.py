@@ -50,7 +50,7 @@ def test_th22r_reset_arcs():
     assert len(stable_states(TH22R)) == 10            # 6 with RESET_B = 1, 4 in reset
 
 
-def test_reset_needs_a_name_or_none():
+def test_threshold_gate_without_reset_has_no_third_input():
     plain = threshold_gate("T", ("A", "B"), (1, 1), 2, "test")
     assert plain.inputs == ("A", "B") and len(plain.statetable.rows) == 4
 

@@ -38,7 +38,8 @@ class CellSpec:
     def __post_init__(self) -> None:
         if self.statetable is not None and self.others:
             raise ModelError(f"{self.name}: a statetable cell has one output")
-        if self.legal is not None and not any(self.is_legal(v) for v in itertools.product((0, 1), repeat=len(self.inputs))):
+        every = itertools.product((0, 1), repeat=len(self.inputs))
+        if self.legal is not None and not any(self.is_legal(v) for v in every):
             raise ModelError(f"{self.name}: legal {self.legal!r} allows no input vector")
 
     def next(self, vec: Vector, state: int) -> int:

@@ -63,6 +63,6 @@ signoff/pending that holds it.
 | W32 | the window's start is not settled where the sequence's last edge lies 4 ns (PREP_NS) before T0: an inner node still draws up to 26 nA at T0 (TH23_1 at ss, B rising from A=1 B=0 C=0 Y=0, 26.4 nA against its start state's 0.65 nA), and the leakage taken off is the mean of the currents at the window's two ends, so the figure reads low: 6.670 against 6.873 fJ at 18.6 ps and 1 fF (3.0 %), 6.988 against 7.156 fJ at 2507.4 ps and 300 fF (2.3 %), with 4 and 24 ns before T0, in a deck with one lengthening on the extracted netlist (decks outside the repository, during this build) | test_energy_does_not_depend_on_the_time_before_t0 (TH22_1's schematic at ss, within 0.5 %: 1.1 % low), a listed miss (xfail, strict); the fix planned: a reference copy in each deck that follows the same sequence without the edge, its charge taken off in place of the leakage | pending: release1:energy_window_start |
 | W33 | the characteriser knew one output a cell (model.Cell, the decks' ports, Liberty, Verilog, the comparison), and ISO_NULL_1 has two | model.Output for further outputs; CellSpec.view(output) for the decks, which leave the other output open and unloaded; arcs per output from the inputs that switch it (flow.arc_list); tests/test_cells_release1.py: a two-output Liberty round trip, a garbled second output, the Verilog model on Icarus over every legal vector, deck ports | answered |
 | W34 | a dual-rail pair's 11 is no state of use, but the characteriser took every vector: an arc of ISO on Y_T could be picked with A_F = 1, where Y_F switches too and the energy of both outputs lands on one arc | CellSpec.legal "!(A_T&A_F)", the same as signoff's [[cell]] legal: no state, edge or sequence leaves it (logic.stable_states, sequence_to, candidates); test_iso_arcs_per_output_and_no_11_side_state, test_legal_sequences_never_pass_an_illegal_vector | answered |
-| W35 | the kit's latch sg13g2_dlhrq_1 does not feed Q back, so a leakage copy's .ic on Q did not set its state: the first run of its pins deck read Q at 0.69 uV where the held state is 1.2 V (tt, D=0 GATE=0 RESET_B=1 Q=1); with its inner nodes set by .ic in every state, the reset states pinned qint against D, and the grid deck of RESET_B falling drew 91 nA more than that leakage copy at every point | CellSpec.state_nodes (qint, qint_b) set by .ic only in hold states (a forcing vector sets them itself); test_latch_leakage_copies_set_inner_nodes_only_where_the_state_holds; `make compare` | answered |
+| W35 | the kit's latch sg13g2_dlhrq_1 does not feed Q back, so a leakage copy's .ic on Q did not set its state: the first run of its pins deck read Q at 0.69 uV where the held state is 1.2 V (tt, D=0 GATE=0 RESET_B=1 Q=1); with its inner nodes set by .ic in every state, the reset states pinned qint against D, and the grid deck of RESET_B falling drew 91 nA more than that leakage copy at every point (both runs `python -m clockless_bridge.characterise --kit sg13g2_dlhrq_1` on the working tree before ad22401) | CellSpec.state_nodes (qint, qint_b) set by .ic only in hold states (a forcing vector sets them itself); test_latch_leakage_copies_set_inner_nodes_only_where_the_state_holds; `make compare` | answered |
 | W36 | `make route-probe CELLS=NEW` reads the committed LEF (cells/CELL/CELL.lef), so a new cell is probed only after `make views`: run on the built LEF (`--lef CELL=build/lef/CELL.lef`) while TH22R_1 and ISO_NULL_1 were drawn; in `make` the probe reads the committed views, which signoff's rebuilt check holds equal to the built ones | stated here | stated |
 | W37 | TH22R_1's reset NMOS MN8 is a third device in Set's series stack (and in every Hold1.Y path): its rise at tt, 96.6 ps and 23.4 fF, is 235.3 ps against TH22_1's 200.2 ps (1.18 times), though MN8 is 0.74 um, the widest NMOS of a _1 cell | spec/cells.md, TH22R_1 (reports/characterise_TH22R_1.md); a reset at the foot (as sg13g2_dlhrq_1's MN8) is in series all the same; no sweep of MN8's width was run | stated |
