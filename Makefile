@@ -24,7 +24,7 @@
 #                         build/extracted/CELL.spice (after `make extract`), under build/hysteresis; writes
 #                         HYSTERESIS_REPORT (default reports/hysteresis.md); without CELLS, every gate
 #   make sizing [J=]      reports/sizing_TH22_1.md: the TH22 sizing sweep, ngspice in build/sizing (J= fewer slots)
-#   make route-probe [CELLS=]  ROUTE_PROBE_REPORT (default reports/route_probe.md): CELLS in rows R0 and MX among
+#   make route-probe [CELLS=]  ROUTE_PROBE_REPORT (default reports/route_probe.md): CELLS (single height) in rows R0 and MX among
 #                         sg13g2_inv_1 and sg13g2_and2_1, routed by OpenROAD (Metal2-Metal5) under
 #                         build/route_probe; ROUTE_PROBE_THREADS= (default nproc)
 #   make cells            prints the default cell list (the configuration's)
@@ -57,7 +57,7 @@ all:
 	$(call stage,views,$(NCELLS) cell(s): layout$(,) LEF$(,) extraction ($(CELLS)),$(MAKE) --no-print-directory extract)
 	$(call stage,characterise,$(NCELLS) cell(s) at tt and ss: ngspice decks on the extracted netlists$(,) Liberty$(,) Verilog,$(MAKE) --no-print-directory characterise)
 	$(call stage,hysteresis,every gate$(if $(filter command line,$(origin CELLS)), of $(CELLS)): Verilog models over every sequence of 1 to 4 vectors$(,) covering streams at tt and ss,$(MAKE) --no-print-directory hysteresis HYSTERESIS_REPORT=build/hysteresis/report.md)
-	$(call stage,route-probe,$(NCELLS) cell(s) among kit cells in rows R0 and MX$(,) routed by OpenROAD,$(MAKE) --no-print-directory route-probe ROUTE_PROBE_REPORT=build/route_probe/report.md)
+	$(call stage,route-probe,$(words $(PROBE_CELLS)) single-height cell(s) among kit cells in rows R0 and MX$(,) routed by OpenROAD,$(MAKE) --no-print-directory route-probe ROUTE_PROBE_REPORT=build/route_probe/report.md)
 	$(call stage,signoff,signoff run $(CONFIG)$(,) whole,$(MAKE) --no-print-directory signoff)
 	@tail -n 1 build/signoff.out
 
@@ -128,7 +128,12 @@ sizing: setup
 	$(PY) -m clockless_bridge.sizing $(if $(J),-j $(J))
 
 ROUTE_PROBE_REPORT ?= reports/route_probe.md
+# The probe places rows of the kit's CoreSite; a double-height cell (its own SITE, lef/clockless_bridge_sites.lef)
+# is not probed: signoff/pending row release1:route_probe:LSUP_DR_1 (it is routed in the block ncl_fa1).
+DOUBLE_CELLS := LSUP_DR_1
+PROBE_CELLS = $(filter-out $(DOUBLE_CELLS),$(CELLS))
 route-probe:
 	python3 src/clockless_bridge/tools.py openroad
-	python3 benches/route_probe/route_probe.py --tracks platform,lef --report $(ROUTE_PROBE_REPORT) \
-	  --make 'make route-probe CELLS="$(CELLS)"' $(if $(ROUTE_PROBE_THREADS),--threads $(ROUTE_PROBE_THREADS)) $(CELLS)
+	$(if $(filter $(DOUBLE_CELLS),$(CELLS)),@echo "route-probe: not probed (double height): $(filter $(DOUBLE_CELLS),$(CELLS))")
+	$(if $(PROBE_CELLS),python3 benches/route_probe/route_probe.py --tracks platform$(,)lef --report $(ROUTE_PROBE_REPORT) \
+	  --make 'make route-probe CELLS="$(PROBE_CELLS)"' $(if $(ROUTE_PROBE_THREADS),--threads $(ROUTE_PROBE_THREADS)) $(PROBE_CELLS))

@@ -421,7 +421,7 @@ quit
     cur = {n: float(next(l for l in out.splitlines() if l.startswith(f"i({n})")).split("=")[1])
            for n in ("vdd", "va", "vb")}
     p_op = -1.2 * (cur["vdd"] + cur["va"] + cur["vb"]) * 1e12
-    assert flow.leakage_pw(TH22, copies[2], pv, 1.2) == pytest.approx(p_op, rel=0.01)
+    assert flow.leakage_pw(TH22, copies[2], pv, corner) == pytest.approx(p_op, rel=0.01)
     assert -1.2 * cur["vdd"] * 1e12 < 0.8 * p_op
 
 

@@ -161,3 +161,102 @@ def test_th22_antenna_areas_match_a_hand_calculation():
     diff = T.um("gap.end") * (T.um("nmos.w_max") + T.um("pmos.w_max"))
     body = lef.split("PIN Y\n")[1].split("END Y")[0]
     assert f"ANTENNADIFFAREA {diff:.4f} LAYER Metal1" in body
+
+
+# -- double height (the shifters): the site of lef/clockless_bridge_sites.lef, VDDH on Metal2 -------------------
+CDL2 = """* probe2
+.SUBCKT probe2 A Y VDD VDDH VSS
+*.PININFO A:I Y:O VDD:B VDDH:B VSS:B
+.ENDS
+"""
+
+
+def draw_double(tmp_path, height=7560, vddh_label=True, vddh_pin=True, signal_on_m2=False):
+    """A 0.96 um cell of the given height: VSS rails on both outer edges, VDD in the middle, A and Y pins on
+    Metal1, VDDH a Metal2 strip with a Via1 onto an unlabelled Metal1 piece."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("probe2")
+    m1, t1, p1 = ly.layer(8, 0), ly.layer(8, 25), ly.layer(8, 2)
+    m2, t2, p2, v1 = ly.layer(10, 0), ly.layer(10, 25), ly.layer(10, 2), ly.layer(19, 0)
+    c.shapes(ly.layer(189, 4)).insert(db.Box(0, 0, 960, height))
+    for b in ((0, -220, 960, 220), (0, 3560, 960, 4000), (0, height - 220, 960, height + 220),
+              (200, 1600, 400, 1800), (600, 1600, 800, 1900)):
+        c.shapes(m1).insert(db.Box(*b))
+        c.shapes(p1).insert(db.Box(*b))
+    c.shapes(m1).insert(db.Box(600, 2600, 900, 2900))                 # under VDDH's Via1
+    c.shapes(v1).insert(db.Box(655, 2655, 845, 2845))
+    c.shapes(m2).insert(db.Box(650, 2600, 850, 5000))
+    if vddh_pin:
+        c.shapes(p2).insert(db.Box(650, 2600, 850, 5000))
+    labels = [("A", 300, 1700, t1), ("Y", 700, 1700, t1), ("VDD", 480, 3780, t1), ("VSS", 480, 0, t1),
+              ("VSS", 480, height, t1)]
+    if vddh_label:
+        labels.append(("VDDH", 750, 4000, t2))
+    if signal_on_m2:
+        c.shapes(m2).insert(db.Box(200, 1500, 400, 2400))
+        labels.append(("A", 300, 2300, t2))
+    for name, x, y, layer in labels:
+        c.shapes(layer).insert(db.Text(name, db.Trans(db.Vector(x, y))))
+    gds = tmp_path / "probe2.gds"
+    ly.write(str(gds))
+    cdl = tmp_path / "probe2.cdl"
+    cdl.write_text(CDL2)
+    return gds, cdl
+
+
+def test_double_height_cell_gets_the_double_site_and_vddh_on_metal2(tmp_path):
+    gds, cdl = draw_double(tmp_path)
+    text = write_lef(gds, cdl, "probe2", T)
+    assert "SIZE 0.96 BY 7.56 ;" in text and "SITE CoreSiteDbl ;" in text and "SITE CoreSite ;" not in text
+    vddh = text.split("PIN VDDH\n")[1].split("END VDDH")[0]
+    assert "USE POWER ;" in vddh and "SHAPE ABUTMENT" not in vddh
+    assert "LAYER Metal2 ;\n        RECT 0.65 2.6 0.85 5 ;" in vddh and "Metal1" not in vddh
+    vss = text.split("PIN VSS\n")[1].split("END VSS")[0]
+    assert "RECT 0 -0.22 0.96 0.22 ;" in vss and "RECT 0 7.34 0.96 7.78 ;" in vss and "SHAPE ABUTMENT" in vss
+    obs = text.split("  OBS\n")[1]
+    assert "LAYER Via1 ;\n      RECT 0.655 2.655 0.845 2.845 ;" in obs and "LAYER Metal2" not in obs
+    assert "RECT 0.6 2.6 0.9 2.9 ;" in obs                              # VDDH's Metal1 under the Via1
+
+
+def test_double_site_name_comes_from_the_sites_lef(tmp_path):
+    gds, cdl = draw_double(tmp_path)
+    lef = tmp_path / "sites.lef"
+    lef.write_text("SITE OtherDbl\n  CLASS CORE ;\n  SYMMETRY X Y ;\n  SIZE 0.48 BY 7.56 ;\nEND OtherDbl\n")
+    assert "SITE OtherDbl ;" in write_lef(gds, cdl, "probe2", T, sites_lef=lef)
+
+
+@pytest.mark.parametrize("height", [3780 * 3, 3780 * 4])
+def test_height_of_neither_row_fails(tmp_path, height):
+    # three and four rows: only 3.78 um (one row) and 7.56 um (double height) have a site
+    gds, cdl = draw_double(tmp_path, height=height)
+    with pytest.raises(LefError, match="neither one row"):
+        write_lef(gds, cdl, "probe2", T)
+
+
+def test_double_height_without_a_sites_lef_or_its_site_fails(tmp_path):
+    gds, cdl = draw_double(tmp_path)
+    with pytest.raises(LefError, match="sites LEF not found"):
+        write_lef(gds, cdl, "probe2", T, sites_lef=tmp_path / "none.lef")
+    lef = tmp_path / "sites.lef"
+    lef.write_text("SITE Dbl\n  CLASS CORE ;\n  SIZE 0.48 BY 7.565 ;\nEND Dbl\n")        # 5 nm off
+    with pytest.raises(LefError, match="0 SITEs"):
+        write_lef(gds, cdl, "probe2", T, sites_lef=lef)
+    lef.write_text("SITE Dbl\n  CLASS CORE ;\n  SIZE 0.48 BY 7.56 \nEND Dbl\n")           # garbled: no ';'
+    with pytest.raises(LefError, match="0 SITEs"):
+        write_lef(gds, cdl, "probe2", T, sites_lef=lef)
+
+
+def test_vddh_without_its_label_or_pin_shape_fails(tmp_path):
+    gds, cdl = draw_double(tmp_path, vddh_label=False)
+    with pytest.raises(LefError, match=r"no labelled Metal1 for port\(s\) \['VDDH'\]"):
+        write_lef(gds, cdl, "probe2", T)
+    gds, cdl = draw_double(tmp_path, vddh_pin=False)
+    with pytest.raises(LefError, match=r"no Metal1.pin shape on the Metal1 of port\(s\) \['VDDH'\]"):
+        write_lef(gds, cdl, "probe2", T)
+
+
+def test_signal_port_on_metal2_fails(tmp_path):
+    gds, cdl = draw_double(tmp_path, signal_on_m2=True)
+    with pytest.raises(LefError, match="signal port A on Metal2"):
+        write_lef(gds, cdl, "probe2", T)

@@ -8,6 +8,7 @@ import tomllib
 from clockless_bridge.template import ROOT
 
 CONFIG = ROOT / "signoff" / "clockless_bridge.toml"
+DOUBLE = {"LSUP_DR_1"}          # the Makefile's DOUBLE_CELLS: its own SITE, not in the route probe's rows
 
 
 def make(*args: str, check: bool = True) -> subprocess.CompletedProcess:
@@ -39,13 +40,25 @@ def test_dry_run_of_make_names_every_cell_in_each_build_step():
     for needle in ("clockless_bridge.layout.build", "clockless_bridge.lef", "signoff extract",
                    "clockless_bridge.characterise", "route_probe.py"):
         line = lines_of(out, needle)[0]
-        missing = [c for c in cells if c not in line.split() and f"{c};" not in line]
+        # the route probe places CoreSite rows: a double-height cell is named on its own line as not probed
+        want = [c for c in cells if c not in DOUBLE] if needle == "route_probe.py" else cells
+        missing = [c for c in want if c not in line.split() and f"{c};" not in line]
         assert not missing, f"{needle}: {missing} not named in {line!r}"
+    for c in set(cells) & DOUBLE:
+        assert f"not probed (double height): {c}" in out
     # the proof of every gate, the sign-off of the whole configuration, and stage lines with their minutes
     assert lines_of(out, "clockless_bridge.hysteresis")
     assert "signoff run signoff/clockless_bridge.toml" in out
     for stage in ("views", "characterise", "hysteresis", "route-probe", "signoff"):
         assert f"== stage {stage}:" in out and f"== stage {stage} done:" in out
+
+
+def test_route_probe_leaves_out_a_double_height_cell_only():
+    out = make("-n", "route-probe", "CELLS=TH22_1 LSUP_DR_1").stdout
+    assert "not probed (double height): LSUP_DR_1" in out
+    assert lines_of(out, "route_probe.py")[0].split()[-1] == "TH22_1"
+    alone = make("-n", "route-probe", "CELLS=LSUP_DR_1").stdout
+    assert "route_probe.py" not in alone and "not probed (double height): LSUP_DR_1" in alone
 
 
 def test_cells_narrow_the_build_steps():

@@ -11,6 +11,10 @@ an input's ANTENNAGATEAREA is the gate area (GatPoly over Activ) of the poly its
 output's ANTENNADIFFAREA the area of the diffusion (Activ outside GatPoly) its Metal1 contacts. A piece with two port labels, a
 port with no piece or no Metal1.pin shape, a Metal1.pin shape outside its port's Metal1, or a size off
 the site grid is an error: the writer stops and writes nothing.
+Site: CoreSite for one row (row.height); for a double-height cell (double.height, the shifters) the SITE of
+lef/clockless_bridge_sites.lef of row.site by double.height; any other height is an error. A supply of its
+own on Metal2 (VDDH of a shifter, architecture section 4): the Metal2 piece with the port's Metal2 text
+label is its PIN (its Metal2.pin shapes, USE POWER, no SHAPE ABUTMENT); a signal port on Metal2 is an error.
 """
 
 from __future__ import annotations
@@ -19,10 +23,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from clockless_bridge.template import Template
+from clockless_bridge.template import ROOT, Template
 
 M1, M1_PIN, M1_TEXT, BOUNDARY = (8, 0), (8, 2), (8, 25), (189, 4)
 M2, VIA1 = (10, 0), (19, 0)
+M2_PIN, M2_TEXT = (10, 2), (10, 25)
+SITES_LEF = ROOT / "lef" / "clockless_bridge_sites.lef"
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLY_USE = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
@@ -56,6 +62,28 @@ def pininfo(cdl: Path, cell: str) -> dict[str, str]:
     raise LefError(f"{cdl}: no .SUBCKT {cell}")
 
 
+def site_of(t: Template, h_nm: int, cell: str, sites_lef: Path = SITES_LEF) -> str:
+    """The SITE of a cell h_nm tall: the kit's CoreSite for one row (row.height); for double.height the SITE
+    of sites_lef whose SIZE is row.site by double.height. Any other height is an error."""
+    import re
+
+    site, row, double = t.nm("row.site"), t.nm("row.height"), t.nm("double.height")
+    if h_nm == row:
+        return "CoreSite"
+    if h_nm != double:
+        raise LefError(f"{cell}: height {h_nm} nm is neither one row ({row} nm) nor double height ({double} nm)")
+    if not sites_lef.is_file():
+        raise LefError(f"sites LEF not found: {sites_lef}")
+    found = []
+    for m in re.finditer(r"^\s*SITE\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", sites_lef.read_text(), re.M | re.S):
+        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(2))
+        if size and (round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)) == (site, double):
+            found.append(m.group(1))
+    if len(found) != 1:
+        raise LefError(f"{sites_lef}: {len(found)} SITEs of {site / 1000} by {double / 1000} um, not one: {found}")
+    return found[0]
+
+
 def _rects(poly, dbu: float) -> list[tuple[float, float, float, float]]:
     import klayout.db as db
 
@@ -68,7 +96,7 @@ def _rects(poly, dbu: float) -> list[tuple[float, float, float, float]]:
     return sorted(out)
 
 
-def write_lef(gds: Path, cdl: Path, cell: str, t: Template) -> str:
+def write_lef(gds: Path, cdl: Path, cell: str, t: Template, sites_lef: Path = SITES_LEF) -> str:
     import klayout.db as db
 
     if not gds.is_file():
@@ -93,8 +121,7 @@ def write_lef(gds: Path, cdl: Path, cell: str, t: Template) -> str:
     w_nm, h_nm = round(bb.width() * dbu * 1000), round(bb.height() * dbu * 1000)
     if w_nm % site or h_nm % row:
         raise LefError(f"{cell}: outline {w_nm} x {h_nm} nm is not whole sites of {site} x {row} nm")
-    if h_nm != row:
-        raise LefError(f"{cell}: only single-height cells ({row} nm) have a site here yet; height {h_nm} nm")
+    site_name = site_of(t, h_nm, cell, sites_lef)
 
     ports = pininfo(cdl, cell)
     ml, tl = layer(M1), layer(M1_TEXT)
@@ -129,21 +156,56 @@ def write_lef(gds: Path, cdl: Path, cell: str, t: Template) -> str:
             pin_metal.setdefault(name, db.Region()).insert(poly)
         else:
             obs.extend(_rects(poly, dbu))
+    # Metal2: a piece carrying a port's Metal2 text label is that port's (a supply of its own, such as VDDH
+    # of a shifter: PIN on Metal2 from its Metal2.pin shapes); every other Metal2 and all Via1 are OBS.
+    pins2: dict[str, list] = {}
+    obs2 = []
+    m2l = layer(M2)
+    if m2l is not None:
+        labels2 = []
+        if layer(M2_TEXT) is not None:
+            for it in top.begin_shapes_rec(layer(M2_TEXT)).each():
+                s = it.shape()
+                if s.is_text():
+                    labels2.append((s.text_string, it.trans() * (db.Point() + s.text.trans.disp)))
+        region2 = db.Region(top.begin_shapes_rec(m2l)).merged()
+        pin2_shapes = db.Region(top.begin_shapes_rec(layer(M2_PIN))) if layer(M2_PIN) is not None else db.Region()
+        stray = pin2_shapes - region2
+        if not stray.is_empty():
+            raise LefError(f"{cell}: Metal2.pin shape outside Metal2 at {stray.bbox()}")
+        for poly in region2.each():
+            names = {n for n, p in labels2 if poly.inside(db.Point(p.x, p.y)) and n in ports}
+            if len(names) > 1:
+                raise LefError(f"{cell}: one piece of Metal2 carries {sorted(names)}: a short")
+            if names:
+                name = names.pop()
+                if name not in SUPPLY_USE:
+                    raise LefError(f"{cell}: signal port {name} on Metal2; signal pins are Metal1")
+                piece = db.Region(poly)
+                access = (pin2_shapes & piece).merged()
+                for part in access.each():
+                    pins2.setdefault(name, []).extend(_rects(part, dbu))
+                for part in (piece - access).merged().each():
+                    obs2.extend(_rects(part, dbu))
+                pin_metal.setdefault(name, db.Region())
+            else:
+                obs2.extend(_rects(poly, dbu))
     missing = [p for p in ports if p not in pin_metal]
     if missing:
         raise LefError(f"{cell}: no labelled Metal1 for port(s) {missing}")
-    bare = [p for p in ports if p not in pins]
+    bare = [p for p in ports if p not in pins and p not in pins2]
     if bare:
         raise LefError(f"{cell}: no Metal1.pin shape on the Metal1 of port(s) {bare}")
     upper = {}
-    for name, ld in (("Metal2", M2), ("Via1", VIA1)):
-        li = layer(ld)
-        if li is not None:
-            rs = []
-            for poly in db.Region(top.begin_shapes_rec(li)).merged().each():
-                rs.extend(_rects(poly, dbu))
-            if rs:
-                upper[name] = rs
+    if obs2:
+        upper["Metal2"] = obs2
+    li = layer(VIA1)
+    if li is not None:
+        rs = []
+        for poly in db.Region(top.begin_shapes_rec(li)).merged().each():
+            rs.extend(_rects(poly, dbu))
+        if rs:
+            upper["Via1"] = rs
 
     def region_of(ld):
         li = layer(ld)
@@ -174,14 +236,15 @@ def write_lef(gds: Path, cdl: Path, cell: str, t: Template) -> str:
         f"  FOREIGN {cell} 0 0 ;",
         f"  SIZE {f(w_nm / 1000)} BY {f(h_nm / 1000)} ;",
         "  SYMMETRY X Y ;",
-        "  SITE CoreSite ;",
+        f"  SITE {site_name} ;",
     ]
     for name in ports:
         out.append(f"  PIN {name}")
         out.append(f"    DIRECTION {DIRECTION[ports[name]]} ;")
         if name in SUPPLY_USE:
             out.append(f"    USE {SUPPLY_USE[name]} ;")
-            out.append("    SHAPE ABUTMENT ;")
+            if name in pins:                 # a row rail on Metal1; a supply of its own on Metal2 is not
+                out.append("    SHAPE ABUTMENT ;")
         else:
             out.append("    USE SIGNAL ;")
         if name in antenna:
@@ -190,9 +253,11 @@ def write_lef(gds: Path, cdl: Path, cell: str, t: Template) -> str:
                 out.append("    ANTENNAMODEL OXIDE1 ;")
             out.append(f"      {kind} {area:.4f} LAYER Metal1 ;")
         out.append("    PORT")
-        out.append("      LAYER Metal1 ;")
-        for r in pins[name]:
-            out.append(f"        RECT {' '.join(f(v) for v in r)} ;")
+        for lname, rs in (("Metal1", pins.get(name, [])), ("Metal2", pins2.get(name, []))):
+            if rs:
+                out.append(f"      LAYER {lname} ;")
+                for r in rs:
+                    out.append(f"        RECT {' '.join(f(v) for v in r)} ;")
         out.append("    END")
         out.append(f"  END {name}")
     if obs or upper:

@@ -15,6 +15,12 @@ Kinds of deck, one each per corner:
   input edges instead did not settle within 30 ns (hold states read up to 8 times the operating point), and
   a plain op with .nodeset lost the state where ngspice fell back to gmin stepping (ss, 125 C).
 
+Supplies: every copy has its own source of each of the cell's power pins (CellSpec.supplies): vdd_K for
+VDD, vddh_K for VDDH (a shifter's output side), at the corner's level of that name. Inputs swing to VDD;
+outputs swing to their own supply (CellSpec.output_supply), against whose level the output's delay, slew,
+rails and initial condition are measured. The measurements of VDDH's source carry the prefix 'h' (hq_K,
+hla_K, hlb_K, hqh_K, hlk_K); energy and leakage sum both sources.
+
 Time line of every copy: at 0 s the inputs hold a vector that forces the output (so the DC operating point
 is unique); each later vector of the copy's sequence (logic.sequence_to) comes PREP_NS apart from
 T_FIRST_NS, one input changing with a PREP_RAMP_NS straight ramp; the measured edge starts at T0, the same
@@ -43,7 +49,8 @@ PREP_NS = 4.0           # between changes of the sequence (checked: the output r
 PREP_RAMP_NS = 0.031    # full ramp of a sequence's edges: the grid's least slew, 18.6 ps / 0.6
 SETTLE_NS = 6.0         # after the slowest measured ramp ends, before the run stops (a library cell's deck)
 KIT_SETTLE_NS = 12.0    # the same for a kit cell of `make compare`: at 6 ns sg13g2_a221oi_1's rise at ss,
-                        # 2.5074 ns and 0.3 pF, had not reached 80 % (review row W21)
+                        # 2.5074 ns and 0.3 pF, had not reached 80 % (review row W21); and for LSUP_DR_1,
+                        # whose first draft at ss, 2.5074 ns and 0.3 pF, stood at 2.658 of 3 V at 6 ns
 # Energy only from a settled window (spec/cells.md, Characterisation: energy from a settled window). Over the
 # window's last 0.5 ns (lb) each copy's supply current must lie within SETTLE_A of its end state's leakage
 # current at the DC operating point (the pins deck of the same cell and corner). A copy that has not settled
@@ -62,6 +69,20 @@ MAX_POINTS = 3000       # time points a run, at most (design review DR7)
 RAIL_FRACTION = 0.05    # the output rests within 5 % of VDD of its rail at T0 and at the end
 LEAK_AT_NS = 1.0        # leakage copies: supply current and output read at this time
 END_NS = 0.1            # the end of the measurements, this long before the stop (ngspice finds nothing at it)
+# Each power pin: the prefix of its source's measurements and the name of its source, node and corner level.
+SUPPLY = {"VDD": ("", "vdd"), "VDDH": ("h", "vddh")}
+
+
+def level(corner: Corner, supply: str) -> float:
+    """The corner's voltage of a power pin (VDD: corner.vdd, VDDH: corner.vddh)."""
+    if supply not in SUPPLY:
+        raise ModelError(f"no supply {supply!r}: {', '.join(SUPPLY)}")
+    return float(getattr(corner, SUPPLY[supply][1]))
+
+
+def out_level(d: "Deck") -> float:
+    """The level the deck's outputs swing to."""
+    return level(d.corner, d.cell.output_supply)
 
 
 @dataclass(frozen=True)
@@ -103,8 +124,9 @@ def full_ramp_ns(slew_ns: float) -> float:
 
 def settle_ns(cell: CellSpec) -> float:
     """How long a deck of `cell` runs after its slowest input ramp ends: KIT_SETTLE_NS for a kit cell
-    characterised for the comparison, SETTLE_NS for the library's own."""
-    return KIT_SETTLE_NS if cell.name in KIT_CELLS else SETTLE_NS
+    characterised for the comparison and for a level shifter (outputs on VDDH), SETTLE_NS for the library's
+    other cells."""
+    return KIT_SETTLE_NS if cell.name in KIT_CELLS or cell.output_supply != "VDD" else SETTLE_NS
 
 
 def plan(cell: CellSpec, corner: Corner, kind: str, name: str, copies: list[Copy], lengthened: int = 0,
@@ -159,29 +181,33 @@ def input_waves(d: Deck, cp: Copy) -> dict[str, list[tuple[float, float]]]:
 def measures(d: Deck, cp: Copy) -> dict[str, str]:
     """Each measurement of a copy: name: kind ('trig', 'range' for integ and avg, 'find')."""
     k = cp.key
+    pre = [SUPPLY[s][0] for s in d.cell.supplies]
     if cp.cand.in_edge == "none":
-        return {f"lk_{k}": "find", f"yop_{k}": "find", **{f"li_{p.lower()}_{k}": "find" for p in d.cell.inputs}}
+        return {**{f"{h}lk_{k}": "find" for h in pre}, f"yop_{k}": "find",
+                **{f"li_{p.lower()}_{k}": "find" for p in d.cell.inputs}}
     out = {f"ya_{k}": "find", f"yb_{k}": "find"}
     if d.kind == "pins":
         out[f"qin_{k}"] = "range"
     else:
-        out.update({f"d_{k}": "trig", f"s_{k}": "trig", f"q_{k}": "range", f"la_{k}": "range",
-                    f"lb_{k}": "range"})
-        if d.lengthened:
-            out[f"qh_{k}"] = "range"
+        out.update({f"d_{k}": "trig", f"s_{k}": "trig"})
+        for h in pre:
+            out.update({f"{h}q_{k}": "range", f"{h}la_{k}": "range", f"{h}lb_{k}": "range"})
+            if d.lengthened:
+                out[f"{h}qh_{k}"] = "range"
     return out
 
 
 def meas_lines(d: Deck, cp: Copy) -> list[str]:
-    vdd = d.corner.vdd
+    vdd, vout = d.corner.vdd, out_level(d)
     k, t0, ts = cp.key, d.t0_ns, d.tstop_ns
     y = f"y_{k}"
+    sources = [(SUPPLY[s][0], f"{SUPPLY[s][1]}_{k}") for s in d.cell.supplies]
     if cp.cand.in_edge == "none":
         held = forced(d.cell, cp.cand.vec0) is None      # a forcing vector sets the inner nodes itself
-        return [f".ic v({y})={cp.cand.y0 * vdd:g}"] + [
+        return [f".ic v({y})={cp.cand.y0 * vout:g}"] + [
                 f".ic v(x_{k}.{n})={(cp.cand.y0 if same else 1 - cp.cand.y0) * vdd:g}"
                 for n, same in d.cell.state_nodes if held] + [
-                f".meas tran lk_{k} find i(vdd_{k}) at={LEAK_AT_NS:g}n",
+                f".meas tran {h}lk_{k} find i({src}) at={LEAK_AT_NS:g}n" for h, src in sources] + [
                 f".meas tran yop_{k} find v({y}) at={LEAK_AT_NS:g}n"] + [
                 f".meas tran li_{p.lower()}_{k} find i(vin_{p.lower()}_{k}) at={LEAK_AT_NS:g}n" for p in d.cell.inputs]
     lines = [f".meas tran ya_{k} find v({y}) at={t0:.6g}n"]
@@ -194,33 +220,37 @@ def meas_lines(d: Deck, cp: Copy) -> list[str]:
                      f"to={ramp_end + settle_ns(d.cell):.6g}n")
         return lines
     ie, oe = cp.cand.in_edge, cp.cand.out_edge()
-    half = f"{vdd / 2:.6g}"
-    lo, hi = f"{0.2 * vdd:.6g}", f"{0.8 * vdd:.6g}"
+    half, out_half = f"{vdd / 2:.6g}", f"{vout / 2:.6g}"
+    lo, hi = f"{0.2 * vout:.6g}", f"{0.8 * vout:.6g}"
     a, b = (lo, hi) if oe == "rise" else (hi, lo)
     lines += [
-        f".meas tran d_{k} trig v({pin}) val={half} {ie}=1 td={t0:.6g}n targ v({y}) val={half} {oe}=1 td={t0:.6g}n",
+        f".meas tran d_{k} trig v({pin}) val={half} {ie}=1 td={t0:.6g}n targ v({y}) val={out_half} {oe}=1 td={t0:.6g}n",
         f".meas tran s_{k} trig v({y}) val={a} {oe}=1 td={t0:.6g}n targ v({y}) val={b} {oe}=1 td={t0:.6g}n",
-        f".meas tran q_{k} integ i(vdd_{k}) from={t0:.6g}n to={te:.6g}n",
-        f".meas tran la_{k} avg i(vdd_{k}) from={t0 - 0.5:.6g}n to={t0:.6g}n",
-        f".meas tran lb_{k} avg i(vdd_{k}) from={te - 0.5:.6g}n to={te:.6g}n",
     ]
-    if d.lengthened:
-        lines.append(f".meas tran qh_{k} integ i(vdd_{k}) from={t0:.6g}n to={d.head_end_ns:.6g}n")
+    for h, src in sources:
+        lines += [
+            f".meas tran {h}q_{k} integ i({src}) from={t0:.6g}n to={te:.6g}n",
+            f".meas tran {h}la_{k} avg i({src}) from={t0 - 0.5:.6g}n to={t0:.6g}n",
+            f".meas tran {h}lb_{k} avg i({src}) from={te - 0.5:.6g}n to={te:.6g}n",
+        ]
+        if d.lengthened:
+            lines.append(f".meas tran {h}qh_{k} integ i({src}) from={t0:.6g}n to={d.head_end_ns:.6g}n")
     return lines
 
 
 def write(d: Deck, netlist: Path, ports: tuple[str, ...], pdk_root: str) -> str:
     """The deck's text. `ports` is the subcircuit's port order in `netlist` (from its .subckt line)."""
     c, corner = d.cell, d.corner
-    need = {*c.inputs, *c.outputs, "VDD", "VSS"}
+    need = {*c.inputs, *c.outputs, *c.supplies, "VSS"}
     if set(ports) != need:
         raise ModelError(f"{netlist}: ports {' '.join(ports)}, expected {' '.join(sorted(need))}")
     models = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
     lines = [
-        f"* {d.name}: {c.name} at {corner.name} (mos_{corner.process}, {corner.temp_c:g} C, VDD {corner.vdd:g} V), "
+        f"* {d.name}: {c.name} at {corner.name} (mos_{corner.process}, {corner.temp_c:g} C, VDD {corner.vdd:g} V"
+        + (f", {c.output_supply} {out_level(d):g} V" if c.output_supply != "VDD" else "") + "), "
         f"{d.kind} deck, {len(d.copies)} copies",
         "* Written by clockless_bridge.characterise (src/clockless_bridge/characterise/decks.py); do not edit.",
-        f"* Every copy: its own supply vdd_K, inputs and load; edges measured from T0 = {d.t0_ns:g} ns, stop "
+        f"* Every copy: its own supply {' and '.join(SUPPLY[s][1] + '_K' for s in c.supplies)}, inputs and load; edges measured from T0 = {d.t0_ns:g} ns, stop "
         f"{d.tstop_ns:g} ns.",
         f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
         f".lib {models}/cornerMOShv.lib mos_{corner.process}",
@@ -234,14 +264,17 @@ def write(d: Deck, netlist: Path, ports: tuple[str, ...], pdk_root: str) -> str:
         load = LOADS_PF[cp.j] if cp.cand.in_edge != "none" else 0.0
         edge = f"{cp.cand.pin} {cp.cand.in_edge}, slew {SLEWS_NS[cp.i]:g} ns" if cp.cand.in_edge != "none" else "no edge"
         lines.append(f"* copy {k}: from {side}, {edge}, load {load * 1000:g} fF")
-        lines.append(f"vdd_{k} vdd_{k} 0 {corner.vdd:g}")
+        for s in c.supplies:
+            src = f"{SUPPLY[s][1]}_{k}"
+            lines.append(f"{src} {src} 0 {level(corner, s):g}")
         for pin, pts in input_waves(d, cp).items():
             lines.append(f"vin_{pin.lower()}_{k} {pin.lower()}_{k} 0 {_pwl(pts)}")
         nodes = {p: f"{p.lower()}_{k}" for p in c.inputs}
         nodes[c.output] = f"y_{k}"
         for o in c.outputs[1:]:                 # a further output: open, no load
             nodes[o] = f"open_{o.lower()}_{k}"
-        nodes["VDD"] = f"vdd_{k}"
+        for s in c.supplies:
+            nodes[s] = f"{SUPPLY[s][1]}_{k}"
         nodes["VSS"] = "0"
         lines.append(f"x_{k} " + " ".join(nodes[p] for p in ports) + f" {c.name}")
         if load > 0:

@@ -79,7 +79,8 @@ def area_um2(cell: str, lef: Path) -> float:
 
 def check_rails(deck: dk.Deck, vals: dict[str, float], where: str) -> None:
     """Every copy rests at its start rail at T0, and, after an edge, at the rail its state gives at the end (END_NS before the stop)."""
-    vdd, tol = deck.corner.vdd, dk.RAIL_FRACTION * deck.corner.vdd
+    vdd = dk.out_level(deck)                # the outputs' rail: VDD, or VDDH for a shifter
+    tol = dk.RAIL_FRACTION * vdd
     for cp in deck.copies:
         y0 = cp.cand.y0
         v = vals[f"yop_{cp.key}" if cp.cand.in_edge == "none" else f"ya_{cp.key}"]
@@ -99,7 +100,8 @@ def arc_figures(deck: dk.Deck, vals: dict[str, float], where: str,
     """delay and slew (ns) and energy (pJ) of each copy of a grid or search deck, by (i, j). A lengthened
     deck's supply charge is `head`'s (the first run's measurements) up to the first window's end, and its own
     from there to its stop."""
-    vdd = deck.corner.vdd
+    vout = dk.out_level(deck)
+    sources = [(dk.SUPPLY[p][0], dk.level(deck.corner, p)) for p in deck.cell.supplies]
     out: dict[str, dict[tuple[int, int], float]] = {"delay": {}, "slew": {}, "energy": {}}
     window_s = (deck.tstop_ns - dk.END_NS - deck.t0_ns) * 1e-9
     if deck.lengthened and head is None:
@@ -109,14 +111,17 @@ def arc_figures(deck: dk.Deck, vals: dict[str, float], where: str,
         d, s = vals[f"d_{k}"], vals[f"s_{k}"]
         if not (d > 0 and s > 0):
             raise RunError(f"{where}: copy {k}: delay {d:g} s, slew {s:g} s: not both positive")
-        q = vals[f"q_{k}"]
-        if deck.lengthened:
-            if f"q_{k}" not in head:
-                raise RunError(f"{where}: copy {k}: no charge of the first run")
-            q = head[f"q_{k}"] + q - vals[f"qh_{k}"]
-        supplied = -q * vdd                              # J from vdd_K over [T0, end]
-        leak = -0.5 * (vals[f"la_{k}"] + vals[f"lb_{k}"]) * vdd * window_s
-        load = dk.LOADS_PF[cp.j] * 1e-12 * vdd * vdd if cp.cand.out_edge() == "rise" else 0.0
+        supplied = leak = 0.0
+        for h, v in sources:                             # each supply source: vdd_K, and vddh_K of a shifter
+            q = vals[f"{h}q_{k}"]
+            if deck.lengthened:
+                if f"{h}q_{k}" not in head:
+                    raise RunError(f"{where}: copy {k}: no charge of the first run")
+                q = head[f"{h}q_{k}"] + q - vals[f"{h}qh_{k}"]
+            supplied += -q * v                           # J from the source over [T0, end]
+            leak += -0.5 * (vals[f"{h}la_{k}"] + vals[f"{h}lb_{k}"]) * v * window_s
+        # the load charges from the outputs' own supply, to its level
+        load = dk.LOADS_PF[cp.j] * 1e-12 * vout * vout if cp.cand.out_edge() == "rise" else 0.0
         e = supplied - leak - load
         if not math.isfinite(e):
             raise RunError(f"{where}: copy {k}: energy is not finite")
@@ -155,14 +160,15 @@ def end_state(c: CellSpec, cand: Candidate) -> tuple[tuple[int, ...], int]:
     return vec1, c.next(vec1, cand.y0)
 
 
-def leak_currents(pins: dk.Deck, vals: dict[str, float], where: str) -> dict[str, float]:
-    """Each stable state's supply current (A, the source's sign: negative when it gives power) at the DC
-    operating point, from a pins deck's leakage copies, by state_key."""
+def leak_currents(pins: dk.Deck, vals: dict[str, float], where: str, supply: str = "VDD") -> dict[str, float]:
+    """Each stable state's current of one supply source (A, the source's sign: negative when it gives power)
+    at the DC operating point, from a pins deck's leakage copies, by state_key."""
+    h = dk.SUPPLY[supply][0]
     out = {}
     for cp in pins.copies:
         if cp.cand.in_edge != "none":
             continue
-        name = f"lk_{cp.key}"
+        name = f"{h}lk_{cp.key}"
         if name not in vals:
             raise RunError(f"{where}: no leakage current {name}")
         v = vals[name]
@@ -174,10 +180,13 @@ def leak_currents(pins: dk.Deck, vals: dict[str, float], where: str) -> dict[str
     return out
 
 
-def unsettled(deck: dk.Deck, vals: dict[str, float], leaks: dict[str, float], where: str) -> dict[str, float]:
-    """The copies of a grid deck whose window has not settled, by key: the supply current over the window's
-    last 0.5 ns (lb) less the end state's leakage current (`leaks`, from leak_currents), where its magnitude
-    is above dk.SETTLE_A. RunError for a missing or non-finite current, or an end state with no leakage."""
+def unsettled(deck: dk.Deck, vals: dict[str, float], leaks: dict[str, float], where: str,
+              supply: str = "VDD") -> dict[str, float]:
+    """The copies of a grid deck whose window has not settled, by key: one supply source's current over the
+    window's last 0.5 ns (lb) less the end state's leakage current of that source (`leaks`, from
+    leak_currents), where its magnitude is above dk.SETTLE_A. RunError for a missing or non-finite current,
+    or an end state with no leakage."""
+    h = dk.SUPPLY[supply][0]
     out = {}
     for cp in deck.copies:
         vec1, y1 = end_state(deck.cell, cp.cand)
@@ -185,7 +194,7 @@ def unsettled(deck: dk.Deck, vals: dict[str, float], leaks: dict[str, float], wh
         if sk not in leaks:
             raise RunError(f"{where}: copy {cp.key}: no leakage current of its end state "
                            f"{fmt_state(deck.cell, vec1, y1)}")
-        name = f"lb_{cp.key}"
+        name = f"{h}lb_{cp.key}"
         if name not in vals:
             raise RunError(f"{where}: copy {cp.key}: no supply current at the window's end ({name})")
         excess = vals[name] - leaks[sk]
@@ -272,10 +281,12 @@ def when_of(c: CellSpec, vec: tuple[int, ...], y: int) -> str:
     return "&".join(terms)
 
 
-def leakage_pw(c: CellSpec, cp: dk.Copy, vals: dict[str, float], vdd: float) -> float:
-    """Power into the cell in a leakage copy's state, pW: from its supply and from each input held high.
-    A source's current flows into its + node, so a source that gives power has a negative current."""
-    p = -vals[f"lk_{cp.key}"] * vdd
+def leakage_pw(c: CellSpec, cp: dk.Copy, vals: dict[str, float], corner: Corner) -> float:
+    """Power into the cell in a leakage copy's state, pW: from each supply (VDD, and VDDH of a shifter) and
+    from each input held high. A source's current flows into its + node, so a source that gives power has a
+    negative current."""
+    vdd = corner.vdd
+    p = -sum(vals[f"{dk.SUPPLY[s][0]}lk_{cp.key}"] * dk.level(corner, s) for s in c.supplies)
     p -= sum(vals[f"li_{pin.lower()}_{cp.key}"] * v * vdd for pin, v in zip(c.inputs, cp.cand.vec0))
     return p * 1e12
 
@@ -286,7 +297,7 @@ def pins_figures(c: CellSpec, deck: dk.Deck, vals: dict[str, float], where: str)
     leaks = []
     for cp in deck.copies:
         if cp.cand.in_edge == "none":
-            p = leakage_pw(c, cp, vals, vdd)
+            p = leakage_pw(c, cp, vals, deck.corner)
             if not p > 0:
                 raise RunError(f"{where}: copy {cp.key}: leakage {p:g} pW is not positive")
             leaks.append(Leakage(when_of(c, cp.cand.vec0, cp.cand.y0), p))
@@ -398,7 +409,9 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
     leaks = {}
     for j in grid:
         if j.deck.kind == "pins":
-            leaks[(j.deck.cell.name, j.deck.corner.name)] = leak_currents(j.deck, res[j.deck.name], str(j.run.folder))
+            for s in j.deck.cell.supplies:
+                leaks[(j.deck.cell.name, j.deck.corner.name, s)] = leak_currents(j.deck, res[j.deck.name],
+                                                                                 str(j.run.folder), s)
     held: dict[str, list[tuple[dk.Deck, dict[str, float]]]] = {}   # grid deck: its runs, the last one's copies win
     todo = []
     for j in grid:
@@ -409,7 +422,11 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
         longer: list[tuple[str, Job]] = []
         failed = []
         for base, d, vals, where in todo:
-            bad = unsettled(d, vals, leaks[(d.cell.name, d.corner.name)], where)
+            bad: dict[str, float] = {}
+            for s in d.cell.supplies:                   # every source settled; the larger excess is named
+                for key, v in unsettled(d, vals, leaks[(d.cell.name, d.corner.name, s)], where, s).items():
+                    if abs(v) > abs(bad.get(key, 0.0)):
+                        bad[key] = v
             if not bad:
                 continue
             if d.lengthened >= dk.MAX_LENGTHENINGS:
@@ -456,5 +473,5 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
             others = tuple(Output(o, tuple(arcs[o]), fn) for o, fn in c.others)
             cells[(c.name, corner.name)] = Cell(
                 c.name, area_um2(c.name, lefs[c.name]), pins, c.output, tuple(arcs[c.output]), leaks,
-                function=c.function, statetable=c.statetable, others=others)
+                function=c.function, statetable=c.statetable, others=others, output_supply=c.output_supply)
     return Outcome(cells, decks_run, cpu, max_pts, time.monotonic() - t_start)

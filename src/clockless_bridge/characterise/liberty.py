@@ -59,6 +59,14 @@ _THRESHOLDS_2 = (
 )
 _FIXED = {name: value for name, value, _ in _UNITS + _THRESHOLDS + _THRESHOLDS_2}
 _LOAD_UNIT = ("1", "pf")
+# Power and ground pins: the pg_type each has (architecture section 2: VDD the core, VDDH the shifters' 3.3 V
+# side, VSS the ground of both).
+_PG_TYPE = {"VDD": "primary_power", "VDDH": "primary_power", "VSS": "primary_ground"}
+
+
+def _voltages(k: Corner) -> list[tuple[str, float]]:
+    """voltage_map entries of a corner, in the order written."""
+    return [("VDD", k.vdd), ("VDDH", k.vddh), ("VSS", 0.0)]
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 _DELAY_TABLES = TABLES[:4]
@@ -196,6 +204,11 @@ def _cell_lines(c: Cell) -> list[str]:
     out = [f"  cell ({c.name}) {{",
            f"    area : {_num(c.area_um2)};",
            f"    cell_leakage_power : {_num(c.cell_leakage_pw)};"]
+    for pg in c.pg_pins:
+        out += [f"    pg_pin ({pg}) {{",
+                f"      pg_type : {_PG_TYPE[pg]};",
+                f"      voltage_name : {_q(pg)};",
+                "    }"]
     for lk in c.leakage:
         out += ["    leakage_power () {",
                 f"      value : {_num(lk.value_pw)};",
@@ -204,6 +217,8 @@ def _cell_lines(c: Cell) -> list[str]:
     for p in c.inputs:
         out += [f"    pin ({p.name}) {{",
                 '      direction : "input";',
+                "      related_power_pin : VDD;",
+                "      related_ground_pin : VSS;",
                 f"      max_transition : {_num(max_slew)};",
                 f"      capacitance : {_num(p.capacitance_pf)};",
                 f"      rise_capacitance : {_num(p.rise_capacitance_pf)};",
@@ -232,7 +247,9 @@ def _output_lines(c: Cell, o: Output) -> list[str]:
     """One output pin: its function, limits from its own tables, its timing and internal_power groups."""
     tables = [t for a in o.arcs for _, t in _arc_tables(a)]
     out = [f"    pin ({o.name}) {{",
-           '      direction : "output";']
+           '      direction : "output";',
+           f"      related_power_pin : {c.output_supply};",
+           "      related_ground_pin : VSS;"]
     if c.statetable is not None:
         out.append(f"      state_function : {_q(c.statetable.node)};")
     else:
@@ -287,6 +304,8 @@ def write_library(lib: Library) -> str:
             f"    voltage : {_num(k.vdd)};",
             "  }",
             f"  default_operating_conditions : {name};"]
+    # the supplies' levels at this corner, which each cell's pg_pin names (the kit's I/O Liberty does the same)
+    out += [f"  voltage_map ({v}, {_num(lvl)});" for v, lvl in _voltages(k)]
     first: dict[str, Table] = {}
     for c in lib.cells:
         for a in c.all_arcs:
@@ -488,7 +507,7 @@ class _Body:
     """The items of one group, sorted by kind; unknown names and repeated attributes are errors."""
 
     def __init__(self, g: _Group, where: str, attrs: tuple[str, ...] = (), complexes: tuple[str, ...] = (),
-                 groups: tuple[str, ...] = ()):
+                 groups: tuple[str, ...] = (), repeated: tuple[str, ...] = ()):
         self.g, self.where = g, where
         self.attrs: dict[str, _Attr] = {}
         self.complexes: dict[str, _Complex] = {}
@@ -505,7 +524,7 @@ class _Body:
             elif isinstance(it, _Complex):
                 if it.name not in complexes:
                     _fail(where, it.line, f"unknown attribute {it.name} (...) in {label}")
-                if it.name in self.complexes:
+                if it.name in self.complexes and it.name not in repeated:
                     _fail(where, it.line, f"{it.name} given twice in {label} (first at line "
                                           f"{self.complexes[it.name].line})")
                 self.complexes[it.name] = it
@@ -647,7 +666,21 @@ def _output_arcs(pin: _Body, where: str, templates: dict) -> list[Arc]:
 
 def _cell(g: _Group, where: str, templates: dict) -> Cell:
     (name,) = _args(g, 1, where)
-    b = _Body(g, where, attrs=("area", "cell_leakage_power"), groups=("leakage_power", "pin", "statetable"))
+    b = _Body(g, where, attrs=("area", "cell_leakage_power"),
+              groups=("pg_pin", "leakage_power", "pin", "statetable"))
+    pgs: dict[str, int] = {}
+    for pgg in b.named("pg_pin"):
+        (pg,) = _args(pgg, 1, where)
+        if pg in pgs:
+            _fail(where, pgg.line, f"pg_pin {pg} of {name} given twice (first at line {pgs[pg]})")
+        if pg not in _PG_TYPE:
+            _fail(where, pgg.line, f"pg_pin {pg}: not one of {', '.join(_PG_TYPE)}")
+        pgb = _Body(pgg, where, attrs=("pg_type", "voltage_name"))
+        if pgb.text("pg_type") != _PG_TYPE[pg] or pgb.text("voltage_name") != pg:
+            _fail(where, pgg.line, f"pg_pin {pg}: pg_type {pgb.text('pg_type')}, voltage_name "
+                                   f"{pgb.text('voltage_name')}, not {_PG_TYPE[pg]} and {pg}")
+        pgs[pg] = pgg.line
+    related: dict[str, tuple[str, int]] = {}     # output pin: its related_power_pin and line
     leakage = []
     for lg in b.named("leakage_power"):
         _args(lg, 0, where)
@@ -667,14 +700,21 @@ def _cell(g: _Group, where: str, templates: dict) -> Cell:
             _fail(where, pg.line, f"pin ({pname}) has no direction")
         d = direction[0].value
         if d == "input":
-            pb = _Body(pg, where, attrs=("direction", "max_transition", "capacitance", "rise_capacitance",
-                                         "fall_capacitance"))
+            pb = _Body(pg, where, attrs=("direction", "related_power_pin", "related_ground_pin", "max_transition",
+                                         "capacitance", "rise_capacitance", "fall_capacitance"))
+            if (pb.text("related_power_pin"), pb.text("related_ground_pin")) != ("VDD", "VSS"):
+                _fail(where, pg.line, f"input {pname}: related pins {pb.text('related_power_pin')} and "
+                                      f"{pb.text('related_ground_pin')}, not VDD and VSS")
             inputs.append((pb, InputPin(pname, pb.number("capacitance"), pb.number("rise_capacitance"),
                                         pb.number("fall_capacitance"))))
         elif d == "output":
-            outputs.append((pg, _Body(pg, where, attrs=("direction", "function", "state_function",
-                                                        "min_capacitance", "max_capacitance"),
-                                      groups=("timing", "internal_power"))))
+            xb = _Body(pg, where, attrs=("direction", "related_power_pin", "related_ground_pin", "function",
+                                         "state_function", "min_capacitance", "max_capacitance"),
+                       groups=("timing", "internal_power"))
+            if xb.text("related_ground_pin") != "VSS":
+                _fail(where, pg.line, f"output {pname}: related_ground_pin {xb.text('related_ground_pin')}, not VSS")
+            related[pname] = (xb.text("related_power_pin"), xb.attr("related_power_pin").line)
+            outputs.append((pg, xb))
         elif d == "internal":
             internal.append((pg, _Body(pg, where, attrs=("direction", "internal_node"))))
         else:
@@ -718,12 +758,17 @@ def _cell(g: _Group, where: str, templates: dict) -> Cell:
             if xg is not og:
                 others.append(Output(xg.args[0].text, tuple(_output_arcs(xb, where, templates)), xb.text("function")))
         function = ob.text("function")
+    supplies = {v for v, _ in related.values()}
+    if len(supplies) != 1:
+        _fail(where, og.line, f"cell {name}: outputs related to {sorted(supplies)}, one supply expected")
     try:
         cell = Cell(name, b.number("area"), tuple(p for _, p in inputs), og.args[0].text, tuple(arcs),
                     tuple(leakage), function=function, statetable=statetable,
-                    others=tuple(others))
+                    others=tuple(others), output_supply=supplies.pop())
     except ModelError as e:
         _fail(where, g.line, str(e))
+    if tuple(pgs) != cell.pg_pins:
+        _fail(where, g.line, f"cell {name}: pg_pins {', '.join(pgs) or 'none'}, expected {', '.join(cell.pg_pins)}")
     # What the writer derives from the tables and states; compared as written (6 significant digits).
     tables = [t for a in cell.all_arcs for _, t in _arc_tables(a)]
     derived = []
@@ -751,7 +796,7 @@ def read_library(text: str, where: str) -> Library:
     lg = root.items[0]
     (name,) = _args(lg, 1, where)
     b = _Body(lg, where, attrs=tuple(_FIXED) + ("nom_temperature", "nom_voltage", "default_operating_conditions"),
-              complexes=("capacitive_load_unit",),
+              complexes=("capacitive_load_unit", "voltage_map"), repeated=("voltage_map",),
               groups=("operating_conditions", "lu_table_template", "power_lut_template", "cell"))
     for attr, want in _FIXED.items():
         if b.text(attr) != want:
@@ -776,6 +821,12 @@ def read_library(text: str, where: str) -> Library:
     for attr, want in (("process", 1.0), ("temperature", temp), ("voltage", vdd)):
         if ob.number(attr) != want:
             _fail(where, ob.attr(attr).line, f"operating_conditions {attr} {ob.text(attr)}, not {_num(want)}")
+    vmaps = [it for it in lg.items if isinstance(it, _Complex) and it.name == "voltage_map"]
+    got = [(a.args[0].text if a.args else "", a.args[1].text if len(a.args) > 1 else "", len(a.args)) for a in vmaps]
+    want = [(v, _num(lvl), 2) for v, lvl in _voltages(corner)]
+    if got != want:
+        _fail(where, vmaps[0].line if vmaps else lg.line,
+              f"voltage_map {[(a, b) for a, b, _ in got]}, expected {[(a, b) for a, b, _ in want]}")
     if b.text("default_operating_conditions") != name:
         _fail(where, b.attr("default_operating_conditions").line, f"default_operating_conditions is not {name}")
     templates: dict[str, tuple[str, int, int]] = {}

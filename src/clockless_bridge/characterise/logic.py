@@ -15,6 +15,10 @@ from clockless_bridge.characterise.model import ModelError, StateTable
 
 Vector = tuple[int, ...]          # one level per input, in the cell's input order
 
+# Power pins a cell may have (architecture section 2): VDD, the 1.2 V core, and VDDH, the 3.3 V supply of the
+# shifters' output side; VSS is the ground of both.
+SUPPLY_PINS = ("VDD", "VDDH")
+
 
 @dataclass(frozen=True)
 class CellSpec:
@@ -34,10 +38,15 @@ class CellSpec:
     # (net of the extracted netlist, 1 where it equals the output, 0 where it is the complement). A leakage
     # copy sets them with the output by .ic (decks.meas_lines).
     state_nodes: tuple[tuple[str, int], ...] = ()
+    # The supply pin that every output swings to: VDD, or VDDH for a level shifter (its inputs stay at VDD).
+    # The decks feed it from the corner's level of that name and measure the outputs against it.
+    output_supply: str = "VDD"
 
     def __post_init__(self) -> None:
         if self.statetable is not None and self.others:
             raise ModelError(f"{self.name}: a statetable cell has one output")
+        if self.output_supply not in SUPPLY_PINS:
+            raise ModelError(f"{self.name}: output supply {self.output_supply!r}, not one of {', '.join(SUPPLY_PINS)}")
         every = itertools.product((0, 1), repeat=len(self.inputs))
         if self.legal is not None and not any(self.is_legal(v) for v in every):
             raise ModelError(f"{self.name}: legal {self.legal!r} allows no input vector")
@@ -69,7 +78,12 @@ class CellSpec:
             raise ModelError(f"{self.name}: no output {out}")
         rest = tuple((o, fns[o]) for o in self.outputs if o != out)
         return CellSpec(self.name, self.inputs, out, function=fns[out], why=self.why, others=rest,
-                        legal=self.legal)
+                        legal=self.legal, output_supply=self.output_supply)
+
+    @property
+    def supplies(self) -> tuple[str, ...]:
+        """The cell's power pins: VDD, and the outputs' own supply where it is another."""
+        return ("VDD",) if self.output_supply == "VDD" else ("VDD", self.output_supply)
 
 
 def threshold_gate(name: str, inputs: tuple[str, ...], weights: tuple[int, ...], threshold: int,
@@ -174,6 +188,11 @@ CELLS = {
     "ISO_NULL_1": CellSpec("ISO_NULL_1", ("A_T", "A_F", "ISO"), "Y_T", function="(A_T&!ISO)",
                            others=(("Y_F", "(A_F&!ISO)"),), legal="!(A_T&A_F)",
                            why="dual-rail NULL clamp (architecture section 2); a pair is never 11"),
+    # Each rail shifted on its own, so every input vector is used (NULL 00 passes as 00; 11 as 11).
+    "LSUP_DR_1": CellSpec("LSUP_DR_1", ("A_T", "A_F"), "Y_T", function="A_T", others=(("Y_F", "A_F"),),
+                          output_supply="VDDH",
+                          why="dual-rail up-shifter from VDD to VDDH, one shifter a rail (architecture sections 2 "
+                              "and 3)"),
 }
 # sg13g2_dlhrq_1: a latch, transparent while GATE = 1, Q = 0 while RESET_B = 0 (the kit's Liberty: latch
 # with enable GATE, data_in D, clear !RESET_B); here as a statetable over (D, GATE, RESET_B).

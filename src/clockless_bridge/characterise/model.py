@@ -132,8 +132,13 @@ class Cell:
     function: str | None = None
     statetable: StateTable | None = None
     others: tuple[Output, ...] = ()
+    # The power pin every output swings to (Liberty: the outputs' related_power_pin): VDD, or VDDH for a level
+    # shifter; inputs are at VDD. The cell's pg_pins are VDD, VSS and this one.
+    output_supply: str = "VDD"
 
     def __post_init__(self) -> None:
+        if self.output_supply not in ("VDD", "VDDH"):
+            raise ModelError(f"{self.name}: output supply {self.output_supply!r}, not VDD or VDDH")
         if (self.function is None) == (self.statetable is None):
             raise ModelError(f"{self.name}: give exactly one of function and statetable")
         if self.statetable is not None and self.others:
@@ -164,6 +169,11 @@ class Cell:
     def outputs(self) -> tuple[Output, ...]:
         """Every output, the first one first (its function is None in a statetable cell)."""
         return (Output(self.output, self.arcs, self.function), *self.others)
+
+    @property
+    def pg_pins(self) -> tuple[str, ...]:
+        """Power and ground pins: VDD, VDDH where the outputs swing to it, VSS."""
+        return ("VDD", "VSS") if self.output_supply == "VDD" else ("VDD", self.output_supply, "VSS")
 
     @property
     def all_arcs(self) -> tuple[Arc, ...]:

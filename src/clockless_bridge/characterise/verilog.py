@@ -200,7 +200,8 @@ def write_verilog(cell: Cell) -> str:
         f"// (src/clockless_bridge/characterise/verilog.py) from the typical Liberty (lib/{lib}.lib);",
         "// do not edit: `make characterise` rebuilds it and `make views` copies it.",
         f"// Delays: cell_rise and cell_fall at table entry {ENTRY} (index_1, index_2),",
-        f"// input slew {slew_ns * 1e3:g} ps (20-80 %) and load {load_pf * 1e3:g} fF; ns, 50 % to 50 % of VDD.",
+        f"// input slew {slew_ns * 1e3:g} ps (20-80 %) and load {load_pf * 1e3:g} fF; ns, 50 % to 50 % of VDD"
+        + ("." if cell.output_supply == "VDD" else f" at the input to 50 % of {cell.output_supply} at the output."),
         "",
         "`timescale 1ns/1ps",
         "",

@@ -16,6 +16,8 @@ The kit's wiring ways beyond one strip a band (architecture section 4; spec/temp
     Cell.node_contact()    a contact on part of a node, Metal1 free to pass over the rest
     Cell.edge_wire()       a GatPoly wire along the VSS or VDD edge, with the channels it passes checked
     Cell.metal2_jumper()   the last way: one vertical Metal2 wire with a Via1 at each end
+A double-height cell (rows = 2, spec/template.toml [double]) draws one half-row and adds its mirror:
+    Cell.mirror_y()        the mirror image of the boxes and labels about the middle, nets renamed
 """
 
 from __future__ import annotations
@@ -91,6 +93,7 @@ class Cell:
     boxes: list[Box] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
     jumpers: list[Box] = field(default_factory=list)
+    rows: int = 1
 
     @property
     def width(self) -> int:
@@ -98,7 +101,12 @@ class Cell:
 
     @property
     def height(self) -> int:
-        return self.t.nm("row.height")
+        """One row (row.height), or double.height for a double-height cell (rows = 2)."""
+        if self.rows == 1:
+            return self.t.nm("row.height")
+        if self.rows == 2:
+            return self.t.nm("double.height")
+        raise LayoutError(f"{self.name}: {self.rows} rows; a cell is one row or double height")
 
     def box(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> Box:
         b = Box(layer, int(x0), int(y0), int(x1), int(y1))
@@ -323,6 +331,15 @@ class Cell:
         for net, y in (("VSS", t.nm("rail.vss_y")), ("VDD", t.nm("rail.vdd_y"))):
             self.box("Metal1.pin", 0, y - half, self.width, y + half)
             self.labels.append(Label("Metal1.text", net, self.width // 2, y))
+
+    def mirror_y(self, rename: dict[str, str]) -> None:
+        """Add the mirror image about the cell's middle (y -> height - y) of every box and label drawn so
+        far, each label's net renamed by rename (a double-height cell draws one half-row and mirrors it)."""
+        h = self.height
+        for b in list(self.boxes):
+            self.box(b.layer, b.x0, h - b.y1, b.x1, h - b.y0)
+        for lb in list(self.labels):
+            self.labels.append(Label(lb.layer, rename.get(lb.text, lb.text), lb.x, h - lb.y))
 
     # -- output --------------------------------------------------------------------------------------------
     def write_gds(self, path: Path | str) -> Path:

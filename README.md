@@ -13,18 +13,25 @@ State: TH22_1 (static C-element, 14 devices in 8 sites, Set and Reset widths fro
 reports/sizing_TH22_1.md), TH23_1 (2 of 3 with hysteresis, 18 devices in 12 sites), TH34W2_1 (3 of 4 with
 A of weight 2, the full adder's sum gate, 22 devices in 15 sites, one over its 14-site goal: a row of
 signoff/pending), TH22R_1 (TH22 that resets to NULL while RESET_B = 0, the register gate, 16 devices in 9
-sites) and ISO_NULL_1 (the dual-rail NULL clamp, Y_T = A_T & !ISO and Y_F = A_F & !ISO, 14 devices in 10
-sites) are drawn and characterised; TH23_1 and TH34W2_1 use the kit's wiring ways and one Metal2 jumper
-each (architecture section 4). All five pass signoff's drc, abutment (with kit cells, every flip), lvs, pex
-(with wire resistance), lef, original, liberty, logic (tt and ss), arcs, rebuilt, goals and the
-keeper_hold row (every hold state of the four gates held 100 us at ss), and the route probe reaches every
-pin. The hysteresis proof (`make hysteresis`, reports/hysteresis.md) finds the four gates' Verilog models
-and extracted netlists at tt and ss equal to the reference model on every pair of its covering streams
-(TH22R_1 with RESET_B as a third input). Six faults are caught: TH34W2_1's weight-2 input swapped, TH22_1's
-keeper cut (by logic and by the hysteresis run), the cut in the layout alone (by lvs), its Hold devices
-removed (by keeper_hold), and ISO_NULL_1's enable sense inverted (by logic). The run ends SIGNOFF OPEN on
-its routed check: no block is placed and routed yet. The shifter LSUP_DR_1, the block ncl_fa1 and the
-studies are rows of signoff/pending.
+sites), ISO_NULL_1 (the dual-rail NULL clamp, Y_T = A_T & !ISO and Y_F = A_F & !ISO, 14 devices in 10
+sites) and LSUP_DR_1 (the double-height dual-rail up-shifter from VDD 1.2 V to VDDH 3.3 V, 16 devices in
+25 sites of its own SITE CoreSiteDbl, lef/clockless_bridge_sites.lef) are drawn and characterised; TH23_1
+and TH34W2_1 use the kit's wiring ways and one Metal2 jumper each (architecture section 4). All six pass
+signoff's drc, abutment (with kit cells, every flip; the shifter in rows of 7.56 um beside single-height
+rows and stacked), lvs, pex (with wire resistance), lef, original, liberty, logic (tt and ss), arcs,
+rebuilt and goals; the four gates the keeper_hold row (every hold state held 100 us at ss), and the
+shifter its rows of flip margin, delay, duty-cycle distortion, static current and device voltages at -40
+and 125 C with VDDH 3.0 and 3.6 V, except the device voltages at VDDH 3.3 and 3.6 V (a row of
+signoff/pending: coupling takes inner nodes up to 0.55 V past the rails). The route probe reaches every
+pin of the five single-height cells. The hysteresis proof (`make hysteresis`, reports/hysteresis.md) finds
+the four gates' Verilog models and extracted netlists at tt and ss equal to the reference model on every
+pair of its covering streams (TH22R_1 with RESET_B as a third input). Eight faults are caught: TH34W2_1's
+weight-2 input swapped, TH22_1's keeper cut (by logic and by the hysteresis run), the cut in the layout
+alone (by lvs), its Hold devices removed (by keeper_hold), ISO_NULL_1's enable sense inverted (by logic),
+LSUP_DR_1's 3.3 V NWell merged into its 1.2 V band (by lvs) and a thin PMOS in its VDDH inverters (by
+the device-voltage row). The run ends SIGNOFF OPEN on its routed check (no block is placed and routed yet)
+and the shifter's device voltages at VDDH 3.3 and 3.6 V. The block ncl_fa1 and the studies are rows of
+signoff/pending.
 
 ## Two commands
 
@@ -61,7 +68,8 @@ build/sizing, one thread a run; writes reports/sizing_TH22_1.md, which names its
 time), `make route-probe CELLS="TH34W2_1 TH23_1 TH22_1 TH22R_1 ISO_NULL_1"` (OpenROAD places the cells in rows R0 and MX among
 sg13g2_inv_1 and sg13g2_and2_1 and routes every pin from Metal2 under the platform's and the tech LEF's
 tracks, under build/route_probe; passes only with 0 detailed_route violations, no open net and every pin
-reached; writes reports/route_probe.md, or ROUTE_PROBE_REPORT=), `make hysteresis` (after `make extract`:
+reached; writes reports/route_probe.md, or ROUTE_PROBE_REPORT=; a double-height cell is named and not
+probed: the block routes it), `make hysteresis` (after `make extract`:
 the hysteresis proof of every gate, or of CELLS=, on the Verilog models and the extracted netlists, under
 build/hysteresis; writes reports/hysteresis.md, or HYSTERESIS_REPORT=).
 
@@ -86,12 +94,18 @@ build/hysteresis; writes reports/hysteresis.md, or HYSTERESIS_REPORT=).
     spec/template.md       generated from it
     spec/cells.md          function, pins, sizes and their reasons, nearest kit cell
     cells/CELL/            CELL.cdl (schematic, written from the circuit), layout.py, CELL.lef and CELL.v (copied)
-    lib/                   Liberty at tt (27 C, 1.20 V) and ss (125 C, 1.08 V), copied from build/lib
+    lib/                   Liberty at tt (27 C, 1.20 V, VDDH 3.30 V) and ss (125 C, 1.08 V, VDDH 3.00 V), copied
+                           from build/lib; pg_pins VDD, VSS (and VDDH of the shifter) and a voltage_map
+    lef/                   clockless_bridge_sites.lef: SITE CoreSiteDbl (0.48 x 7.56 um) of the double-height cells
     src/clockless_bridge/  template reader, layout primitives, LEF writer, sizing sweep, tool check,
                            characterise/ (the characteriser: decks, runner, Liberty and Verilog writers),
                            hysteresis.py (the hysteresis proof: reference model, covering streams, comparators)
     benches/sizing/        the sizing sweep's deck and its 18-device reference netlist
     benches/keeper_hold.sp the keeper_hold row's deck: every hold state of every gate held 100 us
+    benches/lsup_*.sp      LSUP_DR_1's rows: flip margin, delay, duty-cycle distortion, static current;
+                           benches/supply_off.sp its outputs with VDD off (stretch rows); the device-voltage
+                           row runs src/clockless_bridge/device_voltage.py as a command bench
+    benches/sizing/        also LSUP_DR_1's sizing sweep (lsup_sweep.py, reports/sizing_LSUP_DR_1.md)
     benches/pwl_scan/      the smallest case of ngspice's PWL scan, which made the hysteresis streams run in segments
     benches/energy_settle/ a second simulation of TH34W2_1's ss rise energy at stops 6 to 48 ns after the ramp
     benches/route_probe/   the routing probe: OpenROAD Tcl and its runner
@@ -121,7 +135,9 @@ anything it can't run or read.
 the kit's cornerMOSlv.lib and cornerMOShv.lib at the locked corners: mos_tt at 27 C and 1.20 V, mos_ss
 at 125 C and 1.08 V. Thresholds and units are the kit's Liberty's: delays 50 % to 50 % of VDD, slews 20
 to 80 %, ns, pF, pJ, pW. The grid is the kit's 7 x 7 (slews 18.6 to 2507.4 ps, loads 1 to 300 fF), so
-tables compare point for point with sg13g2_stdcell; inputs are straight ramps.
+tables compare point for point with sg13g2_stdcell; inputs are straight ramps. The shifter's outputs swing
+to VDDH (tt 3.30 V, ss 3.00 V): its delays run from 50 % of VDD to 50 % of VDDH, its slews are 20 to 80 %
+of VDDH, and its energy and leakage sum both supplies (spec/cells.md, Characterisation).
 
 - Arcs: each input rising as the last to complete Set and falling as the last to leave Hold1, at the
   slowest side state the arc allows. With two or more side states, a search deck holds each at the two

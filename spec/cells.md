@@ -163,6 +163,13 @@ arc_figures). A figure is taken only from a window that has settled:
   1263 ps, 6.583 before and 6.929 fJ rebuilt against 6.976 fJ at 48 ns (0.7 %). tests/test_characterise.py
   holds TH22_1's schematic at ss, A at 2507.4 ps into 300 fF, within 2 % of a deck of its own stopped four
   times later, and its first window's figure more than 15 % below.
+- A level shifter (LSUP_DR_1: outputs on VDDH) has a source for each supply in every copy: its energy is
+  the sum over VDD and VDDH of each source's charge times its level, less each one's leakage, less the
+  load's C VDDH^2 on a rise; each source's current must settle within the bound against its own end-state
+  leakage (the larger excess names the copy); its leakage states sum both supplies and the inputs. Delays
+  run from 50 % of VDD at the input to 50 % of VDDH at the output, slews 20 to 80 % of VDDH. Its decks stop
+  12 ns after the slowest ramp (decks.KIT_SETTLE_NS): at 6 ns its first draft at ss, 2507.4 ps and 300 fF,
+  stood at 2.658 of 3 V. tests/test_shifter_characterise.py holds each part by hand calculation.
 - The window's start is not checked yet: where the sequence's last edge lies 4 ns before T0 an inner node
   can still draw up to 26 nA there, and figures read up to 3 % low (review row W32; signoff/pending
   release1:energy_window_start).
@@ -547,13 +554,121 @@ switch), a rail 5.1 to 5.3 and 7.6 to 7.8 fJ, against 3.8 and 9.1 fJ. Input capa
 18.144 um2, equal. At ss 125 C, the slowest arc: 300.8 and 252.9 ps against 238.2 and 208.8 ps (1.26 and
 1.21).
 
-## LSUP_DR_1 (not built)
+## LSUP_DR_1
 
-Double-height dual-rail up-shifter, 1.2 V to 3.3 V, each rail shifted on its own (NULL = 00 passes).
-Floorplan numbers in spec/template.md, section double. Review case 1: the 3.3 V NWell keeps
-double.nw33_inset = 0.39 um from the top and bottom outline (two shifters stacked stay NW.b apart; the
-outer VSS tap stays NW.f away) and ThickGateOx keeps double.tgo_inset = 0.43 um from every edge (mirrored
-neighbours stay TGO.e apart); DRC of shifters stacked and side by side in both flips is pending.
+Double-height dual-rail up-shifter from the 1.2 V core to 3.3 V (architecture sections 2 and 3): each rail
+shifted on its own, so NULL (00) passes as 00; a pair at 11 also passes (both rails work alone).
+
+| pin | direction | function |
+|---|---|---|
+| A_T, A_F | input, at VDD | a dual-rail pair |
+| Y_T, Y_F | output, at VDDH | Y_T = A_T, Y_F = A_F (Liberty: related_power_pin VDDH) |
+| VDD | supply | 1.2 V core: the middle rail, Metal1 |
+| VDDH | supply | 3.3 V: Metal2 of its own inside the cell (PIN VDDH on Metal2), never a row rail |
+| VSS | supply | both outer rails, Metal1, joined inside the cell by a Metal2 strap |
+
+Circuit per rail (cells/LSUP_DR_1/LSUP_DR_1.cdl, 8 devices, 16 a cell): a 1.2 V inverter A_R to ab_r
+(thin oxide, on VDD); thick-oxide pull-downs MND_R (gate A_R, drain x_r) and MNDB_R (gate ab_r, drain
+xb_r); cross-coupled sg13_hv_pmos loads MPL_R, MPLB_R on VDDH; a VDDH output inverter x_r to Y_R. Sizes
+from the sweep of reports/sizing_LSUP_DR_1.md (`benches/sizing/lsup_sweep.py --run final`, one rail on the
+schematic, 19 points at five corners), whose criterion is: at least 150 mV of flip margin at both ss and sf,
+-40 C, VDD 1.08 V, VDDH 3.6 V (design review DR2); then the least tt slower edge among points of at most
+10 um of thick-oxide width a rail.
+
+| devices | model | W / L um | reason |
+|---|---|---|---|
+| MNI_R, MPI_R | sg13_lv_nmos, sg13_lv_pmos | 0.74 / 0.13, 1.12 / 0.13 | sg13g2_inv_1's sizes |
+| MND_R, MNDB_R | sg13_hv_nmos | 3.6 / 0.45 | 180 mV of flip margin at ss, 190 mV at sf, -40 C, 1.08 / 3.6 V (sweep); 2.7 um gave 140 mV |
+| MPL_R, MPLB_R | sg13_hv_pmos | 0.3 / 0.40 | the least drawn width; 0.4 um lost 30 mV of margin, L 0.8 um slowed the fall 1.5 times |
+| MNO_R, MPO_R | sg13_hv_nmos, sg13_hv_pmos | 1.0 / 0.45, 1.2 / 0.40 | the fastest tt slower edge within the width budget (465.8 ps in the sweep) |
+
+Layout (cells/LSUP_DR_1/layout.py): 25 sites of 0.48 um, 12.00 x 7.56 um = 90.72 um2 (signoff figure
+LSUP_DR_1.area_um2), on its own SITE CoreSiteDbl (lef/clockless_bridge_sites.lef, 0.48 x 7.56 um, SYMMETRY
+X Y: a flip about x keeps VSS on both outer rails). Placed with `initialize_floorplan -additional_sites
+CoreSiteDbl` on a pair of rows whose shared rail is VDD. Floorplan by the numbers of spec/template.md,
+section double: 1.2 V section x 0 to 1.305 um (the 1.2 V NWell band y 1.75 to 5.81, meeting the left side),
+PWell gap 1.80 um (NW.b1) under which the VDD rail runs with no tap, 3.3 V NWell x 3.105 to 8.275 um and y
+2.14 to 5.42 um (3.725 um from the right side against double.nw33_side 2.04; 2.14 um from the outline
+against double.nw33_inset 0.39) with its own VDDH ntap (NW.e1 0.62), thick-oxide NMOS under it in fingers of
+at most 0.75 um (double.hvn_w_max) and right of its NW.d1 halo in fingers of 2.1 and 1.0 um, ending 0.86
+um (double.hvn_side) from the right side; ThickGateOx 0.43 um (double.tgo_inset) from every edge.
+
+- Goal 70 um2 (issue, a compass): missed by 20.72 um2 (signoff/pending release1:area:LSUP_DR_1). A first
+  floorplan with every thick-oxide NMOS in one row of short fingers under the well took 30 sites
+  (108.86 um2); with this well 19 sites cannot hold: 3.105 + 5.17 (PMOS row 3.42 + tap 0.51 + 2 x NW.c1
+  0.62) + 2.04 = 10.315 um against 9.12 um before any NMOS.
+- Pins on the kit's pitches: A_T (0.48, 1.68), A_F (0.48, 5.88), Y_T (10.56, 2.94), Y_F (10.56, 4.62) um,
+  each with room for a Via1. The mirror puts each pair on one x: the T pins are reached from below, the F
+  pins from above.
+- VSS: the outer rails are joined by a Metal2 strap at x = 11.52 um on a Via1 above each rail. Without it
+  rail F's sources reached the VSS port through 5.6 kOhm of substrate in the extracted netlist, and its tt
+  delays read 0.904 and 0.977 ns against rail T's 0.364 and 0.576 ns (characteriser on that netlist, runs
+  outside the repository); with it every source is within 65 Ohm of the port and the rails' delays agree
+  within 1 %.
+- Abutment: signoff's abutment check places the cell in rows of 7.56 um in every flip, beside itself,
+  stacked, and beside pairs of single-height rows: "no violation on 15 side-by-side junctions in 7 rows"
+  (review case 1; the array is build/signoff/NAME/abutment/placed.gds). The route probe places CoreSite
+  rows only; the cell is routed in ncl_fa1 (signoff/pending release1:route_probe:LSUP_DR_1).
+- Nearest kit cell: two sg13g2_LevelUp of sg13g2_io (the same circuit a rail, an I/O-ring cell with no row
+  SITE: pull-downs 1.9 / 0.45 um, loads 0.3 / 0.45 um, output 1.9 / 3.9 um, the 1.2 V inverter 2.75 /
+  4.75 um); the kit's stdcell library has no level shifter. Compared in reports/kit_comparison.md (issue 9).
+
+Specification rows (signoff/clockless_bridge.toml; decks in benches/), on the extracted netlist at tt
+(1.2 V) and ss (1.08 V), each at temp -40 and 125 C and VDDH 3.0 and 3.6 V (`at`, so CI meets 1.08 V with
+3.6 V at -40 C). Figures of `signoff run build/try/try_lsup_spec.toml --only spec` on the working tree of
+this issue before its first commit, the same extracted netlist as the committed cell:
+
+| row | figure | limit | worst | where | reason of the limit |
+|---|---|---|---|---|---|
+| lsup_flip | flip margin, mV | at least 108 | 170 (rail F; rail T 180) | ss -40 C 3.6 V | VDD 10 % below the slow corner's 1.08 V still flips both edges within 20 ns |
+| lsup_delay | A_R to Y_R, 96.6 ps, 23.4 fF, ns | at most 1.2 | 0.996 (fall) | ss 125 C 3.0 V | the first extracted figure plus 20 %: a change that slows the cell fails |
+| lsup_dcd | duty-cycle distortion at 100 MHz, % | at most 5 | 2.97 | tt 125 C 3.0 V | at most 0.5 ns of a 10 ns period lost to the slower fall |
+| lsup_static_current | each supply, both rails, each state, nA | at most 10 | 5.79 (VDD, 11) | tt 125 C 3.0 V | 1.7 times the worst: a latch that does not flip fully, or a crowbar path, draws uA |
+| lsup_static_current_27c | the same at 27 C | at most 1 | 0.099 (VDD, 11) | tt 27 C 3.0 V | the goal, 1 nA a rail, as a bound on each supply's current for both rails |
+| device_voltage | largest |V| / rating | at most 1 | 0.985 | ss -40 C 3.0 V | sg13_lv 1.32 V, sg13_hv 3.6 V (architecture sections 3 and 9) |
+| device_voltage_vddh | the same at VDDH 3.3 and 3.6 V | at most 1 | 1.151 | ss -40 C 3.6 V | as above; not met (signoff/pending) |
+| supply_off (stretch) | 1 where the pair reads 11 with VDD off | 0 | 0 | every point | design review DR1 |
+| supply_off_mid_rail (stretch) | 1 where an output sits between 10 and 90 % of VDDH with VDD off | 0 | 1 | tt and ss 125 C | design review DR1 |
+
+Delays by point (lsup_delay, rail T; rail F within 1.3 %), rise / fall in ns:
+
+| corner | -40 C, 3.0 V | -40 C, 3.6 V | 125 C, 3.0 V | 125 C, 3.6 V |
+|---|---|---|---|---|
+| tt (VDD 1.2 V) | 0.314 / 0.530 | 0.318 / 0.493 | 0.429 / 0.727 | 0.443 / 0.663 |
+| ss (VDD 1.08 V) | 0.533 / 0.753 | 0.592 / 0.747 | 0.709 / 0.993 | 0.803 / 0.976 |
+
+- Flip margin at the cold corner: ss -40 C, VDD 1.08 V: 180 mV (rail T) and 170 mV (rail F) at VDDH 3.6 V,
+  180 mV at 3.0 V; at 125 C 240 to 250 mV; tt 350 to 440 mV. At sf -40 C 1.08 / 3.6 V only the sweep's
+  schematic figure exists: 190 mV (sf is a corner of `make corners`, release 2).
+- Goal: delay at tt at most 0.25 ns (issue, a compass): missed. The Liberty's tt entry (1, 1), 96.6 ps and
+  23.4 fF, at 27 C: 0.364 ns rising and 0.577 ns falling (rail T). The fall waits for the 0.3 um load
+  charging x against the output inverter's gates; a wider load loses flip margin (0.4 um: 150 mV in the
+  sweep), and no point of the sweep came under 436 ps (signoff/pending release1:goal:lsup_tt_delay).
+- Goal: static current at 27 C at most 1 nA a rail: met, 0.099 nA for both rails from VDD in state 11
+  (row lsup_static_current_27c). At 125 C the thin PMOS of the off 1.2 V inverter leaks 2.76 nA a rail
+  (tt): the second simulation in the bench's header.
+- Device voltages (design review DR3): at VDDH 3.0 V the worst is 0.985 of the rating. At 3.3 and 3.6 V it
+  is 1.048 to 1.151: when A_R rises, the complement ab_r falls in tens of ps and couples through MNDB_R's
+  gate into xb_r, which undershoots VSS by 0.47 to 0.55 V until the drain junction clamps, so MPL_R sees
+  up to VDDH + 0.55 V across gate and source for about 0.27 ns; when A_R falls, the input couples through
+  MND_R into x_r (-0.39 V at 18.6 ps, -0.28 V at 96.6 ps on the schematic, tt 3.3 V). At 3.6 V every off
+  sg13_hv device already sits at its rating, so any overshoot fails. The kit's sg13g2_LevelUp through the
+  same check gives 1.157. A schematic probe (tt 27 C 3.3 V, one rail, decks outside the repository) found
+  that a weak complement NMOS (MNI 0.15 / 0.3 um) keeps xb_r within 0.04 V of VSS with no cost in delay,
+  leaving x_r's undershoot from the input edge, which only the cascode of architecture section 3 removes
+  (signoff/pending clockless_bridge:spec:device_voltage_vddh; review row W39).
+- With VDD off and VDDH 3.6 V (supply_off): no run reads 11, but at 125 C both outputs of the power-up
+  instance sit mid-rail (about 1.57 V on the extracted netlist), a level that a 3.3 V input reads as
+  neither 0 nor 1; a latch that loses VDD while DATA1 is held keeps 10; after VDD ramps up with NULL at the
+  inputs the outputs are 00. The datasheet states the outputs are undefined while VDD is off; LSUPI_DR_1
+  (release 2) clamps from the VDDH side.
+- Duty-cycle distortion is compared once with lsup_delay (its fall delay less its rise delay, ss 125 C
+  3.0 V, rail T: 993.088 - 709.133 = 283.955 ps; the dcd bench 283.954 ps), and the static current with
+  a second simulation of each device alone (tt 125 C 3.0 V: VDDH 0.25841 and 0.23431 nA, VDD 1.121 and
+  2.894 nA a rail in states 0 and 1; the bench 0.25841, 0.23432, 1.12099, 2.89411 nA): both in the benches'
+  headers.
+- The flip bench's operating point converges only by ngspice's transient fallback (signoff's note): the
+  latch has two stable states; the bench judges each rail only from 20 ns after its first edge.
 
 ## ncl_fa1 (block, not built)
 

@@ -26,6 +26,7 @@ spec/template.toml; this page is written from it.
 | TGO.a | 0.27 | ThickGateOx extension over Activ (5.7) |
 | TGO.b | 0.27 | ThickGateOx space to Activ outside it (5.7) |
 | TGO.c | 0.34 | ThickGateOx extension over GatPoly over Activ (5.7) |
+| TGO.d | 0.34 | ThickGateOx space to GatPoly over Activ outside it (5.7) |
 | TGO.e | 0.86 | ThickGateOx space (5.7) |
 | TGO.f | 0.86 | ThickGateOx width (5.7) |
 | Gat.a1 | 0.13 | GatPoly width, channel of a 1.2 V NFET (5.8) |
@@ -41,6 +42,8 @@ spec/template.toml; this page is written from it.
 | pSD.d1 | 0.03 | pSD space to N+Activ in NWell (5.10) |
 | pSD.i | 0.3 | pSD enclosure of a PFET gate, thin oxide (5.10) |
 | pSD.j | 0.3 | pSD space to an NFET gate, thin oxide (5.10) |
+| pSD.i1 | 0.4 | pSD enclosure of a PFET gate inside ThickGateOx (5.10) |
+| pSD.j1 | 0.4 | pSD space to an NFET gate inside ThickGateOx (5.10) |
 | Cnt.a | 0.16 | Cont width, minimum and maximum (5.14) |
 | Cnt.b | 0.18 | Cont space (5.14) |
 | Cnt.c | 0.07 | Activ enclosure of Cont (5.14) |
@@ -50,6 +53,7 @@ spec/template.toml; this page is written from it.
 | M1.a | 0.16 | Metal1 width (5.16) |
 | M1.b | 0.18 | Metal1 space or notch (5.16) |
 | M1.c1 | 0.05 | Metal1 endcap enclosure of Cont (5.16) |
+| M1.d | 0.09 | Metal1 area, um2 written as um (5.16) |
 | M1.e | 0.22 | Metal1 space where one line is wider than 0.3 um over a run above 1 um (5.16) |
 | Mn.a | 0.2 | Metal2 to Metal5 width (5.17) |
 | V1.a | 0.19 | Via1 width, minimum and maximum (5.19) |
@@ -227,6 +231,12 @@ spec/template.toml; this page is written from it.
 | double.nw33_nsp | 0.62 (= NW.d1) | rules: 3.3 V NWell to thick-oxide N+Activ (no DigiBnd) |
 | double.nw33_tie | 0.62 (= NW.e1) | rules: 3.3 V NWell around its thick-oxide ntap1 |
 | double.vddh_width | 0.2 (= Mn.a) | plan: VDDH on a Metal2 or Metal3 track of its own, at least this wide |
+| double.hvn_y0 | 0.77 | plan: thick-oxide NMOS channels start here, above the VSS tap (checks) |
+| double.hvn_w_max | 0.75 | plan: the widest thick-oxide NMOS finger; the PMOS row above it sets it (checks) |
+| double.hvp_y0 | 2.76 (= double.hvn_y0 + double.hvn_w_max + NW.d1 + NW.c1) | rules: thick-oxide PMOS channels start here, the 3.3 V NWell edge NW.d1 above the widest NMOS and NW.c1 below the PMOS |
+| double.hvp_w_max | 0.75 | plan: the widest thick-oxide PMOS finger; the mirrored rail's PMOS above the VDD rail bounds it (check) |
+| double.yline_y0 | 3.18 (= double.vdd_y - rail.width / 2 - M1.e - M1.a) | rules: the output's Metal1 line over the thick-oxide PMOS, M1.e below the VDD rail |
+| double.hvn_side | 0.86 (= nwell.x_ext + NW.d1) | rules: thick-oxide N+ Activ from a side; a neighbour's NWell reaches nwell.x_ext past it |
 
 ## Checks
 
@@ -282,3 +292,11 @@ Each expression is at least its rule; the margin is what is kept.
 | Metal2 wire encloses its Via1 by Mn.c at each side (w - V1.a - Mn.c >= Mn.c) | `metal2.w - V1.a - Mn.c` | 0.005 | Mn.c | 0.005 | 0 |
 | Metal2 wire of the least length: its area at width Mn.a (0.2 x length, um2 as um), a lower bound since w >= Mn.a, is at least Mn.d | `4 * metal2.len_min / 20` | 0.144 | Mn.d | 0.144 | 0 |
 | Metal2 wire clear of pins: a router's Metal2 of width Mn.a on a pin keeps Mn.b to it | `metal2.pin_clear - Mn.a` | 0.21 | Mn.b | 0.21 | 0 |
+| double height: ThickGateOx (tgo_inset from the outline) over the thick-oxide NMOS gates | `double.hvn_y0 - double.tgo_inset` | 0.34 | TGO.c | 0.34 | 0 |
+| double height: pSD of the VSS tap to the thick-oxide NFET gates | `double.hvn_y0 - ptap.psd_y1` | 0.59 | pSD.j1 | 0.4 | 0.19 |
+| double height: thick-oxide NMOS end caps keep Gat.b from the VSS-edge GatPoly wire | `double.hvn_y0 - Gat.c - edgewire.vss_y1` | 0.24 | Gat.b | 0.18 | 0.06 |
+| double height: a thick-oxide PMOS contact's Metal1 under a Via1 (V1.c over the contact) keeps M1.b from the output line | `double.yline_y0 - (double.hvp_y0 + Cnt.c + Cnt.a + V1.c)` | 0.18 | M1.b | 0.18 | 0 |
+| double height: the widest thick-oxide PMOS of rail T and its mirror of rail F, end caps Gat.b apart across the VDD rail | `2 * (double.vdd_y - double.hvp_y0 - double.hvp_w_max - Gat.c)` | 0.18 | Gat.b | 0.18 | 0 |
+| double height: pSD reaching pSD.i1 below the thick-oxide PFET gates keeps pSD.j1 from the widest thick-oxide NFET gates | `double.hvp_y0 - pSD.i1 - double.hvn_y0 - double.hvn_w_max` | 0.84 | pSD.j1 | 0.4 | 0.44 |
+| double height: thick-oxide N+ Activ keeping hvn_side from a side keeps NW.d1 from a neighbour's NWell | `double.hvn_side - nwell.x_ext` | 0.62 | NW.d1 | 0.62 | 0 |
+| double height: ThickGateOx keeping tgo_inset from a side covers thick-oxide N+ Activ at hvn_side by TGO.a | `double.hvn_side - double.tgo_inset` | 0.43 | TGO.a | 0.27 | 0.16 |
