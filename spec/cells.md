@@ -583,7 +583,7 @@ schematic, 19 points at five corners), whose criterion is: at least 150 mV of fl
 | MNO_R, MPO_R | sg13_hv_nmos, sg13_hv_pmos | 1.0 / 0.45, 1.2 / 0.40 | the fastest tt slower edge within the width budget (465.8 ps in the sweep) |
 
 Layout (cells/LSUP_DR_1/layout.py): 25 sites of 0.48 um, 12.00 x 7.56 um = 90.72 um2 (signoff figure
-LSUP_DR_1.area_um2), on its own SITE CoreSiteDbl (lef/clockless_bridge_sites.lef, 0.48 x 7.56 um, SYMMETRY
+LSUP_DR_1.area_um2; 17.27 fF of wiring, LSUP_DR_1.wiring_fF, `make signoff` on 1445a15), on its own SITE CoreSiteDbl (lef/clockless_bridge_sites.lef, 0.48 x 7.56 um, SYMMETRY
 X Y: a flip about x keeps VSS on both outer rails). Placed with `initialize_floorplan -additional_sites
 CoreSiteDbl` on a pair of rows whose shared rail is VDD. Floorplan by the numbers of spec/template.md,
 section double: 1.2 V section x 0 to 1.305 um (the 1.2 V NWell band y 1.75 to 5.81, meeting the left side),
@@ -615,8 +615,9 @@ um (double.hvn_side) from the right side; ThickGateOx 0.43 um (double.tgo_inset)
 
 Specification rows (signoff/clockless_bridge.toml; decks in benches/), on the extracted netlist at tt
 (1.2 V) and ss (1.08 V), each at temp -40 and 125 C and VDDH 3.0 and 3.6 V (`at`, so CI meets 1.08 V with
-3.6 V at -40 C). Figures of `signoff run build/try/try_lsup_spec.toml --only spec` on the working tree of
-this issue before its first commit, the same extracted netlist as the committed cell:
+3.6 V at -40 C). Figures of `make signoff` (`signoff run signoff/clockless_bridge.toml`, whole) on the clean
+tree of 1445a15, SIGNOFF OPEN with open: routed, spec (8 of 8 faults caught, thin_pmos_vddh by
+spec:device_voltage at 2.46 to 2.51):
 
 | row | figure | limit | worst | where | reason of the limit |
 |---|---|---|---|---|---|
@@ -641,7 +642,9 @@ Delays by point (lsup_delay, rail T; rail F within 1.3 %), rise / fall in ns:
   180 mV at 3.0 V; at 125 C 240 to 250 mV; tt 350 to 440 mV. At sf -40 C 1.08 / 3.6 V only the sweep's
   schematic figure exists: 190 mV (sf is a corner of `make corners`, release 2).
 - Goal: delay at tt at most 0.25 ns (issue, a compass): missed. The Liberty's tt entry (1, 1), 96.6 ps and
-  23.4 fF, at 27 C: 0.364 ns rising and 0.577 ns falling (rail T). The fall waits for the 0.3 um load
+  23.4 fF, at 27 C: 0.364 ns rising and 0.577 ns falling (rail T; rail F 0.367 and 0.579 ns; lib/ and
+  cells/LSUP_DR_1/LSUP_DR_1.v of 1445a15, from `make characterise` on the working tree committed as it:
+  130 decks, 157.5 min of ngspice, 20.1 min on 8 slots beside other runs). The fall waits for the 0.3 um load
   charging x against the output inverter's gates; a wider load loses flip margin (0.4 um: 150 mV in the
   sweep), and no point of the sweep came under 436 ps (signoff/pending release1:goal:lsup_tt_delay).
 - Goal: static current at 27 C at most 1 nA a rail: met, 0.099 nA for both rails from VDD in state 11
