@@ -27,8 +27,9 @@
 * schematic (CDL md5 1e0c884a), this deck gives 0.90 V (flip_margin_mv = 180) in `signoff sim -j 2
 * build/try/try_lsup_bench.toml lsup_flip --schematic --out build/lsup_bench/flip_sch` on the tree of
 * 1803ce7 with uncommitted changes (this deck and the cell not yet committed); the same run.sp with a
-* largest step of 10 ps, levels 0.91 0.90 0.89 0.88 V by hand (deck not in the repository): 0.91 and
-* 0.90 V flip (worst error 1e-11 of VDDH), 0.89 and 0.88 V do not (error 1.0: the latch never flips).
+* largest step of 10 ps, one run at each of the levels 0.91 0.90 0.89 0.88 V (decks not in the
+* repository): 0.91 and 0.90 V flip (worst error 1e-11 of VDDH), 0.89 and 0.88 V do not (error 1.0: the
+* latch never flips).
 
 .param vin={vdd}
 

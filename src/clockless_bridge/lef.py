@@ -124,72 +124,55 @@ def write_lef(gds: Path, cdl: Path, cell: str, t: Template, sites_lef: Path = SI
     site_name = site_of(t, h_nm, cell, sites_lef)
 
     ports = pininfo(cdl, cell)
-    ml, tl = layer(M1), layer(M1_TEXT)
-    if ml is None:
+    if layer(M1) is None:
         raise LefError(f"{gds}: {cell} has no Metal1")
-    region = db.Region(top.begin_shapes_rec(ml)).merged()
-    labels = []
-    if tl is not None:
-        for it in top.begin_shapes_rec(tl).each():
-            s = it.shape()
-            if s.is_text():
-                labels.append((s.text_string, it.trans() * (db.Point() + s.text.trans.disp)))
-    pin_shapes = db.Region(top.begin_shapes_rec(layer(M1_PIN))) if layer(M1_PIN) is not None else db.Region()
-    stray = pin_shapes - region
-    if not stray.is_empty():
-        raise LefError(f"{cell}: Metal1.pin shape outside Metal1 at {stray.bbox()}")
-    pins: dict[str, list] = {}
-    pin_metal: dict[str, db.Region] = {}
-    obs = []
-    for poly in region.each():
-        names = {n for n, p in labels if poly.inside(db.Point(p.x, p.y)) and n in ports}
-        if len(names) > 1:
-            raise LefError(f"{cell}: one piece of Metal1 carries {sorted(names)}: a short")
-        if names:
+
+    def pieces(metal, text, pin, what: str, only=None):
+        """Each merged piece of one metal: a piece carrying a port's text label is that port's, its pin shapes
+        (the access shapes the generator drew) its PIN, the rest OBS; an unlabelled piece is OBS. Returns the
+        pin rectangles and the pieces by port, and the OBS rectangles. `only`: the ports this metal may carry."""
+        ml, tl, pl = layer(metal), layer(text), layer(pin)
+        region = db.Region(top.begin_shapes_rec(ml)).merged()
+        labels = []
+        if tl is not None:
+            for it in top.begin_shapes_rec(tl).each():
+                sh = it.shape()
+                if sh.is_text():
+                    labels.append((sh.text_string, it.trans() * (db.Point() + sh.text.trans.disp)))
+        pin_shapes = db.Region(top.begin_shapes_rec(pl)) if pl is not None else db.Region()
+        stray = pin_shapes - region
+        if not stray.is_empty():
+            raise LefError(f"{cell}: {what}.pin shape outside {what} at {stray.bbox()}")
+        pins: dict[str, list] = {}
+        by_port: dict[str, db.Region] = {}
+        obs = []
+        for poly in region.each():
+            names = {n for n, p in labels if poly.inside(db.Point(p.x, p.y)) and n in ports}
+            if len(names) > 1:
+                raise LefError(f"{cell}: one piece of {what} carries {sorted(names)}: a short")
+            if not names:
+                obs.extend(_rects(poly, dbu))
+                continue
             name = names.pop()
+            if only is not None and name not in only:
+                raise LefError(f"{cell}: signal port {name} on {what}; signal pins are Metal1")
             piece = db.Region(poly)
             access = (pin_shapes & piece).merged()
             for part in access.each():
                 pins.setdefault(name, []).extend(_rects(part, dbu))
             for part in (piece - access).merged().each():
                 obs.extend(_rects(part, dbu))
-            pin_metal.setdefault(name, db.Region()).insert(poly)
-        else:
-            obs.extend(_rects(poly, dbu))
+            by_port.setdefault(name, db.Region()).insert(poly)
+        return pins, by_port, obs
+
+    pins, pin_metal, obs = pieces(M1, M1_TEXT, M1_PIN, "Metal1")
     # Metal2: a piece carrying a port's Metal2 text label is that port's (a supply of its own, such as VDDH
     # of a shifter: PIN on Metal2 from its Metal2.pin shapes); every other Metal2 and all Via1 are OBS.
-    pins2: dict[str, list] = {}
-    obs2 = []
-    m2l = layer(M2)
-    if m2l is not None:
-        labels2 = []
-        if layer(M2_TEXT) is not None:
-            for it in top.begin_shapes_rec(layer(M2_TEXT)).each():
-                s = it.shape()
-                if s.is_text():
-                    labels2.append((s.text_string, it.trans() * (db.Point() + s.text.trans.disp)))
-        region2 = db.Region(top.begin_shapes_rec(m2l)).merged()
-        pin2_shapes = db.Region(top.begin_shapes_rec(layer(M2_PIN))) if layer(M2_PIN) is not None else db.Region()
-        stray = pin2_shapes - region2
-        if not stray.is_empty():
-            raise LefError(f"{cell}: Metal2.pin shape outside Metal2 at {stray.bbox()}")
-        for poly in region2.each():
-            names = {n for n, p in labels2 if poly.inside(db.Point(p.x, p.y)) and n in ports}
-            if len(names) > 1:
-                raise LefError(f"{cell}: one piece of Metal2 carries {sorted(names)}: a short")
-            if names:
-                name = names.pop()
-                if name not in SUPPLY_USE:
-                    raise LefError(f"{cell}: signal port {name} on Metal2; signal pins are Metal1")
-                piece = db.Region(poly)
-                access = (pin2_shapes & piece).merged()
-                for part in access.each():
-                    pins2.setdefault(name, []).extend(_rects(part, dbu))
-                for part in (piece - access).merged().each():
-                    obs2.extend(_rects(part, dbu))
-                pin_metal.setdefault(name, db.Region())
-            else:
-                obs2.extend(_rects(poly, dbu))
+    pins2, obs2 = {}, []
+    if layer(M2) is not None:
+        pins2, metal2, obs2 = pieces(M2, M2_TEXT, M2_PIN, "Metal2", only=SUPPLY_USE)
+        for name in metal2:
+            pin_metal.setdefault(name, db.Region())
     missing = [p for p in ports if p not in pin_metal]
     if missing:
         raise LefError(f"{cell}: no labelled Metal1 for port(s) {missing}")
