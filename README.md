@@ -46,9 +46,9 @@ build/hysteresis), route-probe (report under build/route_probe), and signoff, wh
 signoff/clockless_bridge.toml` whole and keeps its output in build/signoff.out. Nothing committed is
 written. Long stages print runs done of runs planned at least every tenth of the way. `make CELLS="TH22_1"`
 narrows the build stages while working; signoff still judges every cell of the configuration. On 8 cores
-`make` takes about 26 minutes for the five cells: in .ci/run on a fresh clone of 4b4053f with an empty
-HOME, views 0.7, characterise 10.7, hysteresis 11.5, route-probe 0.1 and signoff 3.0 min, 26.0 min in all,
-after `make test` in 1.1 min.
+`make` takes about 37 minutes for the six cells: in .ci/run on a fresh clone of d43a1cc with an empty
+HOME, views 0.6, characterise 16.7 (130 decks, 131.1 min of ngspice), hysteresis 12.9, route-probe 0.1 and
+signoff 6.6 min, 36.9 min in all, after `make test` in 1.1 min.
 
 Sign-off is the machine's `signoff` command, which the project needs on PATH; `make`'s last line is its
 last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed

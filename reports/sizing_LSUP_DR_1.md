@@ -1,6 +1,6 @@
 # LSUP_DR_1 sizing sweep
 
-Run: `cd /work/main && build/venv/bin/python benches/sizing/lsup_sweep.py --run final` (5 min 39 s wall, 2 ngspice at a time, one thread each), tree at commit 1803ce7 (`git rev-parse --short HEAD`; the working tree was not clean: LSUP_DR_1's files untracked, other workers' edits uncommitted). Simulator ngspice-45, the kit's PSP models through its .spiceinit (OSDI), PDK=ihp-sg13g2. 95 runs (19 points x 5 corners); each transient 4120 time points (10 ps step and bound over 41 ns). The table below is copied from that run's output.
+Run: `cd /work/main && build/venv/bin/python benches/sizing/lsup_sweep.py --run final` (5 min 39 s wall, 2 ngspice at a time, one thread each), tree at commit 1803ce7 (`git rev-parse --short HEAD`; the working tree was not clean: LSUP_DR_1's files untracked, other edits of this issue uncommitted). Simulator ngspice-45, the kit's PSP models through its .spiceinit (OSDI), PDK=ihp-sg13g2. 95 runs (19 points x 5 corners); each transient 4120 time points (10 ps step and bound over 41 ns). The tables below are that run's printed figures (its build/sizing_lsup/final/figures.json, not committed).
 
 ## Bench
 
@@ -72,7 +72,7 @@ Topology unchanged (architecture section 3); the cascode alternative was not nee
 - Flip with margin at ss and sf -40 C: met, 180 and 190 mV (bound 150 mV).
 - Delay at tt at most 0.25 ns: missed, rise 327.1 ps, fall 465.8 ps. The fall (x charged through the 0.3 um load against the output inverter's gates) stays at 436 to 823 ps over all 19 points; widening the loads needs wider pull-downs for the same margin (p0.40 with d3.6 drops the margin to 150 mV).
 - Static current at 27 C at most 1 nA a rail: met, 36.8 pA (A = 0) and 50.6 pA (A = 1), mostly from VDD. At tt 125 C 1.41 nA and 3.16 nA (no goal stated).
-- Area at most 70 um2 for both rails: not measured here (a layout figure). Proxy for both rails: hv width 20.0 um, gate area 9.30 um2; 19 sites x 0.48 um x 7.56 um = 68.9 um2.
+- Area at most 70 um2 for both rails: a layout figure, not this sweep's: the drawn cell takes 25 sites, 90.72 um2 (spec/cells.md, LSUP_DR_1). Proxy for both rails: hv width 20.0 um, gate area 9.30 um2; 19 sites x 0.48 um x 7.56 um = 68.9 um2.
 
 ## Open
 
