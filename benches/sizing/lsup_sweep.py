@@ -1,8 +1,9 @@
 """LSUP_DR_1 sizing sweep: writes one deck of benches/sizing/LSUP_DR_1_sweep.sp per design point and corner
-into build/sizing_lsup/<run>/, runs ngspice (at most 2 at a time, one thread each), reads its 'RESULT'
-lines and prints one table of figures a point, then the pick.
+into build/sizing_lsup/<run>/, runs ngspice through the characteriser's runner (the kit's .spiceinit in
+each run folder, one pool, one thread a run), reads its 'RESULT' lines and prints one table of figures a
+point, then the pick.
 
-    build/venv/bin/python benches/sizing/lsup_sweep.py [--run NAME] [--points a,b,...] [-j 2]
+    PYTHONPATH=src build/venv/bin/python benches/sizing/lsup_sweep.py [--run NAME] [--points a,b,...] [-j 2]
 
 A measurement that is missing, failed or garbled raises SweepError; nothing is read as zero.
 """
@@ -11,17 +12,15 @@ import argparse
 import itertools
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+from clockless_bridge.characterise.run import Run, pdk_root, run_all  # noqa: E402
+
 BENCH = ROOT / "benches" / "sizing" / "LSUP_DR_1_sweep.sp"
-SPICEINIT = ROOT / "build" / "char" / "ISO_NULL_1_ss_grid_Y_F_A_F_fall" / ".spiceinit"
 OUT = ROOT / "build" / "sizing_lsup"
 
 VDD_COLD = 1.08          # V, the cold corners' VDD; flip margin = 1.08 V - lowest level that flips
@@ -85,7 +84,7 @@ def deck(p, corner):
         "POINT": p["name"], "CORNER": name, "MOSLIB": lib, "TEMP": str(temp), "VDD": "%.2f" % vdd,
         "VDDH": "%.2f" % vddh, "VDD2": "%.4f" % (vdd / 2), "VDDH2": "%.4f" % (vddh / 2), "CLOAD": CLOAD,
         "TRAMP": "%.1fps" % (tramp * 1e12), "T1": "%.4gp" % (1000 + tramp * 1e12),
-        "T2": "%.4gp" % (21000 + tramp * 1e12), "TSTEP": TSTEP, "PDK_ROOT": os.environ["PDK_ROOT"],
+        "T2": "%.4gp" % (21000 + tramp * 1e12), "TSTEP": TSTEP, "PDK_ROOT": pdk_root(),
         "WNI": "%gu" % p["wni"], "WPI": "%gu" % p["wpi"], "WD": "%gu" % p["wd"], "LD": "%gu" % p["ld"],
         "NGD": str(p["ngd"]), "WP": "%gu" % p["wp"], "LP": "%gu" % p["lp"], "WNO": "%gu" % p["wno"],
         "NGNO": str(p["ngno"]), "WPO": "%gu" % p["wpo"], "NGPO": str(p["ngpo"]),
@@ -187,16 +186,6 @@ def lowest_flip(flips, vdd, vddh, where="run"):
     return last
 
 
-def run_one(p, corner, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(p, corner))
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise SweepError("%s: ngspice exit %d" % (folder, r.returncode))
-    return parse(r.stdout, corner, str(folder))
 
 
 MIN_MARGIN = 0.150       # V, flip margin at ss and sf -40 C
@@ -261,9 +250,10 @@ def main(argv=None):
     if a.points:
         pts = [point(*[float(x) if "." in x else int(x) for x in s.split(":")]) for s in a.points.split(",")]
     base = OUT / a.run
-    jobs = [(p, c) for p in pts for c in CORNERS]
-    with ThreadPoolExecutor(a.j) as ex:
-        figs = list(ex.map(lambda pc: run_one(pc[0], pc[1], base / ("%s_%s" % (pc[0]["name"], pc[1][0]))), jobs))
+    runs = [Run(base / ("%s_%s" % (p["name"], c[0])), deck(p, c)) for p in pts for c in CORNERS]
+    run_all(runs, a.j)          # RunError naming each run whose ngspice exited non-zero
+    figs = [parse(r.log.read_text(errors="replace"), c, str(r.folder))
+            for r, (p, c) in zip(runs, [(p, c) for p in pts for c in CORNERS])]
     rows = []
     for i, p in enumerate(pts):
         r = dict(p)

@@ -11,13 +11,9 @@ import itertools
 from collections import deque
 from dataclasses import dataclass
 
-from clockless_bridge.characterise.model import ModelError, StateTable
+from clockless_bridge.characterise.model import SUPPLY_PINS, ModelError, StateTable
 
 Vector = tuple[int, ...]          # one level per input, in the cell's input order
-
-# Power pins a cell may have (architecture section 2): VDD, the 1.2 V core, and VDDH, the 3.3 V supply of the
-# shifters' output side; VSS is the ground of both.
-SUPPLY_PINS = ("VDD", "VDDH")
 
 
 @dataclass(frozen=True)

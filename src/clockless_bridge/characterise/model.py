@@ -107,6 +107,11 @@ class StateTable:
         raise ModelError(f"no statetable row for {key}")
 
 
+# Power pins a cell may have (architecture section 2): VDD, the 1.2 V core, and VDDH, the 3.3 V supply of the
+# shifters' output side; VSS is the ground of both.
+SUPPLY_PINS = ("VDD", "VDDH")
+
+
 @dataclass(frozen=True)
 class Output:
     """An output pin of a combinational cell with more than one output: its function (Liberty syntax with
@@ -137,8 +142,8 @@ class Cell:
     output_supply: str = "VDD"
 
     def __post_init__(self) -> None:
-        if self.output_supply not in ("VDD", "VDDH"):
-            raise ModelError(f"{self.name}: output supply {self.output_supply!r}, not VDD or VDDH")
+        if self.output_supply not in SUPPLY_PINS:
+            raise ModelError(f"{self.name}: output supply {self.output_supply!r}, not one of {', '.join(SUPPLY_PINS)}")
         if (self.function is None) == (self.statetable is None):
             raise ModelError(f"{self.name}: give exactly one of function and statetable")
         if self.statetable is not None and self.others:

@@ -6,7 +6,7 @@ signoff/pending that holds it.
 
 | id | finding | answered by | state |
 |---|---|---|---|
-| DR1 | isolation sits on the side that loses power | ISO_NULL_1 built, the 1.2 V clamp of the brief; its entry in spec/cells.md states that it clamps only while VDD is up and that LSUP_DR_1's outputs are then undefined; benches/supply_off.sp, stretch rows supply_off (the pair reads 11: 0 at every point) and supply_off_mid_rail (an output between 10 and 90 % of VDDH: 1 at tt and ss 125 C, about 1.57 V) | answered for release 1 (stretch rows printed); the VDDH-side clamp is release2:cell:LSUPI_DR_1 |
+| DR1 | isolation sits on the side that loses power | ISO_NULL_1 built, the 1.2 V clamp of the brief; its entry in spec/cells.md states that it clamps only while VDD is up and that LSUP_DR_1's outputs are then undefined; benches/supply_off.sp, stretch rows supply_off (the pair reads 11: 0 at every point) and supply_off_mid_rail (an output between 10 and 90 % of VDDH: 1 at tt and ss 125 C, 1.567 to 1.575 V; .ci/run on a clean clone of 48c2190) | answered for release 1 (stretch rows printed); the VDDH-side clamp is release2:cell:LSUPI_DR_1 |
 | DR2 | shifter sized at its easy corner | reports/sizing_LSUP_DR_1.md: sized first at 1.08 V, 3.6 V, -40 C at ss and sf (180 and 190 mV of flip margin, schematic); [[spec]] rows lsup_flip, lsup_delay, lsup_dcd, lsup_static_current at temp -40 and 125 C, VDDH 3.0 and 3.6 V at tt and ss: worst flip margin 170 mV at ss -40 C 3.6 V against 108 mV (spec/cells.md, LSUP_DR_1) | answered; sf and fs on the extracted cell wait for release2:corners |
 | DR3 | nothing checks voltages across devices | src/clockless_bridge/device_voltage.py, a command bench of the [[spec]] rows device_voltage (VDDH 3.0 V: worst 0.985) and device_voltage_vddh (3.3 and 3.6 V: 1.151, not met); tests/test_device_voltage.py (a case just past each rating, both orders of the worst, garbled and missing inputs); [[fault]] thin_pmos_vddh fails spec:device_voltage | check and fault: answered; 3.3 and 3.6 V pending clockless_bridge:spec:device_voltage_vddh (W39) |
 | DR4 | the hysteresis stream tests races | src/clockless_bridge/hysteresis.py: each step goes through a & b, falling inputs at 0.1 ns, rising at 1.5 ns after the gate has settled, and the reference model steps the same vector (Gate.step); tests test_falling_inputs_go_first_design_review_dr4 (TH34W2_1 from 1 under 0110 to 1000 resets), test_rises_start_after_falls_have_ended; reports/hysteresis.md (`make hysteresis` in .ci/run on a clean clone of e7fa76f): 0 steps differ at tt and ss | answered |
@@ -67,7 +67,7 @@ signoff/pending that holds it.
 | W36 | `make route-probe CELLS=NEW` reads the committed LEF (cells/CELL/CELL.lef), so a new cell is probed only after `make views`: run on the built LEF (`--lef CELL=build/lef/CELL.lef`) while TH22R_1 and ISO_NULL_1 were drawn; in `make` the probe reads the committed views, which signoff's rebuilt check holds equal to the built ones | stated here | stated |
 | W37 | TH22R_1's reset NMOS MN8 is a third device in Set's series stack (and in every Hold1.Y path): its rise at tt, 96.6 ps and 23.4 fF, is 235.3 ps against TH22_1's 200.2 ps (1.18 times), though MN8 is 0.74 um, the widest NMOS of a _1 cell | spec/cells.md, TH22R_1 (reports/characterise_TH22R_1.md); a reset at the foot (as sg13g2_dlhrq_1's MN8) is in series all the same; no sweep of MN8's width was run | stated |
 | W38 | a double-height cell whose outer VSS rails meet only in the level above: in the extracted netlist rail F's sources reached the VSS port through 5.6 kOhm of substrate, and its tt delays read 0.904 and 0.977 ns against rail T's 0.364 and 0.576 ns (characteriser on the netlist of the second floorplan, runs outside the repository); signoff's LVS passed, as the rails are joined pieces | a Metal2 strap joins the rails inside the cell (cells/LSUP_DR_1/layout.py); every source within 65 Ohm of the port; test_pins_on_tracks_vddh_on_metal2_and_vss_rails_joined | answered |
-| W39 | LSUP_DR_1 exceeds the sg13_hv rating at VDDH 3.3 V and above: xb_r undershoots VSS by 0.47 to 0.55 V (the complement's fast fall through MNDB_R's gate), x_r by 0.39 V (the input edge through MND_R); worst 1.151 at 3.6 V, 1.048 to 1.068 at 3.3 V; the kit's sg13g2_LevelUp, the same circuit, 1.157 | spec rows device_voltage (3.0 V, met) and device_voltage_vddh (3.3, 3.6 V); a schematic probe: MNI 0.15 / 0.3 um keeps xb_r within 0.04 V of VSS with no delay cost; x_r needs the cascode of architecture section 3 | pending: clockless_bridge:spec:device_voltage_vddh |
+| W39 | LSUP_DR_1 exceeds the sg13_hv rating at VDDH 3.3 V and above: xb_r undershoots VSS by 0.47 to 0.55 V (the complement's fast fall through MNDB_R's gate), x_r by 0.39 V (the input edge through MND_R, schematic probe); worst 1.151 at 3.6 V, 1.048 to 1.068 at 3.3 V (.ci/run on a clean clone of 48c2190); the kit's sg13g2_LevelUp, the same circuit, 1.157 (a run of the check on its CDL, outside the repository) | spec rows device_voltage (3.0 V, met) and device_voltage_vddh (3.3, 3.6 V); a schematic probe: MNI 0.15 / 0.3 um keeps xb_r within 0.04 V of VSS with no delay cost; x_r needs the cascode of architecture section 3 | pending: clockless_bridge:spec:device_voltage_vddh |
 | W40 | the first floorplan of LSUP_DR_1 put every thick-oxide NMOS in one row of short fingers under the 3.3 V NWell (at most 0.75 um, double.hvn_w_max): 30 sites | the second floorplan adds tall fingers right of the well's NW.d1 halo: 25 sites; spec/cells.md gives why 19 sites cannot hold this well | pending: release1:area:LSUP_DR_1 |
 | W41 | the shifter's tt delay goal (0.25 ns) is beyond the circuit at its cold-corner sizes: 0.364 / 0.577 ns at the Liberty's entry (1, 1) | reports/sizing_LSUP_DR_1.md (19 points, none under 0.436 ns on the slower edge) | pending: release1:goal:lsup_tt_delay |
 | W42 | the route probe places CoreSite rows only, so a double-height cell's pins are not probed before the block | Makefile DOUBLE_CELLS, tests/test_makefile.py (test_route_probe_leaves_out_a_double_height_cell_only) | pending: release1:route_probe:LSUP_DR_1 |

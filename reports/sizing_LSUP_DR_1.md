@@ -1,6 +1,6 @@
 # LSUP_DR_1 sizing sweep
 
-Run: `cd /work/main && build/venv/bin/python benches/sizing/lsup_sweep.py --run final` (5 min 39 s wall, 2 ngspice at a time, one thread each), tree at commit 1803ce7 (`git rev-parse --short HEAD`; the working tree was not clean: LSUP_DR_1's files untracked, other edits of this issue uncommitted). Simulator ngspice-45, the kit's PSP models through its .spiceinit (OSDI), PDK=ihp-sg13g2. 95 runs (19 points x 5 corners); each transient 4120 time points (10 ps step and bound over 41 ns). The tables below are that run's printed figures (its build/sizing_lsup/final/figures.json, not committed).
+Run: `build/venv/bin/python benches/sizing/lsup_sweep.py --run final` (5 min 39 s wall, 2 ngspice at a time, one thread each), tree at commit 1803ce7 (`git rev-parse --short HEAD`; the working tree was not clean: LSUP_DR_1's files untracked, other edits of this issue uncommitted). Simulator ngspice-45, the kit's PSP models through its .spiceinit (OSDI), PDK=ihp-sg13g2. 95 runs (19 points x 5 corners); each transient 4120 time points (10 ps step and bound over 41 ns). The tables below are that run's printed figures (its build/sizing_lsup/final/figures.json, not committed). The chosen point through the characteriser's runner, which the sweep uses since (`PYTHONPATH=src build/venv/bin/python benches/sizing/lsup_sweep.py --run refactor_check --points 3.6:4:0.3:1.0:1.2:0.4`, on the tree of 48c2190 with that change): the same figures at every corner, to the 0.1 ps and 0.1 pA printed.
 
 ## Bench
 

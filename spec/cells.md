@@ -650,20 +650,24 @@ Delays by point (lsup_delay, rail T; rail F within 1.3 %), rise / fall in ns:
 - Goal: static current at 27 C at most 1 nA a rail: met, 0.099 nA for both rails from VDD in state 11
   (row lsup_static_current_27c). At 125 C the thin PMOS of the off 1.2 V inverter leaks 2.76 nA a rail
   (tt): the second simulation in the bench's header.
-- Device voltages (design review DR3): at VDDH 3.0 V the worst is 0.985 of the rating. At 3.3 and 3.6 V it
-  is 1.048 to 1.151: when A_R rises, the complement ab_r falls in tens of ps and couples through MNDB_R's
-  gate into xb_r, which undershoots VSS by 0.47 to 0.55 V until the drain junction clamps, so MPL_R sees
-  up to VDDH + 0.55 V across gate and source for about 0.27 ns; when A_R falls, the input couples through
-  MND_R into x_r (-0.39 V at 18.6 ps, -0.28 V at 96.6 ps on the schematic, tt 3.3 V). At 3.6 V every off
-  sg13_hv device already sits at its rating, so any overshoot fails. The kit's sg13g2_LevelUp through the
-  same check gives 1.157. A schematic probe (tt 27 C 3.3 V, one rail, decks outside the repository) found
-  that a weak complement NMOS (MNI 0.15 / 0.3 um) keeps xb_r within 0.04 V of VSS with no cost in delay,
-  leaving x_r's undershoot from the input edge, which only the cascode of architecture section 3 removes
-  (signoff/pending clockless_bridge:spec:device_voltage_vddh; review row W39).
-- With VDD off and VDDH 3.6 V (supply_off): no run reads 11, but at 125 C both outputs of the power-up
-  instance sit mid-rail (about 1.57 V on the extracted netlist), a level that a 3.3 V input reads as
-  neither 0 nor 1; a latch that loses VDD while DATA1 is held keeps 10; after VDD ramps up with NULL at the
-  inputs the outputs are 00. The datasheet states the outputs are undefined while VDD is off; LSUPI_DR_1
+- Device voltages (design review DR3; the device_voltage bench's lines in `make signoff` of .ci/run on a
+  clean clone of 48c2190): at VDDH 3.0 V the worst is 0.985 of the rating. At 3.3 and 3.6 V it is 1.048 to
+  1.151: when A_T rises (5.1 ns), the complement ab_t falls in tens of ps and couples through MNDB_T's gate
+  into xb_t, which undershoots VSS by 0.47 to 0.55 V until the drain junction clamps, so MPLB_T sees up to
+  4.14 V across drain and source (MPL_T as much across gate and source) for up to 0.37 ns above the rating;
+  xb_f rises 0.10 to 0.12 V above VDDH as A_F falls. When A_R falls, the input also couples through MND_R
+  into x_r: -0.39 V at 18.6 ps and -0.28 V at 96.6 ps input slew in a schematic probe (tt 27 C 3.3 V, one
+  rail, decks outside the repository). At 3.6 V every off sg13_hv device already sits at its rating, so
+  any overshoot fails. The kit's sg13g2_LevelUp (its CDL in sg13g2_io) through the same check gave 1.157
+  (a run of src/clockless_bridge/device_voltage.py on it, folder outside the repository). In the same
+  schematic probe a weak complement NMOS (MNI 0.15 / 0.3 um) kept xb_r within 0.04 V of VSS with no cost in
+  delay, leaving x_r's undershoot from the input edge, which only the cascode of architecture section 3
+  removes (signoff/pending clockless_bridge:spec:device_voltage_vddh; review row W39).
+- With VDD off and VDDH 3.6 V (supply_off, `make signoff` of .ci/run on a clean clone of 48c2190): no run
+  reads 11, but at 125 C both outputs of the power-up instance sit mid-rail (1.567 to 1.575 V at tt and
+  ss), a level that a 3.3 V input reads as neither 0 nor 1; at -40 C they stay at 0 V; a latch that loses
+  VDD while DATA1 is held keeps 10 (Y_T 3.6 V); 3 us after VDD ramps up with NULL at the inputs the outputs
+  are 00 (under 0.25 uV). The datasheet states the outputs are undefined while VDD is off; LSUPI_DR_1
   (release 2) clamps from the VDDH side.
 - Duty-cycle distortion is compared once with lsup_delay (its fall delay less its rise delay, ss 125 C
   3.0 V, rail T: 993.088 - 709.133 = 283.955 ps; the dcd bench 283.954 ps), and the static current with
