@@ -20,7 +20,7 @@ from clockless_bridge.characterise.liberty import LibertyError, read_library, wr
 from clockless_bridge.characterise.logic import (CellSpec, candidates, sequence_to, spec, stable_states,
                                                  threshold_gate, timing_sense)
 from clockless_bridge.characterise.model import (CORNERS, Arc, Cell, InputPin, Leakage, Library, ModelError,
-                                                 Output, Table)
+                                                 Output, Table, uniform_sides)
 from clockless_bridge.characterise.verilog import write_verilog
 
 TH22R = spec("TH22R_1")
@@ -140,7 +140,7 @@ def table(base):
 
 def arc(pin, k, sense):
     return Arc(pin, sense, table(100 * k), table(100 * k + 10), table(100 * k + 20), table(100 * k + 30),
-               table(100 * k + 40), table(100 * k + 50), side_rise=f"{pin} side", side_fall="")
+               table(100 * k + 40), table(100 * k + 50), side_rise=uniform_sides(f"{pin} side", 7, 7))
 
 
 def iso_cell():

@@ -1,8 +1,4 @@
-"""Tests of the characteriser's logic, decks, runner and figures.
-
-The ngspice tests simulate TH22_1's schematic (cells/TH22_1/TH22_1.cdl, converted to X devices), since the
-extracted netlist exists only after `make extract`; each holds a few copies and takes a few seconds.
-"""
+"""Characteriser tests"""
 
 from __future__ import annotations
 
@@ -16,8 +12,8 @@ import pytest
 
 from clockless_bridge.characterise import decks as dk
 from clockless_bridge.characterise import flow
-from clockless_bridge.characterise.logic import (Candidate, CellSpec, candidates, evaluate, sequence_to, slowest,
-                                                 spec, stable_states, threshold_gate, timing_sense)
+from clockless_bridge.characterise.logic import (Candidate, CellSpec, candidates, evaluate, sequence_to, spec,
+                                                 stable_states, threshold_gate, timing_sense)
 from clockless_bridge.characterise.model import CORNERS, ModelError
 from clockless_bridge.characterise.run import Run, RunError, parse, pdk_root, run_all
 from clockless_bridge.tools import ToolError
@@ -78,7 +74,7 @@ def test_th34w2_1_statetable_rows():
     assert all(th.next(v, 0) == 1 for v in ((1, 1, 0, 0), (1, 0, 1, 0), (1, 0, 0, 1)))
 
 
-def test_th34w2_1_a_rise_has_six_side_states_so_it_is_searched():
+def test_th34w2_1_a_rise_has_six_side_states():
     th = spec("TH34W2_1")
     a = candidates(th, "A")
     assert sorted(c.side(th) for c in a["rise"]) == [
@@ -139,43 +135,45 @@ def test_evaluate_and_garbled_function():
             evaluate(bad, {"A": 1, "B": 1, "C": 0})
 
 
-# slowest: unequal values in both orders, ties, empty and non-positive input.
+# slowest_per_entry: unequal values in both orders, ties, a missing entry.
 
-def test_slowest_both_orders():
-    assert slowest({"x": (1.0, 5.0), "y": (2.0, 6.0)}) == "y"
-    assert slowest({"y": (2.0, 6.0), "x": (1.0, 5.0)}) == "y"
-
-
-def test_slowest_split_corners_takes_the_greater_normalised_sum():
-    # x slowest at the small corner by 10 %, y at the large corner by 50 %: y.
-    assert slowest({"x": (1.1, 4.0), "y": (1.0, 6.0)}) == "y"
-    assert slowest({"y": (1.0, 6.0), "x": (1.1, 4.0)}) == "y"
+def figs(delays: dict[tuple[int, int], float], tag: float) -> dict[str, dict[tuple[int, int], float]]:
+    """Figures of one side state: its delays, and a slew and energy that tell it apart (tag)."""
+    return {"delay": dict(delays), "slew": {e: tag for e in delays}, "energy": {e: 10 * tag for e in delays}}
 
 
-def test_slowest_equal_takes_the_first():
-    assert slowest({"x": (1.0, 5.0), "y": (1.0, 5.0)}) == "x"
-    assert slowest({"y": (1.0, 5.0), "x": (1.0, 5.0)}) == "y"
+def test_slowest_per_entry_takes_each_entrys_slowest_with_its_own_slew_and_energy():
+    print("x slowest at (0, 0), y at (6, 0): each entry follows its own")
+    x = figs({(0, 0): 0.2, (6, 0): 0.6}, 1.0)
+    y = figs({(0, 0): 0.1, (6, 0): 0.7}, 2.0)
+    for runs in ([("x", x), ("y", y)], [("y", y), ("x", x)]):
+        f, sides = flow.slowest_per_entry(runs)
+        assert f["delay"] == {(0, 0): 0.2, (6, 0): 0.7}
+        assert f["slew"] == {(0, 0): 1.0, (6, 0): 2.0}
+        assert f["energy"] == {(0, 0): 10.0, (6, 0): 20.0}
+        assert sides == {(0, 0): "x", (6, 0): "y"}
 
 
-def test_slowest_refuses_empty_and_nonpositive():
+def test_slowest_per_entry_equal_delays_take_the_first():
+    x, y = figs({(0, 0): 0.2}, 1.0), figs({(0, 0): 0.2}, 2.0)
+    assert flow.slowest_per_entry([("x", x), ("y", y)])[1] == {(0, 0): "x"}
+    assert flow.slowest_per_entry([("y", y), ("x", x)])[1] == {(0, 0): "y"}
+
+
+def test_slowest_per_entry_refuses_no_run_or_a_missing_entry():
     with pytest.raises(ModelError):
-        slowest({})
-    with pytest.raises(ModelError):
-        slowest({"x": (0.0, 5.0)})
-    with pytest.raises(ModelError):
-        slowest({"x": (1.0, math.nan)})
+        flow.slowest_per_entry([])
+    x, y = figs({(0, 0): 0.2, (0, 1): 0.3}, 1.0), figs({(0, 0): 0.1}, 2.0)
+    with pytest.raises(ModelError, match="side state y: no figures at entry"):
+        flow.slowest_per_entry([("x", x), ("y", y)])
 
 
-def test_search_delays_pairs_each_side_state_with_its_two_corners():
-    corner = CORNERS["tt"]
-    cands = candidates(TH23, "A")["rise"]
-    d = dk.plan(TH23, corner, "search", "t", dk.search_copies(cands))
-    vals = {f"d_{cp.key}": (1e-10 if (cp.i, cp.j) == (0, 0) else 1e-9) * (2 if cp.key.startswith("c1") else 1)
-            for cp in d.copies}
-    got = flow.search_delays(d, vals)
-    assert got[cands[0].side(TH23)][1] == (1e-10, 1e-9)
-    assert got[cands[1].side(TH23)][1] == (2e-10, 2e-9)
-    assert slowest({k: v for k, (_, v) in got.items()}) == cands[1].side(TH23)
+def test_side_table_refuses_a_missing_entry():
+    full = {(i, j): "x" for i in range(7) for j in range(7)}
+    assert flow.side_table(full)[6][6] == "x"
+    del full[(3, 4)]
+    with pytest.raises(ModelError, match="no side state"):
+        flow.side_table(full)
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -262,6 +260,8 @@ def test_missing_ngspice_fails_clearly(tmp_path):
 # ---------------------------------------------------------------------------------------------------------
 # Against ngspice: a second simulation and hand calculations, on the schematic netlist.
 
+# The ngspice tests simulate TH22_1's schematic, since the extracted netlist exists only after `make extract`;
+# each holds a few copies and takes a few seconds.
 def schematic(tmp_path: Path) -> Path:
     """cells/TH22_1/TH22_1.cdl as ngspice reads it: M devices as X instances of the kit's subcircuits, the
     '$' comments and *.PININFO dropped."""
@@ -312,37 +312,23 @@ def crossing(t: list[float], v: list[float], level: float, rising: bool, after: 
     raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
 
 
-def test_delay_and_slew_against_a_second_simulation(tmp_path):
-    """The characteriser's delay and slew at entry (1, 1), tt, both edges of A, against a deck of the test's
-    own, not written by decks.py (1 ps fixed step, waveforms read back and crossed in Python). Rise and fall
-    differ by more than the tolerance here, so a swapped edge fails, and so does a factor of 2."""
-    need_ngspice()
-    net = schematic(tmp_path)
-    corner = CORNERS["tt"]
-    cands = candidates(TH22, "A")
-    got = {}
-    for edge in ("rise", "fall"):      # one deck per arc, as the grid decks are
-        d = dk.plan(TH22, corner, "grid", edge, [dk.Copy("1_1", cands[edge][0], 1, 1)])
-        fig = flow.arc_figures(d, run_deck(d, net, tmp_path / edge), edge)
-        got[edge] = (fig["delay"][(1, 1)], fig["slew"][(1, 1)])
-
-    # Second simulation: B rises at 1 ns, A rises at 5 ns (Y rises); B falls at 10 ns, A falls at 15 ns
-    # (Y falls); ramps of 0.0966 / 0.6 ns; 23.4 fF on Y.
-    vdd, ramp = corner.vdd, 0.0966 / 0.6
-    folder = tmp_path / "second"
+def fine_step_figures(net: Path, folder: Path, corner, slew_ns: float, load_ff: float, step_ps: float) -> dict:
+    """Delay and slew (ns) of TH22_1's A rising and falling at one entry, from a deck of the test's own at a
+    fixed step: B rises at 1 ns, A rises at 5 ns (Y rises); B falls at 10 ns, A falls at 15 ns (Y falls)."""
+    vdd, ramp = corner.vdd, slew_ns / 0.6
     models = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
-    own_deck(folder, f"""* second simulation of TH22_1 at tt
-.lib {models}/cornerMOSlv.lib mos_tt
+    own_deck(folder, f"""* second simulation of TH22_1 at {corner.name}
+.lib {models}/cornerMOSlv.lib mos_{corner.process}
 .include {net}
-.temp 27
+.temp {corner.temp_c:g}
 vdd vdd 0 {vdd}
 va a 0 pwl(0 0 5n 0 {5 + ramp}n {vdd} 15n {vdd} {15 + ramp}n 0)
 vb b 0 pwl(0 0 1n 0 1.031n {vdd} 10n {vdd} 10.031n 0)
 x1 a b y vdd 0 TH22_1
-c1 y 0 23.4f
+c1 y 0 {load_ff:g}f
 .control
 set num_threads=1
-tran 1p 20n 0 1p
+tran {step_ps:g}p 20n 0 {step_ps:g}p
 set wr_singlescale
 wrdata waves.txt v(a) v(y)
 quit
@@ -361,8 +347,26 @@ quit
         ta = crossing(t, va, vdd / 2, up, t0 - 0.01)
         ty = crossing(t, vy, vdd / 2, up, t0 - 0.01)
         lo, hi = (0.2 * vdd, 0.8 * vdd) if up else (0.8 * vdd, 0.2 * vdd)
-        s = crossing(t, vy, hi, up, t0 - 0.01) - crossing(t, vy, lo, up, t0 - 0.01)
-        ref[edge] = (ty - ta, s)
+        ref[edge] = (ty - ta, crossing(t, vy, hi, up, t0 - 0.01) - crossing(t, vy, lo, up, t0 - 0.01))
+    return ref
+
+
+def test_delay_and_slew_against_a_second_simulation(tmp_path):
+    """The characteriser's delay and slew at entry (1, 1), tt, both edges of A, against a deck of the test's
+    own, not written by decks.py (1 ps fixed step, waveforms read back and crossed in Python). Rise and fall
+    differ by more than the tolerance here, so a swapped edge fails, and so does a factor of 2."""
+    need_ngspice()
+    net = schematic(tmp_path)
+    corner = CORNERS["tt"]
+    cands = candidates(TH22, "A")
+    got = {}
+    for edge in ("rise", "fall"):      # one deck per arc, as the grid decks are
+        d = dk.plan(TH22, corner, "grid", edge, [dk.Copy("1_1", cands[edge][0], 1, 1)])
+        fig = flow.arc_figures(d, run_deck(d, net, tmp_path / edge), edge)
+        got[edge] = (fig["delay"][(1, 1)], fig["slew"][(1, 1)])
+
+    # Second simulation at a fixed 1 ps step; ramps of 0.0966 / 0.6 ns, 23.4 fF on Y
+    ref = fine_step_figures(net, tmp_path / "second", corner, 0.0966, 23.4, 1.0)
     for edge in ("rise", "fall"):
         for n, what in ((0, "delay"), (1, "slew")):
             a, b = got[edge][n], ref[edge][n]
@@ -370,6 +374,39 @@ quit
     # rise and fall are told apart at this tolerance
     for n in (0, 1):
         assert abs(ref["rise"][n] - ref["fall"][n]) > 2 * max(0.001, 0.01 * ref["rise"][n])
+
+
+def test_fastest_entry_against_a_quarter_picosecond_step(tmp_path, monkeypatch):
+    """The characteriser's delay and slew at its fastest entry, 18.6 ps into 1 fF at tt, both edges of A,
+    within 0.3 ps of a deck of the test's own at a fixed 0.25 ps step. Run at the largest step alone (ngspice's
+    default truncation-error control), the same deck reads the falling slew more than 0.3 ps long, so the
+    test tells the two apart. Rise and fall slews differ by more than twice the bound, so a swapped edge fails
+    too."""
+    need_ngspice()
+    net = schematic(tmp_path)
+    corner = CORNERS["tt"]
+    cands = candidates(TH22, "A")
+    ref = fine_step_figures(net, tmp_path / "second", corner, dk.SLEWS_NS[0], dk.LOADS_PF[0] * 1e3, 0.25)
+    print(f"0.25 ps step: rise {ref['rise']}, fall {ref['fall']} ns")
+
+    def figures(tag: str) -> dict:
+        got = {}
+        for edge in ("rise", "fall"):
+            d = dk.plan(TH22, corner, "grid", edge, [dk.Copy("0_0", cands[edge][0], 0, 0)])
+            fig = flow.arc_figures(d, run_deck(d, net, tmp_path / f"{tag}_{edge}"), edge)
+            got[edge] = (fig["delay"][(0, 0)], fig["slew"][(0, 0)])
+        return got
+
+    got = figures("tightened")
+    for edge in ("rise", "fall"):
+        for n, what in ((0, "delay"), (1, "slew")):
+            a, b = got[edge][n], ref[edge][n]
+            assert abs(a - b) <= 0.0003, f"{edge} {what}: characteriser {a * 1e3:.3f} ps, second {b * 1e3:.3f} ps"
+    assert abs(ref["rise"][1] - ref["fall"][1]) > 2 * 0.0003
+    monkeypatch.setattr(dk, "TRAN_OPTIONS", "")
+    loose = figures("loose")
+    print(f"largest step alone: fall slew {loose['fall'][1] * 1e3:.3f} ps against {ref['fall'][1] * 1e3:.3f} ps")
+    assert abs(loose["fall"][1] - ref["fall"][1]) > 0.0003
 
 
 def test_energy_and_leakage_against_hand_calculation(tmp_path):
@@ -502,17 +539,18 @@ def test_pool_follows_the_cpus_this_process_may_use():
     assert nproc() == len(os.sched_getaffinity(0))
 
 
-def test_search_phase_on_the_kits_xor(tmp_path, monkeypatch):
-    """The search phase, run whole: sg13g2_xor2_1 (the kit's schematic netlist, copied into tmp_path at run
-    time) has two side states for each output edge of each input, so each arc gets a search deck at the
-    two grid corners before its grid deck. A 5 x 5 grid keeps it short."""
+def test_every_side_state_over_the_grid_on_the_kits_xor(tmp_path, monkeypatch):
+    """The flow run whole on sg13g2_xor2_1 (the kit's schematic netlist, copied into tmp_path at run time),
+    which has two side states for each output edge of each input: each gets a grid deck of its own, and each
+    entry holds the delay of the side state slowest there with that side state's slew. A 5 x 5 grid keeps
+    it short."""
     need_ngspice()
+    import json
     from clockless_bridge.characterise.liberty import read_library, write_library
     from clockless_bridge.characterise.model import Library
     from clockless_bridge.characterise.run import nproc
     monkeypatch.setattr(dk, "SLEWS_NS", dk.SLEWS_NS[:5])
     monkeypatch.setattr(dk, "LOADS_PF", dk.LOADS_PF[:5])
-    monkeypatch.setattr(dk, "GRID_CORNERS", ((0, 0), (4, 4)))
     kit = Path(pdk_root()) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
     text = (kit / "spice" / "sg13g2_stdcell.spice").read_text()
     start = text.index(".subckt sg13g2_xor2_1 ")
@@ -522,15 +560,22 @@ def test_search_phase_on_the_kits_xor(tmp_path, monkeypatch):
     assert [len(v) for v in candidates(xor, "A").values()] == [2, 2]
     out = flow.characterise([xor], [CORNERS["tt"]], tmp_path / "char", tmp_path / "extracted",
                             {"sg13g2_xor2_1": kit / "lef" / "sg13g2_stdcell.lef"}, nproc())
-    assert out.decks["tt"] == 4 + 4 + 1                 # search, grid, pins
+    assert out.decks["tt"] == 2 * 2 * 2 + 1             # two side states of each edge of each input, pins
     runs = (tmp_path / "char" / "runs.txt").read_text().splitlines()
-    assert len(runs) == 9 and all("_search_" in r for r in runs[:4])
+    assert len(runs) == 9 and sum("_grid_A_rise_s" in r for r in runs) == 2
     cell = out.cells[("sg13g2_xor2_1", "tt")]
-    sides = {c.side(xor) for e in ("rise", "fall") for c in candidates(xor, "A")[e]}
-    for arc in cell.arcs:
-        assert arc.sense == "non_unate"
-        if arc.related_pin == "A":
-            assert arc.side_rise in sides and arc.side_fall in sides
+    arc = next(a for a in cell.arcs if a.related_pin == "A")
+    assert arc.sense == "non_unate"
+    cands = candidates(xor, "A")["rise"]
+    saved = [tmp_path / "char" / f"sg13g2_xor2_1_tt_grid_A_rise_s{n}" / "figures.json" for n in (1, 2)]
+    vals = [json.loads(f.read_text())["values"] for f in saved]
+    for i in range(5):
+        for j in range(5):
+            d = [v[f"d_{i}_{j}"] * 1e9 for v in vals]
+            k = 0 if d[0] >= d[1] else 1
+            assert arc.cell_rise.at(i, j) == pytest.approx(d[k], rel=1e-9)
+            assert arc.rise_transition.at(i, j) == pytest.approx(vals[k][f"s_{i}_{j}"] * 1e9, rel=1e-9)
+            assert arc.side_rise[i][j] == cands[k].side(xor)
     text = write_library(Library(CORNERS["tt"], (cell,)))       # non_unate arcs write and read back
     assert write_library(read_library(text, "xor")) == text
 

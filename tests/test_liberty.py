@@ -11,7 +11,7 @@ import pytest
 
 from clockless_bridge.characterise.liberty import LibertyError, read_library, write_library
 from clockless_bridge.characterise.model import (
-    CORNERS, Arc, Cell, InputPin, Leakage, Library, StateTable, Table,
+    CORNERS, Arc, Cell, InputPin, Leakage, Library, ModelError, StateTable, Table, uniform_sides,
 )
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)    # ns, the kit's index_1
@@ -25,10 +25,20 @@ def table(base, scale=1.0):
     return Table(SLEWS, LOADS, tuple(tuple((base + 1 + i + 10 * j) * scale for j in range(7)) for i in range(7)))
 
 
+def sides(side):
+    return uniform_sides(side, 7, 7) if side else ()
+
+
+# Two side states over one table: "A=1 Y=0" on rows 0 to 2 and at (6, 6), "A=0 Y=0" elsewhere.
+MIXED = tuple(tuple("A=1 Y=0" if i < 3 or (i, j) == (6, 6) else "A=0 Y=0" for j in range(7)) for i in range(7))
+
+
 def arc(pin, k, sense="positive_unate", side_rise="", side_fall=""):
-    """Tables offset by 100 each (k = first offset), powers x 1e-4 pJ."""
+    """Tables offset by 100 each (k = first offset), powers x 1e-4 pJ; a side state as a string holds every
+    entry."""
     t = {n: table(100 * (k + m), 1e-4 if "power" in n else 1.0) for m, n in enumerate(NAMES)}
-    return Arc(pin, sense, **t, side_rise=side_rise, side_fall=side_fall)
+    rise = side_rise if isinstance(side_rise, tuple) else sides(side_rise)
+    return Arc(pin, sense, **t, side_rise=rise, side_fall=sides(side_fall))
 
 
 def pins():
@@ -40,7 +50,7 @@ TH22 = StateTable(("A", "B"), "IQ", (("LL", "L"), ("LH", "N"), ("HL", "N"), ("HH
 
 def th22():
     return Cell("TH22_1", 10.8864, pins(), "Y",
-                (arc("A", 0, side_rise="B=1 Y=0", side_fall="B=0 Y=1"), arc("B", 6, side_rise="A=1 Y=0")),
+                (arc("A", 0, side_rise="B=1 Y=0", side_fall="B=0 Y=1"), arc("B", 6, side_rise=MIXED)),
                 (Leakage("!A&!B&!Y", 101.5), Leakage("A&!B&Y", 98.25), Leakage("A&B&Y", 120.125)),
                 statetable=TH22)
 
@@ -89,8 +99,8 @@ def test_round_trip():
     assert a.rise_transition.at(0, 0) == 101.0 and a.cell_fall.at(0, 0) == 201.0    # rise, fall in place
     assert a.fall_transition.at(6, 6) == 367.0
     assert math.isclose(a.rise_power.at(0, 0), 0.0401) and math.isclose(a.fall_power.at(0, 0), 0.0501)
-    assert (a.side_rise, a.side_fall) == ("B=1 Y=0", "B=0 Y=1")
-    assert (back.cells[0].arcs[1].side_rise, back.cells[0].arcs[1].side_fall) == ("A=1 Y=0", "")
+    assert (a.side_rise, a.side_fall) == (sides("B=1 Y=0"), sides("B=0 Y=1"))
+    assert (back.cells[0].arcs[1].side_rise, back.cells[0].arcs[1].side_fall) == (MIXED, ())
     assert back.cells[0].statetable == TH22 and back.cells[1].function == "(A&B)"
     assert write_library(back) == text
 
@@ -182,3 +192,34 @@ def test_table_read_back_at_i_j_not_j_i():
     assert arcs["A"].cell_rise.at(1, 4) == 1 + 1 + 40
     assert arcs["A"].cell_rise.at(4, 1) == 1 + 4 + 10
     assert arcs["B"].cell_fall.at(0, 6) == 800 + 1 + 60
+
+
+def test_side_states_of_each_entry_written_once_each_and_numbered():
+    text = write_library(library())
+    print("one side state at every entry is written alone; two are numbered by entry, a row at a time")
+    assert '/* side state: side_rise "B=1 Y=0", side_fall "B=0 Y=1" */' in text
+    assert ('/* side state: side_rise "A=1 Y=0" "A=0 Y=0" by entry 1111111 1111111 1111111 2222222 2222222 '
+            '2222222 2222221 */') in text
+
+
+def test_garbled_side_state_comments_name_the_line():
+    text = write_library(library())
+    at = line_of(text, "by entry")
+    good = "by entry 1111111 1111111 1111111 2222222 2222222 2222222 2222221"
+    assert "6 rows" in fails(text.replace(good, good[:-8]), at)
+    assert "do not use each" in fails(text.replace(good, good.replace("2", "1")), at)
+    assert "do not use each" in fails(text.replace(good, good[:-1] + "3"), at)
+    assert "not side_rise" in fails(text.replace(good, good.replace("by entry", "at")), at)
+    one = line_of(text, 'side_rise "B=1 Y=0"')
+    assert "second side state comment" in fails(text.replace(
+        '/* side state: side_rise "B=1 Y=0", side_fall "B=0 Y=1" */',
+        '/* side state: side_rise "B=1 Y=0" */ /* side state: side_fall "B=0 Y=1" */'), one)
+
+
+def test_side_states_must_match_the_tables_shape():
+    with pytest.raises(ModelError, match="side_rise is 6 rows"):
+        arc("A", 0, side_rise=MIXED[:6])
+    many = tuple(tuple(f"S{(i * 7 + j) % 10}" for j in range(7)) for i in range(7))
+    cell = dataclasses.replace(th22(), arcs=(arc("A", 0, side_rise=many), th22().arcs[1]))
+    with pytest.raises(LibertyError, match="more than 9 side states"):
+        write_library(library(cell))

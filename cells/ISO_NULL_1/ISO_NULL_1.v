@@ -20,12 +20,12 @@ module ISO_NULL_1 (Y_T, Y_F, A_T, A_F, ISO);
 	specify
 		(posedge A_T => (Y_T +: A_T)) = (0.161, 0.143);
 		(negedge A_T => (Y_T +: A_T)) = (0.161, 0.143);
-		(posedge ISO => (Y_T -: ISO)) = (0.201, 0.168);
-		(negedge ISO => (Y_T -: ISO)) = (0.201, 0.168);
+		(posedge ISO => (Y_T -: ISO)) = (0.200, 0.168);
+		(negedge ISO => (Y_T -: ISO)) = (0.200, 0.168);
 		(posedge A_F => (Y_F +: A_F)) = (0.161, 0.143);
 		(negedge A_F => (Y_F +: A_F)) = (0.161, 0.143);
-		(posedge ISO => (Y_F -: ISO)) = (0.203, 0.170);
-		(negedge ISO => (Y_F -: ISO)) = (0.203, 0.170);
+		(posedge ISO => (Y_F -: ISO)) = (0.203, 0.169);
+		(negedge ISO => (Y_F -: ISO)) = (0.203, 0.169);
 	endspecify
 
 endmodule

@@ -111,8 +111,8 @@ module TH23_1 (Y, A, B, C);
 
 	// Timing: (rise, fall) of the output, ns
 	specify
-		(posedge A => (Y +: A)) = (0.208, 0.251);
-		(negedge A => (Y +: A)) = (0.208, 0.251);
+		(posedge A => (Y +: A)) = (0.213, 0.251);
+		(negedge A => (Y +: A)) = (0.213, 0.251);
 		(posedge B => (Y +: B)) = (0.221, 0.234);
 		(negedge B => (Y +: B)) = (0.221, 0.234);
 		(posedge C => (Y +: C)) = (0.211, 0.249);

@@ -205,8 +205,8 @@ module TH34W2_1 (Y, A, B, C, D);
 		(negedge B => (Y +: B)) = (0.246, 0.316);
 		(posedge C => (Y +: C)) = (0.241, 0.337);
 		(negedge C => (Y +: C)) = (0.241, 0.337);
-		(posedge D => (Y +: D)) = (0.231, 0.365);
-		(negedge D => (Y +: D)) = (0.231, 0.365);
+		(posedge D => (Y +: D)) = (0.237, 0.365);
+		(negedge D => (Y +: D)) = (0.237, 0.365);
 	endspecify
 
 endmodule

@@ -1,32 +1,4 @@
-"""ngspice decks of the characteriser. A deck holds many copies of one extracted cell, each with its own
-supply source, input sources and load, all simulated in one transient, so the kit's models load once a
-deck and every copy is measured at the same corner.
-
-Kinds of deck, one each per corner:
-- grid: one arc (an input pin and an output's edge) at its chosen side state, at every point of the grid;
-  in a cell of more than one output, the measured output is y_K and the others are open (no load);
-- search: one arc's candidate side states at the two grid corners, where there are two or more;
-- pins: input capacitance (every input, both edges, from every stable state) and leakage (every stable
-  state, the power that every source gives the cell (supply and inputs: an input's gate current is the
-  cell's leakage too), at the DC operating point: inputs held at the state's vector from time 0, the output held at its
-  rail by .ic during the transient's operating point (in a hold state also the inner nodes that hold a
-  latch's state, CellSpec.state_nodes; a vector that forces the output sets them itself: sg13g2_dlhrq_1 in
-  reset keeps qint at D while Q is 0) and read LEAK_AT_NS after it. A state reached by
-  input edges instead did not settle within 30 ns (hold states read up to 8 times the operating point), and
-  a plain op with .nodeset lost the state where ngspice fell back to gmin stepping (ss, 125 C).
-
-Supplies: every copy has its own source of each of the cell's power pins (CellSpec.supplies): vdd_K for
-VDD, vddh_K for VDDH (a shifter's output side), at the corner's level of that name. Inputs swing to VDD;
-outputs swing to their own supply (CellSpec.output_supply), against whose level the output's delay, slew,
-rails and initial condition are measured. The measurements of VDDH's source carry the prefix 'h' (hq_K,
-hla_K, hlb_K, hqh_K, hlk_K); energy and leakage sum both sources.
-
-Time line of every copy: at 0 s the inputs hold a vector that forces the output (so the DC operating point
-is unique); each later vector of the copy's sequence (logic.sequence_to) comes PREP_NS apart from
-T_FIRST_NS, one input changing with a PREP_RAMP_NS straight ramp; the measured edge starts at T0, the same
-for every copy of the deck, a straight ramp whose 20 to 80 % time is the grid's slew (full ramp = slew /
-0.6, the driver waveform signoff's arcs check uses by default).
-"""
+"""ngspice decks of the characteriser"""
 
 from __future__ import annotations
 
@@ -44,6 +16,11 @@ LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 # Where the pin capacitance is measured and the Verilog delays are taken: index (1, 1), 96.6 ps, 23.4 fF.
 PIN_ENTRY = (1, 1)
 
+# Time line of every copy. At 0 s the inputs hold a vector that forces the output, so the DC operating point
+# is unique. Each later vector of the copy's sequence (logic.sequence_to) comes PREP_NS apart from
+# T_FIRST_NS, one input changing with a PREP_RAMP_NS straight ramp. The measured edge starts at T0, the same
+# for every copy of the deck: a straight ramp whose 20 to 80 % time is the grid's slew (full ramp = slew /
+# 0.6, the driver waveform of signoff's arcs check).
 T_FIRST_NS = 1.0        # first change of a copy's sequence
 PREP_NS = 4.0           # between changes of the sequence (checked: the output rests at its rail at T0)
 PREP_RAMP_NS = 0.031    # full ramp of a sequence's edges: the grid's least slew, 18.6 ps / 0.6
@@ -65,10 +42,18 @@ ENERGY_TRAN_MAX_NS = 0.02   # largest step of a lengthened deck (tests/test_char
                             # within 0.2 % of the same deck's at TRAN_MAX_NS)
 TRAN_STEP_NS = 0.01     # tran's print step
 TRAN_MAX_NS = 0.01      # tran's largest internal step
+# Tighten the truncation-error control so that the step shortens on the fastest output edges. ngspice's
+# default charge tolerance, 1e-14 C, is more than a 1 fF load's whole swing, so no edge shortened the step,
+# and a 15 to 20 ps slew was read from two 10 ps steps, up to 2.3 ps long (ISO_NULL_1 at tt).
+TRAN_OPTIONS = ".options chgtol=1e-17 trtol=1"
 MAX_POINTS = 3000       # time points a run, at most (design review DR7)
 RAIL_FRACTION = 0.05    # the output rests within 5 % of VDD of its rail at T0 and at the end
 LEAK_AT_NS = 1.0        # leakage copies: supply current and output read at this time
 END_NS = 0.1            # the end of the measurements, this long before the stop (ngspice finds nothing at it)
+# Every copy has its own source of each of the cell's power pins (CellSpec.supplies): vdd_K for VDD, vddh_K
+# for VDDH (a shifter's output side), at the corner's level of that name. Inputs swing to VDD; outputs swing
+# to their own supply (CellSpec.output_supply), against whose level delay, slew, rails and initial condition
+# are measured. Energy and leakage sum both sources.
 # Each power pin: the prefix of its source's measurements and the name of its source, node and corner level.
 SUPPLY = {"VDD": ("", "vdd"), "VDDH": ("h", "vddh")}
 
@@ -95,12 +80,17 @@ class Copy:
     j: int
 
 
+# A deck holds many copies of one extracted cell, each with its own supplies, input sources and load, all in
+# one transient, so the kit's models load once a deck. A grid deck holds one side state of one arc at every
+# grid point; in a cell of more than one output the measured output is y_K and the others are open. A pins
+# deck holds input capacitance (every input, both edges, from every stable state) and leakage (every stable
+# state).
 @dataclass(frozen=True)
 class Deck:
-    name: str               # folder name: CELL_CORNER_KIND[_PIN_EDGE]
+    name: str               # folder name: CELL_CORNER_KIND[_PIN_EDGE[_sN]]
     cell: CellSpec
     corner: Corner
-    kind: str               # grid, search, pins
+    kind: str               # grid, pins
     copies: tuple[Copy, ...]
     t0_ns: float
     tstop_ns: float
@@ -202,6 +192,12 @@ def meas_lines(d: Deck, cp: Copy) -> list[str]:
     k, t0, ts = cp.key, d.t0_ns, d.tstop_ns
     y = f"y_{k}"
     sources = [(SUPPLY[s][0], f"{SUPPLY[s][1]}_{k}") for s in d.cell.supplies]
+    # Leakage: the power that every source gives the cell (an input's gate current is leakage too) at the DC
+    # operating point. The inputs hold the state's vector from time 0 and .ic holds the output at its rail
+    # during the operating point (in a hold state also the inner nodes of a latch, CellSpec.state_nodes);
+    # it is read LEAK_AT_NS later. A state reached by input edges did not settle within 30 ns (hold states
+    # read up to 8 times the operating point), and a plain op with .nodeset lost the state where ngspice
+    # fell back to gmin stepping (ss, 125 C).
     if cp.cand.in_edge == "none":
         held = forced(d.cell, cp.cand.vec0) is None      # a forcing vector sets the inner nodes itself
         return [f".ic v({y})={cp.cand.y0 * vout:g}"] + [
@@ -282,6 +278,7 @@ def write(d: Deck, netlist: Path, ports: tuple[str, ...], pdk_root: str) -> str:
         lines += meas_lines(d, cp)
         lines.append("")
     lines += [
+        TRAN_OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran {min(TRAN_STEP_NS, d.tran_max_ns):g}n {d.tstop_ns:.6g}n 0 {d.tran_max_ns:g}n",
@@ -305,11 +302,3 @@ def subckt_ports(text: str, name: str, where: str) -> tuple[str, ...]:
 
 def grid_copies(cand: Candidate) -> list[Copy]:
     return [Copy(f"{i}_{j}", cand, i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
-
-
-GRID_CORNERS = ((0, 0), (len(SLEWS_NS) - 1, len(LOADS_PF) - 1))
-
-
-def search_copies(cands: list[Candidate]) -> list[Copy]:
-    return [Copy(f"c{n}_{i}_{j}", cd, i, j) for n, cd in enumerate(cands) for i, j in GRID_CORNERS]
-

@@ -1,14 +1,4 @@
-"""The order of the characteriser's runs, and the tables made from their measurements.
-
-For each cell and corner:
-1. search: for an arc with two or more candidate side states, one deck holds each candidate at the two grid
-   corners (least slew and load, greatest slew and load); logic.slowest picks one. An arc with one candidate
-   needs no search run.
-2. grid: one deck per arc (input pin and output edge) holds the picked side state at every grid point:
-   delay (50 % to 50 %), slew (20 to 80 %) and energy. pins: one deck holds every input's capacitance (charge
-   over swing, at grid entry PIN_ENTRY, from every stable state) and the leakage of every stable state.
-All decks of a phase go through one pool of slots; runs.txt lists their commands, phase by phase.
-"""
+"""The characteriser's runs and the tables made from them"""
 
 from __future__ import annotations
 
@@ -20,9 +10,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from clockless_bridge.characterise import decks as dk
-from clockless_bridge.characterise.logic import (Candidate, CellSpec, candidates, fmt_state, slowest,
-                                                 stable_states, timing_sense)
-from clockless_bridge.characterise.model import (Arc, Cell, Corner, InputPin, Leakage, ModelError, Output, Table)
+from clockless_bridge.characterise.logic import (Candidate, CellSpec, candidates, fmt_state, stable_states,
+                                                 timing_sense)
+from clockless_bridge.characterise.model import (Arc, Cell, Corner, InputPin, Leakage, ModelError, Output, Sides,
+                                                 Table)
 from clockless_bridge.characterise.run import Progress, Run, RunError, parse, pdk_root, run_all, write_list
 
 
@@ -97,7 +88,7 @@ def check_rails(deck: dk.Deck, vals: dict[str, float], where: str) -> None:
 
 def arc_figures(deck: dk.Deck, vals: dict[str, float], where: str,
                 head: dict[str, float] | None = None) -> dict[str, dict[tuple[int, int], float]]:
-    """delay and slew (ns) and energy (pJ) of each copy of a grid or search deck, by (i, j). A lengthened
+    """delay and slew (ns) and energy (pJ) of each copy of a grid deck, by (i, j). A lengthened
     deck's supply charge is `head`'s (the first run's measurements) up to the first window's end, and its own
     from there to its stop."""
     vout = dk.out_level(deck)
@@ -240,17 +231,26 @@ def unsettled_words(deck: dk.Deck, bad: dict[str, float]) -> str:
             f" from the end state's leakage, bound {dk.SETTLE_A * 1e9:g} nA")
 
 
-def search_delays(deck: dk.Deck, vals: dict[str, float]) -> dict[str, tuple[Candidate, tuple[float, float]]]:
-    """Each candidate of a search deck, by its side state: (candidate, (delay at the least grid corner, delay
-    at the greatest)) in s."""
-    out: dict[str, tuple[Candidate, tuple[float, float]]] = {}
-    for cp in deck.copies:
-        side = cp.cand.side(deck.cell)
-        cand, pair = out.get(side, (cp.cand, (math.nan, math.nan)))
-        n = dk.GRID_CORNERS.index((cp.i, cp.j))
-        pair = (vals[f"d_{cp.key}"], pair[1]) if n == 0 else (pair[0], vals[f"d_{cp.key}"])
-        out[side] = (cand, pair)
-    return out
+def slowest_per_entry(runs: list[tuple[str, dict[str, dict[tuple[int, int], float]]]]
+                      ) -> tuple[dict[str, dict[tuple[int, int], float]], dict[tuple[int, int], str]]:
+    """One arc edge's figures from the grid runs of its side states, (side state, figures) each: at every
+    entry the delay of the side state slowest there, with that side state's slew and energy; on equal delays,
+    the first given. Also the side state of each entry. ModelError when a run lacks an entry of the first."""
+    if not runs:
+        raise ModelError("no side state to pick from")
+    out: dict[str, dict[tuple[int, int], float]] = {"delay": {}, "slew": {}, "energy": {}}
+    sides: dict[tuple[int, int], str] = {}
+    for entry in runs[0][1]["delay"]:
+        best = None
+        for side, figs in runs:
+            if any(entry not in figs[kind] for kind in out):
+                raise ModelError(f"side state {side}: no figures at entry {entry}")
+            if best is None or figs["delay"][entry] > best[1]["delay"][entry]:
+                best = (side, figs)
+        for kind in out:
+            out[kind][entry] = best[1][kind][entry]
+        sides[entry] = best[0]
+    return out, sides
 
 
 def table(points: dict[tuple[int, int], float]) -> Table:
@@ -259,6 +259,14 @@ def table(points: dict[tuple[int, int], float]) -> Table:
     if missing:
         raise ModelError(f"grid points {missing[:3]} missing")
     return Table(dk.SLEWS_NS, dk.LOADS_PF, tuple(tuple(points[(i, j)] for j in range(m)) for i in range(n)))
+
+
+def side_table(sides: dict[tuple[int, int], str]) -> Sides:
+    n, m = len(dk.SLEWS_NS), len(dk.LOADS_PF)
+    missing = [(i, j) for i in range(n) for j in range(m) if (i, j) not in sides]
+    if missing:
+        raise ModelError(f"grid points {missing[:3]} have no side state")
+    return tuple(tuple(sides[(i, j)] for j in range(m)) for i in range(n))
 
 
 def pins_copies(c: CellSpec) -> list[dk.Copy]:
@@ -333,8 +341,8 @@ class Outcome:
 def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extracted: Path,
                  lefs: dict[str, Path], slots: int, gds: dict[str, Path] | None = None,
                  progress_label: str = "characterise") -> Outcome:
-    """Every cell of `specs` at every corner: search, grid and pins decks in one pool of `slots`, runs done of
-    runs planned printed at least every tenth of the way (Progress)."""
+    """Every cell of `specs` at every corner: grid decks of every side state and pins decks in one pool of
+    `slots`, runs done of runs planned printed at least every tenth of the way (Progress)."""
     t_start = time.monotonic()
     build.mkdir(parents=True, exist_ok=True)
     runs_txt = build / "runs.txt"
@@ -362,9 +370,10 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
                                                                     "values": vals}, indent=1))
         return out
 
-    # 1. search
-    picks: dict[tuple[str, str, str, str, str], Candidate] = {}
-    search: list[Job] = []
+    # 1. grid and pins: every side state of every arc over the whole grid, a deck each, and a pins deck a
+    # cell and corner
+    sides: dict[tuple[str, str, str, str, str], list[tuple[Candidate, str]]] = {}
+    grid: list[Job] = []
     for c in specs:
         for corner in corners:
             for out, pin in arc_list(c):
@@ -372,39 +381,20 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
                 for edge, cands in candidates(v, pin).items():
                     if not cands:
                         raise CharacteriseError(f"{c.name}: no candidate for {pin} -> {out} {edge}")
-                    if len(cands) == 1:
-                        picks[(c.name, corner.name, out, pin, edge)] = cands[0]
-                        continue
-                    d = dk.plan(v, corner, "search", deck_name(c, corner, "search", out, pin, edge),
-                                dk.search_copies(cands))
-                    search.append(job(d, build, *nets[c.name]))
-    # Every run planned: the search decks, and a grid deck an arc and a pins deck for each cell and corner.
-    progress = Progress(progress_label, len(search) + sum((2 * len(arc_list(c)) + 1) * len(corners) for c in specs))
-    if search:
-        res = execute(search)
-        for j in search:
-            d = j.deck
-            arc_figures(d, res[d.name], str(j.run.folder))      # checks delays, slews and energies
-            by_side = search_delays(d, res[d.name])
-            best = slowest({side: v for side, (_, v) in by_side.items()})
-            c0 = by_side[best][0]
-            picks[(d.cell.name, d.corner.name, d.cell.output, c0.pin, c0.out_edge())] = c0
-
-    # 2. grid and pins
-    grid: list[Job] = []
-    for c in specs:
-        for corner in corners:
-            for out, pin in arc_list(c):
-                for edge in ("rise", "fall"):
-                    cand = picks[(c.name, corner.name, out, pin, edge)]
-                    d = dk.plan(c.view(out), corner, "grid", deck_name(c, corner, "grid", out, pin, edge),
-                                dk.grid_copies(cand))
-                    grid.append(job(d, build, *nets[c.name]))
+                    base = deck_name(c, corner, "grid", out, pin, edge)
+                    names = []
+                    for n, cand in enumerate(cands):
+                        name = f"{base}_s{n + 1}" if len(cands) > 1 else base
+                        grid.append(job(dk.plan(v, corner, "grid", name, dk.grid_copies(cand)), build,
+                                        *nets[c.name]))
+                        names.append((cand, name))
+                    sides[(c.name, corner.name, out, pin, edge)] = names
             d = dk.plan(c, corner, "pins", f"{c.name}_{corner.name}_pins", pins_copies(c))
             grid.append(job(d, build, *nets[c.name]))
+    progress = Progress(progress_label, len(grid))
     res = execute(grid)
 
-    # 3. energy only from a settled window: each grid deck's copies whose supply current has not come back
+    # 2. energy only from a settled window: each grid deck's copies whose supply current has not come back
     # to the end state's leakage run again, lengthened, until they have or the lengthenings run out.
     leaks = {}
     for j in grid:
@@ -457,16 +447,16 @@ def characterise(specs: list[CellSpec], corners: list[Corner], build: Path, extr
             arcs: dict[str, list[Arc]] = {o: [] for o in c.outputs}
             for out, pin in arc_list(c):
                 v = c.view(out)
-                f = {}
+                f, at = {}, {}
                 for edge in ("rise", "fall"):
-                    f[edge] = grid_figures(deck_name(c, corner, "grid", out, pin, edge))
+                    runs = sides[(c.name, corner.name, out, pin, edge)]
+                    f[edge], at[edge] = slowest_per_entry([(cand.side(v), grid_figures(name)) for cand, name in runs])
                 arcs[out].append(Arc(
                     pin, timing_sense(v, pin),
                     table(f["rise"]["delay"]), table(f["rise"]["slew"]),
                     table(f["fall"]["delay"]), table(f["fall"]["slew"]),
                     table(f["rise"]["energy"]), table(f["fall"]["energy"]),
-                    side_rise=picks[(c.name, corner.name, out, pin, "rise")].side(v),
-                    side_fall=picks[(c.name, corner.name, out, pin, "fall")].side(v)))
+                    side_rise=side_table(at["rise"]), side_fall=side_table(at["fall"])))
             name = f"{c.name}_{corner.name}_pins"
             d = next(j.deck for j in grid if j.deck.name == name)
             pins, leaks = pins_figures(c, d, res[name], str(build / name))

@@ -1,15 +1,9 @@
-"""Liberty of one corner: the writer, and a reader of what the writer writes.
+"""Liberty writer and reader"""
 
-Form as the kit's sg13g2_stdcell_typ_1p20V_25C.lib: its header units (time 1ns, capacitance 1pF, current
-1uA, leakage 1pW, resistance 1kohm, voltage 1V) and thresholds (delays 50 %, slews 20-80 % of VDD), its
-tables (index_1 input slew in ns, index_2 output load in pF; 7x7 in the kit, 5 to 7 points a side in
-model.Table), and the statetable / internal pin / state_function form of its sg13g2_lgcp_1. Numbers are
-written to 6 significant digits.
-
-read_library reads what write_library writes and nothing wider: a tokenizer and parser of Liberty's syntax
-into a tree of groups and attributes, then a strict mapping of the tree onto the model. Every error names
-the file (`where`) and the line.
-"""
+# The form is that of the kit's sg13g2_stdcell_typ_1p20V_25C.lib: its header units and thresholds, its
+# tables (index_1 input slew in ns, index_2 output load in pF) and the statetable, internal pin and
+# state_function of its sg13g2_lgcp_1. Numbers are written to 6 significant digits. read_library reads what
+# write_library writes and nothing wider, strictly, and every error names the file and the line.
 
 from __future__ import annotations
 
@@ -19,7 +13,7 @@ from dataclasses import dataclass, field
 from typing import NoReturn
 
 from clockless_bridge.characterise.model import (
-    Arc, Cell, Corner, InputPin, Leakage, Library, ModelError, Output, StateTable, Table,
+    Arc, Cell, Corner, InputPin, Leakage, Library, ModelError, Output, Sides, StateTable, Table,
 )
 
 
@@ -79,7 +73,10 @@ _BOOL_SPLIT = re.compile(r"[&|!() ]+")
 # model.Corner.library_name: clockless_bridge_<process>_<VDD>_<VDDH>_<temperature>
 _LIB_NAME = re.compile(r"clockless_bridge_([a-z0-9]+)_(\d+p\d\d)V_(\d+p\d\d)V_(m?\d+(?:\.\d+)?(?:e[+-]?\d+)?)C")
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
-_SIDE = re.compile(r'(side_rise|side_fall) "([^"]*)"')
+# One arc edge's side states in a timing group's comment: side_rise "S1" (every entry), or side_rise "S1" "S2"
+# by entry 1122222 ... (the number of each entry's side state, a row of index_1 at a time).
+_SIDE = re.compile(r'(side_rise|side_fall)((?: "[^"]*")+)(?: by entry ([1-9]+(?: [1-9]+)*))?')
+_SIDE_STATE = re.compile(r'"([^"]*)"')
 
 
 def _num(v: float) -> str:
@@ -145,9 +142,13 @@ def _check_cell(c: Cell) -> None:
                                    f"the cell")
     for o, a in ((o, a) for o in c.outputs for a in o.arcs):
         where = f"{c.name}/{o.name} from {a.related_pin}"
-        for side in (a.side_rise, a.side_fall):
-            if any(s in side for s in ('"', "*/", "\n", "\\")):
-                raise LibertyError(f"{where}: side state {side!r} holds a quote, */, newline or backslash")
+        for sides in (a.side_rise, a.side_fall):
+            for side in {x for row in sides for x in row}:
+                if not side or any(s in side for s in ('"', "*/", "\n", "\\")):
+                    raise LibertyError(f"{where}: side state {side!r} is empty or holds a quote, */, newline or "
+                                       f"backslash")
+            if len({x for row in sides for x in row}) > 9:
+                raise LibertyError(f"{where}: more than 9 side states in one table")
         first = a.cell_rise
         for name, t in _arc_tables(a):
             for k, v in enumerate(t.slews_ns):
@@ -261,7 +262,7 @@ def _output_lines(c: Cell, o: Output) -> list[str]:
                 f"        related_pin : {_q(a.related_pin)};",
                 f"        timing_sense : {a.sense};",
                 "        timing_type : combinational;"]
-        sides = [f'{k} "{v}"' for k, v in (("side_rise", a.side_rise), ("side_fall", a.side_fall)) if v]
+        sides = [_side_words(k, v) for k, v in (("side_rise", a.side_rise), ("side_fall", a.side_fall)) if v]
         if sides:
             out.append(f"        /* side state: {', '.join(sides)} */")
         for name in _DELAY_TABLES:
@@ -277,6 +278,16 @@ def _output_lines(c: Cell, o: Output) -> list[str]:
         out.append("      }")
     out.append("    }")
     return out
+
+
+def _side_words(name: str, sides: Sides) -> str:
+    """side_rise "S" where one side state holds every entry; else each side state once, in order of first
+    entry, and the number of each entry's side state, a row at a time."""
+    states = list(dict.fromkeys(x for row in sides for x in row))
+    if len(states) == 1:
+        return f'{name} "{states[0]}"'
+    grid = " ".join("".join(str(states.index(x) + 1) for x in row) for row in sides)
+    return f"{name} " + " ".join(f'"{x}"' for x in states) + f" by entry {grid}"
 
 
 def write_library(lib: Library) -> str:
@@ -615,23 +626,41 @@ def _table(g: _Group, where: str, templates: dict[str, tuple[str, int, int]], ki
         _fail(where, g.line, f"{g.name}: {e}")
 
 
-def _side(g: _Group, where: str) -> dict[str, str]:
-    out: dict[str, str] = {}
+def _side(g: _Group, where: str, shape: tuple[int, int]) -> dict[str, Sides]:
+    """The side state of each entry of the rise and fall tables, by side_rise and side_fall, from a timing
+    group's comment; tables of `shape` (rows, columns)."""
+    out: dict[str, Sides] = {}
+    seen = False
     for c in g.comments:
         if not c.text.startswith("side state:"):
             continue
+        if seen:
+            _fail(where, c.line, f"second side state comment in {_label(g)}")
+        seen = True
         body = c.text[len("side state:"):].strip()
         found = _SIDE.findall(body)
-        if ", ".join(f'{k} "{v}"' for k, v in found) != body or len({k for k, _ in found}) != len(found):
+        if (", ".join(k + v + (f" by entry {e}" if e else "") for k, v, e in found) != body
+                or len({k for k, _, _ in found}) != len(found)):
             _fail(where, c.line, f"side state comment {c.text!r} is not side_rise \"...\", side_fall \"...\"")
-        if out:
-            _fail(where, c.line, f"second side state comment in {_label(g)}")
-        out.update(found)
+        for key, quoted, entries in found:
+            states = _SIDE_STATE.findall(quoted)
+            if not entries:
+                if len(states) != 1:
+                    _fail(where, c.line, f"{key}: {len(states)} side states and no entries")
+                out[key] = tuple((states[0],) * shape[1] for _ in range(shape[0]))
+                continue
+            rows = entries.split()
+            if len(rows) != shape[0] or any(len(r) != shape[1] for r in rows):
+                _fail(where, c.line, f"{key}: entries are {len(rows)} rows of {sorted({len(r) for r in rows})}, "
+                                     f"the tables {shape[0]} x {shape[1]}")
+            if len(states) < 2 or {int(x) for r in rows for x in r} != set(range(1, len(states) + 1)):
+                _fail(where, c.line, f"{key}: entries {entries} do not use each of its {len(states)} side states")
+            out[key] = tuple(tuple(states[int(x) - 1] for x in r) for r in rows)
     return out
 
 
 def _output_arcs(pin: _Body, where: str, templates: dict) -> list[Arc]:
-    timing: dict[str, tuple[_Group, dict[str, Table], str, dict[str, str]]] = {}
+    timing: dict[str, tuple[_Group, dict[str, Table], str, dict[str, Sides]]] = {}
     power: dict[str, dict[str, Table]] = {}
     for g in pin.named("timing"):
         _args(g, 0, where)
@@ -642,7 +671,8 @@ def _output_arcs(pin: _Body, where: str, templates: dict) -> list[Arc]:
         if b.text("timing_type") != "combinational":
             _fail(where, b.attr("timing_type").line, f"timing_type {b.text('timing_type')}, not combinational")
         tables = {n: _table(b.one(n), where, templates, "delay") for n in _DELAY_TABLES}
-        timing[rp] = (g, tables, b.text("timing_sense"), _side(g, where))
+        shape = (len(tables["cell_rise"].slews_ns), len(tables["cell_rise"].loads_pf))
+        timing[rp] = (g, tables, b.text("timing_sense"), _side(g, where, shape))
     for g in pin.named("internal_power"):
         _args(g, 0, where)
         b = _Body(g, where, attrs=("related_pin",), groups=_POWER_TABLES)
@@ -657,8 +687,8 @@ def _output_arcs(pin: _Body, where: str, templates: dict) -> list[Arc]:
         if rp not in power:
             _fail(where, g.line, f"timing from {rp} has no internal_power group")
         try:
-            arcs.append(Arc(rp, sense, **tables, **power[rp], side_rise=side.get("side_rise", ""),
-                            side_fall=side.get("side_fall", "")))
+            arcs.append(Arc(rp, sense, **tables, **power[rp], side_rise=side.get("side_rise", ()),
+                            side_fall=side.get("side_fall", ())))
         except ModelError as e:
             _fail(where, g.line, str(e))
     return arcs

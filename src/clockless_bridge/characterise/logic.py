@@ -1,9 +1,8 @@
-"""What each characterised cell does, and what follows from it: stable states, the arcs with their side
-states, and the input sequence that brings a copy of the cell into a state from power-up.
+"""Cell functions, states and arcs of the characteriser"""
 
-A cell is either a hysteresis gate (a statetable: Set, Reset, otherwise hold) or a combinational cell of the
-kit, characterised by the same benches for comparison (architecture section 5).
-"""
+# A cell is either a hysteresis gate (a statetable: Set, Reset, otherwise hold) or a combinational cell of
+# the kit, characterised by the same benches for comparison. From its function follow its stable states,
+# the side states of each arc, and the input sequence that brings a copy of it into a state from power-up.
 
 from __future__ import annotations
 
@@ -327,26 +326,3 @@ def timing_sense(c: CellSpec, pin: str) -> str:
     if not same:
         raise ModelError(f"{c.name}: input {pin} never switches the output")
     return "non_unate"
-
-
-def slowest(delays: dict[str, tuple[float, float]]) -> str:
-    """The slowest side state from its delays at the two grid corners (least slew and load, greatest slew
-    and load): the one that is slowest at more of the two corners; on a tie, the greater sum of its delays,
-    each divided by the slowest at that corner; on an equal sum, the first given. ModelError when empty or a
-    delay is not positive."""
-    if not delays:
-        raise ModelError("no side state to pick from")
-    for k, (a, b) in delays.items():
-        if not (a > 0 and b > 0):
-            raise ModelError(f"side state {k}: delays {a}, {b} are not both positive")
-    top = [max(v[i] for v in delays.values()) for i in (0, 1)]
-
-    def rank(k: str) -> tuple[int, float]:
-        v = delays[k]
-        return (sum(v[i] == top[i] for i in (0, 1)), v[0] / top[0] + v[1] / top[1])
-
-    best = list(delays)[0]
-    for k in delays:
-        if rank(k) > rank(best):
-            best = k
-    return best

@@ -1,8 +1,8 @@
-"""The characteriser's results, as the Liberty writer, the Liberty reader and the Verilog writer share them.
+"""Characterisation results"""
 
-Units are the kit's Liberty units (sg13g2_stdcell_typ_1p20V_25C, its header): time ns, capacitance pF,
-energy pJ (pF x V^2), leakage pW, area um2. Thresholds: delays at 50 % of VDD, slews 20 to 80 % of VDD.
-"""
+# Shared by the Liberty writer and reader and the Verilog writer, in the kit's Liberty units
+# (sg13g2_stdcell_typ_1p20V_25C): time ns, capacitance pF, energy pJ (pF x V^2), leakage pW, area um2.
+# Thresholds: delays at 50 % of VDD, slews 20 to 80 % of VDD.
 
 from __future__ import annotations
 
@@ -43,12 +43,22 @@ class Table:
         return self.values[i][j]
 
 
+# The side state of each entry of an arc's tables, [i][j] as Table.values: the slowest side state at that
+# entry, whose delay, slew and energy the entry holds (e.g. 'A=0 B=1 Y=0').
+Sides = tuple[tuple[str, ...], ...]
+
+
+def uniform_sides(side: str, rows: int, cols: int) -> Sides:
+    """The same side state at every entry of a rows x cols table."""
+    return tuple((side,) * cols for _ in range(rows))
+
+
 @dataclass(frozen=True)
 class Arc:
     """A combinational-style timing group of the output, related to one input pin.
     cell_rise/rise_transition/rise_power belong to the output rising, the fall tables to the output
-    falling. side_rise and side_fall name the side state at which each was characterised (a comment in
-    Liberty, e.g. 'B=1 Y=0'), the slowest that the arc allows."""
+    falling. side_rise and side_fall give the side state of each entry of them (a comment in Liberty), or
+    are empty where it is not known."""
     related_pin: str
     sense: str                      # positive_unate, negative_unate or non_unate
     cell_rise: Table
@@ -57,12 +67,17 @@ class Arc:
     fall_transition: Table
     rise_power: Table               # pJ: energy from the supplies less leakage and the load's C V^2
     fall_power: Table
-    side_rise: str = ""
-    side_fall: str = ""
+    side_rise: Sides = ()
+    side_fall: Sides = ()
 
     def __post_init__(self) -> None:
         if self.sense not in ("positive_unate", "negative_unate", "non_unate"):
             raise ModelError(f"arc {self.related_pin}: unknown timing sense {self.sense!r}")
+        shape = (len(self.cell_rise.slews_ns), len(self.cell_rise.loads_pf))
+        for name, sides in (("side_rise", self.side_rise), ("side_fall", self.side_fall)):
+            if sides and (len(sides), *{len(r) for r in sides}) != shape:
+                raise ModelError(f"arc {self.related_pin}: {name} is {len(sides)} rows of "
+                                 f"{sorted({len(r) for r in sides})}, the tables {shape[0]} x {shape[1]}")
 
 
 @dataclass(frozen=True)

@@ -19,7 +19,9 @@ sites) and LSUP_DR_1 (the double-height dual-rail up-shifter from VDD 1.2 V to V
 and TH34W2_1 use the kit's wiring ways and one Metal2 jumper each (architecture section 4). All six pass
 signoff's drc, abutment (with kit cells, every flip; the shifter in rows of 7.56 um beside single-height
 rows and stacked), lvs, pex (with wire resistance), lef, original, liberty, logic (tt and ss), arcs,
-rebuilt and goals; the four gates the keeper_hold row (every hold state held 100 us at ss), and the
+rebuilt and goals; TH34W2_1, TH23_1 and ISO_NULL_1 the side_states rows (every legal side state of named
+Liberty entries simulated again, the slowest within 5 % or 2 ps); the four gates the keeper_hold row (every
+hold state held 100 us at ss), and the
 shifter its rows of flip margin, delay, duty-cycle distortion, static current and device voltages at -40
 and 125 C with VDDH 3.0 and 3.6 V, except the device voltages at VDDH 3.3 and 3.6 V (a row of
 signoff/pending: coupling takes inner nodes up to 0.55 V past the rails). The route probe reaches every
@@ -99,7 +101,9 @@ build/hysteresis; writes reports/hysteresis.md, or HYSTERESIS_REPORT=).
     lef/                   clockless_bridge_sites.lef: SITE CoreSiteDbl (0.48 x 7.56 um) of the double-height cells
     src/clockless_bridge/  template reader, layout primitives, LEF writer, sizing sweep, tool check,
                            characterise/ (the characteriser: decks, runner, Liberty and Verilog writers),
-                           hysteresis.py (the hysteresis proof: reference model, covering streams, comparators)
+                           hysteresis.py (the hysteresis proof: reference model, covering streams, comparators),
+                           side_states.py (the side_states rows: every legal side state of named Liberty entries
+                           simulated again at a 0.5 ps step, a command bench)
     benches/sizing/        the sizing sweep's deck and its 18-device reference netlist
     benches/keeper_hold.sp the keeper_hold row's deck: every hold state of every gate held 100 us
     benches/lsup_*.sp      LSUP_DR_1's rows: flip margin, delay, duty-cycle distortion, static current;
@@ -139,13 +143,17 @@ tables compare point for point with sg13g2_stdcell; inputs are straight ramps. T
 to VDDH (tt 3.30 V, ss 3.00 V): its delays run from 50 % of VDD to 50 % of VDDH, its slews are 20 to 80 %
 of VDDH, and its energy and leakage sum both supplies (spec/cells.md, Characterisation).
 
-- Arcs: each input rising as the last to complete Set and falling as the last to leave Hold1, at the
-  slowest side state the arc allows. With two or more side states, a search deck holds each at the two
-  grid corners first; TH22_1 has one side state an arc, so it has no search deck.
-- Decks: one deck per arc and corner holds all 49 grid points as copies of the cell, each with its own
-  supply, so the models load once. A pins deck a corner holds input capacitance (charge over swing at
-  96.6 ps and 23.4 fF, from every stable state) and leakage. Leakage is the power from the supply and
-  the inputs at the DC operating point of every stable state.
+- Arcs: each input rising as the last to complete Set and falling as the last to leave Hold1. Every
+  side state that an arc allows runs over the whole grid. Each entry holds the delay of the side state
+  that is slowest at that entry, and that side state's slew and energy, so the slowest side state can
+  change across a table. The comment of each timing group names the side state of every entry.
+- Decks: one deck per side state, arc and corner holds all 49 grid points as copies of the cell, each
+  with its own supply, so the models load once. A pins deck a corner holds input capacitance (charge over
+  swing at 96.6 ps and 23.4 fF, from every stable state) and leakage. Leakage is the power from the supply
+  and the inputs at the DC operating point of every stable state.
+- Time step: tran's largest step is 10 ps, with a charge tolerance of 1e-17 C and trtol 1, so that the
+  step shortens on the fastest output edges (ngspice's default charge tolerance is more than a 1 fF
+  load's whole swing). tests/test_characterise.py holds the fastest entry within 0.3 ps of a 0.25 ps step.
 - Run rules: one ngspice thread a run, one run folder a deck, one pool of nproc slots (J= fewer), at
   most 3,000 time points a run (checked on every run), no random draw. build/char/runs.txt lists the
   runs as one shell command a line, so GNU parallel or a Slurm array can run them unchanged.

@@ -333,9 +333,9 @@ tree of e8f44df and `make compare` on the clean tree of d95e7e2): at tt 27 C, 96
 Reset stack of three) the slower edge. Input capacitance is 4.20 against 2.76 fF (greatest pin); mean
 leakage 168.3 against 152.4 pW. At ss 125 C, the same entry: 337.7 and 387.8 ps against 260.7 and 273.3 ps
 (1.30 and 1.42). The kit cell's netlist is C-only (`signoff extract` of a kit cell); TH23_1's has wire R
-and C (review row W11). Arcs: an input rising as the last to complete Set with one other input at 1 (the
-slower of the two such side states, found by the search decks) and Y at 0; falling as the last to leave
-Hold1 with the other inputs at 0 and Y at 1.
+and C (review row W11). Arcs: an input rising as the last to complete Set with one other input at 1 and Y
+at 0 (at each entry the slower of the two such side states); falling as the last to leave Hold1 with the
+other inputs at 0 and Y at 1.
 
 ## TH34W2_1
 
@@ -422,8 +422,8 @@ cell is one inverting stage, its output rise through a PMOS stack of three; TH34
 inverter, the slower edge; on a fall the load's charge is not counted, so the kit cell's fall energy is
 its inner nodes' alone. Input capacitance is 4.46 against 2.69 fF (greatest pin); mean leakage 183.5
 against 149.9 pW. At ss 125 C, the same entry: 383.8 and 568.7 ps against 518.4 and 276.1 ps (0.74 and
-2.06). Arcs: an input rising as the last to complete Set (the slowest side state that its search decks
-found) with Y at 0; falling as the last to leave Hold1 with the other inputs at 0 and Y at 1.
+2.06). Arcs: an input rising as the last to complete Set with Y at 0 (at each entry the slowest of its
+side states); falling as the last to leave Hold1 with the other inputs at 0 and Y at 1.
 
 ## TH22R_1
 
