@@ -12,7 +12,7 @@ signoff/pending that holds it.
 | DR4 | the hysteresis stream tests races | src/clockless_bridge/hysteresis.py: each step goes through a & b, falling inputs at 0.1 ns, rising at 1.5 ns after the gate has settled, and the reference model steps the same vector (Gate.step); tests test_falling_inputs_go_first_design_review_dr4 (TH34W2_1 from 1 under 0110 to 1000 resets), test_rises_start_after_falls_have_ended; reports/hysteresis.md (`make hysteresis` in .ci/run on a clean clone of e7fa76f): 0 steps differ at tt and ss | answered |
 | DR5 | double-height template leaves no place for the 3.3 V well | spec/template.toml section double and its checks (tests/test_template.py); LSUP_DR_1 drawn side by side (spec/cells.md), clean in signoff's drc; signoff's abutment check places it in rows of 7.56 um beside itself and pairs of single-height rows in every flip, no violation on 15 junctions in 7 rows, so no 'tool:' row and no own KLayout run was needed | answered |
 | DR6 | CI cannot meet 60 minutes on 2 cores | each stage prints its count and minutes: .ci/run's install and test, and `make`'s views, characterise, hysteresis, route-probe and signoff (the Makefile's stage macro) | answered for the stages built so far: .ci/run on a clean clone of c8278c1 took 3.2 min on 8 cores and 6.6 min under `taskset -c 0,1` (install 0.6 and 0.6, test 0.4 and 0.7, views with extraction 0.8 and 0.7, characterise 1.2 and 3.8, signoff run 0.2 and 0.8 min). A TH22_1 deck costs 0.8 min of ngspice (10 decks, 8.2 min); the architecture's ~120 decks of release 1 at that cost are ~100 min of ngspice, ~50 min on 2 cores: near the bar, measured again as cells land. With three cells, .ci/run on a clean clone of 4641687 took 15.8 min on 8 cores (install 0.4, test 0.6, views 0.6, characterise 12.8, route probe 0.1, signoff 1.1 min); its characterisation is 56 decks and 73.3 min of ngspice, at least 36.7 min on 2 slots, not run on 2 cores in this build. With the hysteresis proof, .ci/run on a clean clone of e7fa76f took 23.1 min on 8 cores (install 0.3, test 0.6, views 0.5, characterise 9.2, hysteresis 10.1, route probe 0.1, signoff 2.3 min); the hysteresis stage is 67.8 min of ngspice and 1.3 min of Icarus, at least 35 min on 2 slots: with characterisation, about 75 min of the two stages on 2 cores, over the 60-minute bar (estimated from these counts, not run under `taskset -c 0,1`). With TH22R_1 and ISO_NULL_1, .ci/run on a clean clone of 4b4053f took 27.5 min on 8 cores (install 0.4, test 1.1, views 0.7, characterise 10.7, hysteresis 11.5, route probe 0.1, signoff 3.0 min): characterisation 108 decks and 83.5 min of ngspice, the streams 79.6 min, about 88 min on 2 cores (estimated, not run). With LSUP_DR_1, .ci/run on a clean clone of d43a1cc: stages 38.4 min on 8 cores (install 0.4, test 1.1, views 0.6, characterise 16.7, hysteresis 12.9, route probe 0.1, signoff 6.6 min): characterisation 130 decks and 131.1 min of ngspice, the streams 86.5 min, 118 min or more on 2 cores (estimated, not run) | pending: release1:budget:two_cores |
-| DR7 | characterisation grid unbounded, threads oversubscribed | the characteriser (src/clockless_bridge/characterise): the kit's 7 x 7 grid; one deck per arc and corner holds its 49 points; every run's count of time points is checked against 3,000 (tests/test_characterise.py: 3,000 passes, 3,001 fails); one ngspice thread a run, one pool of nproc slots; the `characterise` stage line of .ci/run. `make characterise` on e281bd9: 5 decks a corner, at most 1,556 time points a run, 4.1 min of ngspice a corner, 1.2 min wall on 8 slots | answered |
+| DR7 | characterisation grid unbounded, threads oversubscribed | the characteriser (src/clockless_bridge/characterise): the kit's 7 x 7 grid; one deck per side state, arc and corner holds its 49 points (every side state over the whole grid, not two grid corners: W44); every run's count of time points is checked against 3,000 (tests/test_characterise.py: 3,000 passes, 3,001 fails); one ngspice thread a run, one pool of nproc slots; the `characterise` stage line of .ci/run. `make characterise` on e281bd9: 5 decks a corner, at most 1,556 time points a run, 4.1 min of ngspice a corner, 1.2 min wall on 8 slots | answered |
 | DR8 | hold-only windows seen from one start state | a pair is a window with the state under its first vector where that vector holds (after the falling inputs); the covering stream holds every pair: TH22_1 384, TH23_1 5,632, TH34W2_1 94,208, all covered at tt and ss (reports/hysteresis.md); tests test_pairs_of_th22_counted_by_hand, test_coverage_of_a_short_th22_stream_counted_by_hand, test_stream_covers_every_pair_from_the_reset_vector | answered |
 | DR9 | fault entries re-run whole checks | `make layout CELLS=...` remakes one cell; each fault names one CHECK:ITEM: th34w2_weight_swap (tests/faults/th34w2_weight_swap.patch, A and B swapped in TH34W2_1's schematic and layout.py) has build `make layout CELLS=TH34W2_1` and fails `logic:TH34W2_1/tt/liberty/Y`; signoff's faults check catches it (20 of 144 steps differ; 60 s in the signoff stage of `.ci/run` on a clean clone of b80125f) | answered for the faults built; the other faults pending: release1:fault:* |
 | DR10 | saved stream waveforms fill the disk | inputs, YB and Y only, one sample a step (.options interp), binary raw: TH34W2_1's stream 7.12 MB over 32 runs, printed by the run and checked against 10 MB before it starts (check_size; test_stream_size_limit_just_past, its bytes counted by hand) | answered |
@@ -65,10 +65,11 @@ signoff/pending that holds it.
 | W34 | a dual-rail pair's 11 is no state of use, but the characteriser took every vector: an arc of ISO on Y_T could be picked with A_F = 1, where Y_F switches too and the energy of both outputs lands on one arc | CellSpec.legal "!(A_T&A_F)", the same as signoff's [[cell]] legal: no state, edge or sequence leaves it (logic.stable_states, sequence_to, candidates); test_iso_arcs_per_output_and_no_11_side_state, test_legal_sequences_never_pass_an_illegal_vector | answered |
 | W35 | the kit's latch sg13g2_dlhrq_1 does not feed Q back, so a leakage copy's .ic on Q did not set its state: the first run of its pins deck read Q at 0.69 uV where the held state is 1.2 V (tt, D=0 GATE=0 RESET_B=1 Q=1); with its inner nodes set by .ic in every state, the reset states pinned qint against D, and the grid deck of RESET_B falling drew 91 nA more than that leakage copy at every point (both runs `python -m clockless_bridge.characterise --kit sg13g2_dlhrq_1` on the working tree before ad22401) | CellSpec.state_nodes (qint, qint_b) set by .ic only in hold states (a forcing vector sets them itself); test_latch_leakage_copies_set_inner_nodes_only_where_the_state_holds; `make compare` | answered |
 | W36 | `make route-probe CELLS=NEW` reads the committed LEF (cells/CELL/CELL.lef), so a new cell is probed only after `make views`: run on the built LEF (`--lef CELL=build/lef/CELL.lef`) while TH22R_1 and ISO_NULL_1 were drawn; in `make` the probe reads the committed views, which signoff's rebuilt check holds equal to the built ones | stated here | stated |
-| W37 | TH22R_1's reset NMOS MN8 is a third device in Set's series stack (and in every Hold1.Y path): its rise at tt, 96.6 ps and 23.4 fF, is 235.3 ps against TH22_1's 200.2 ps (1.18 times), though MN8 is 0.74 um, the widest NMOS of a _1 cell | spec/cells.md, TH22R_1 (reports/characterise_TH22R_1.md); a reset at the foot (as sg13g2_dlhrq_1's MN8) is in series all the same; no sweep of MN8's width was run | stated |
+| W37 | TH22R_1's reset NMOS MN8 is a third device in Set's series stack (and in every Hold1.Y path): its rise at tt, 96.6 ps and 23.4 fF, is 235.3 ps against TH22_1's 200.1 ps (1.18 times), though MN8 is 0.74 um, the widest NMOS of a _1 cell | spec/cells.md, TH22R_1 (reports/characterise_TH22R_1.md); a reset at the foot (as sg13g2_dlhrq_1's MN8) is in series all the same; no sweep of MN8's width was run | stated |
 | W38 | a double-height cell whose outer VSS rails meet only in the level above: in the extracted netlist rail F's sources reached the VSS port through 5.6 kOhm of substrate, and its tt delays read 0.904 and 0.977 ns against rail T's 0.364 and 0.576 ns (characteriser on the netlist of the second floorplan, runs outside the repository); signoff's LVS passed, as the rails are joined pieces | a Metal2 strap joins the rails inside the cell (cells/LSUP_DR_1/layout.py); every source within 65 Ohm of the port; test_pins_on_tracks_vddh_on_metal2_and_vss_rails_joined | answered |
 | W39 | LSUP_DR_1 exceeds the sg13_hv rating at VDDH 3.3 V and above: xb_r undershoots VSS by 0.47 to 0.55 V (the complement's fast fall through MNDB_R's gate), x_r by 0.39 V (the input edge through MND_R, schematic probe); worst 1.151 at 3.6 V, 1.048 to 1.068 at 3.3 V (.ci/run on a clean clone of 48c2190); the kit's sg13g2_LevelUp, the same circuit, 1.157 (a run of the check on its CDL, outside the repository) | spec rows device_voltage (3.0 V, met) and device_voltage_vddh (3.3, 3.6 V); a schematic probe: MNI 0.15 / 0.3 um keeps xb_r within 0.04 V of VSS with no delay cost; x_r needs the cascode of architecture section 3 | pending: clockless_bridge:spec:device_voltage_vddh |
 | W40 | the first floorplan of LSUP_DR_1 put every thick-oxide NMOS in one row of short fingers under the 3.3 V NWell (at most 0.75 um, double.hvn_w_max): 30 sites | the second floorplan adds tall fingers right of the well's NW.d1 halo: 25 sites; spec/cells.md gives why 19 sites cannot hold this well | pending: release1:area:LSUP_DR_1 |
 | W41 | the shifter's tt delay goal (0.25 ns) is beyond the circuit at its cold-corner sizes: 0.364 / 0.577 ns at the Liberty's entry (1, 1) | reports/sizing_LSUP_DR_1.md (19 points, none under 0.436 ns on the slower edge) | pending: release1:goal:lsup_tt_delay |
 | W42 | the route probe places CoreSite rows only, so a double-height cell's pins are not probed before the block | Makefile DOUBLE_CELLS, tests/test_makefile.py (test_route_probe_leaves_out_a_double_height_cell_only) | pending: release1:route_probe:LSUP_DR_1 |
 | W43 | the sizing sweep simulates one rail of the schematic without wiring: extracted delays are up to 28 % slower (ss 125 C 3.0 V fall 0.993 ns against 0.777 ns) and the flip margin 10 mV less on rail F at ss -40 C 3.6 V | the spec rows run on the extracted netlist at every point | stated |
+| W44 | Liberty tables followed one side state an arc, picked at two grid corners, at a 10 ps step: TH34W2_1 D rise at ss 11.7 % fast | each entry its slowest side state; chgtol 1e-17, trtol 1; rows side_states_* | answered |
