@@ -6,7 +6,7 @@ signoff/pending that holds it.
 
 | id | finding | answered by | state |
 |---|---|---|---|
-| DR1 | isolation sits on the side that loses power | ISO_NULL_1 built, the 1.2 V clamp of the brief; its entry in spec/cells.md states that it clamps only while VDD is up and that LSUP_DR_1's outputs are then undefined; benches/supply_off.sp, stretch rows supply_off (the pair reads 11: 0 at every point) and supply_off_mid_rail (an output between 10 and 90 % of VDDH: 1 at tt and ss 125 C, 1.567 to 1.575 V; .ci/run on a clean clone of 48c2190) | answered for release 1 (stretch rows printed); the VDDH-side clamp is release2:cell:LSUPI_DR_1 |
+| DR1 | isolation sits on the side that loses power | ISO_NULL_1 built, the 1.2 V clamp of the brief; its entry in spec/cells.md states that it clamps only while VDD is up and that LSUP_DR_1's outputs are then undefined; benches/supply_off.sp, stretch rows supply_off (the pair reads 11: 0 at the bench's read, 2.8 us after VDDH is up; with VDD off longer the pair reads 11 at 125 C) and supply_off_mid_rail (an output between 10 and 90 % of VDDH: 1 at tt and ss 125 C, 1.567 to 1.575 V; .ci/run on a clean clone of 48c2190) | answered for release 1 (stretch rows printed); the VDDH-side clamp is release2:cell:LSUPI_DR_1 |
 | DR2 | shifter sized at its easy corner | reports/sizing_LSUP_DR_1.md: sized first at 1.08 V, 3.6 V, -40 C at ss and sf (180 and 190 mV of flip margin, schematic); [[spec]] rows lsup_flip, lsup_delay, lsup_dcd, lsup_static_current at temp -40 and 125 C, VDDH 3.0 and 3.6 V at tt and ss: worst flip margin 170 mV at ss -40 C 3.6 V against 108 mV (spec/cells.md, LSUP_DR_1) | answered; sf and fs on the extracted cell wait for release2:corners |
 | DR3 | nothing checks voltages across devices | src/clockless_bridge/device_voltage.py, a command bench of the [[spec]] rows device_voltage (VDDH 3.0 V: worst 0.985) and device_voltage_vddh (3.3 and 3.6 V: 1.151, not met); tests/test_device_voltage.py (a case just past each rating, both orders of the worst, garbled and missing inputs); [[fault]] thin_pmos_vddh fails spec:device_voltage | check and fault: answered; 3.3 and 3.6 V pending clockless_bridge:spec:device_voltage_vddh (W39) |
 | DR4 | the hysteresis stream tests races | src/clockless_bridge/hysteresis.py: each step goes through a & b, falling inputs at 0.1 ns, rising at 1.5 ns after the gate has settled, and the reference model steps the same vector (Gate.step); tests test_falling_inputs_go_first_design_review_dr4 (TH34W2_1 from 1 under 0110 to 1000 resets), test_rises_start_after_falls_have_ended; reports/hysteresis.md (`make hysteresis` in .ci/run on a clean clone of e7fa76f): 0 steps differ at tt and ss | answered |
@@ -73,3 +73,4 @@ signoff/pending that holds it.
 | W42 | the route probe places CoreSite rows only, so a double-height cell's pins are not probed before the block | Makefile DOUBLE_CELLS, tests/test_makefile.py (test_route_probe_leaves_out_a_double_height_cell_only) | pending: release1:route_probe:LSUP_DR_1 |
 | W43 | the sizing sweep simulates one rail of the schematic without wiring: extracted delays are up to 28 % slower (ss 125 C 3.0 V fall 0.993 ns against 0.777 ns) and the flip margin 10 mV less on rail F at ss -40 C 3.6 V | the spec rows run on the extracted netlist at every point | stated |
 | W44 | Liberty tables followed one side state an arc, picked at two grid corners, at a 10 ps step: TH34W2_1 D rise at ss 11.7 % fast | each entry its slowest side state; chgtol 1e-17, trtol 1; rows side_states_* | answered |
+| W45 | LSUP_DR_1 with VDD off was said never to read 11; the bench reads 2.8 us after VDDH is up, and at 125 C both outputs reach VDDH later | spec/cells.md, LSUP_DR_1: the supply_off row and bullet; row DR1 | stated |

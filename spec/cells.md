@@ -4,8 +4,7 @@ Function, pins, sizes with their reasons, and the nearest kit cell of each cell.
 spec/template.md (generated from spec/template.toml). Rules are those of "SG13G2 Layout Rules" Rev. 0.4;
 the thesis is "Null Convention Logic Circuits for Asynchronous Computer Architecture".
 
-Built: TH22_1, TH23_1, TH34W2_1, TH22R_1, ISO_NULL_1. Not built yet, a row of signoff/pending: LSUP_DR_1.
-Its entry below holds the rules that bind it already.
+Built: TH22_1, TH23_1, TH34W2_1, TH22R_1, ISO_NULL_1 and LSUP_DR_1.
 
 ## Sizing rules of every static NCL gate
 
@@ -626,7 +625,7 @@ spec:device_voltage at 2.46 to 2.51):
 | lsup_static_current_27c | the same at 27 C | at most 1 | 0.099 (VDD, 11) | tt 27 C 3.0 V | the goal, 1 nA a rail, as a bound on each supply's current for both rails |
 | device_voltage | largest |V| / rating | at most 1 | 0.985 | ss -40 C 3.0 V | sg13_lv 1.32 V, sg13_hv 3.6 V (architecture sections 3 and 9) |
 | device_voltage_vddh | the same at VDDH 3.3 and 3.6 V | at most 1 | 1.151 | ss -40 C 3.6 V | as above; not met (signoff/pending) |
-| supply_off (stretch) | 1 where the pair reads 11 with VDD off | 0 | 0 | every point | design review DR1 |
+| supply_off (stretch) | 1 where the pair reads 11 with VDD off | 0 | 0 at the bench's read, 2.8 us after VDDH is up; with VDD off longer the pair reads 11 at 125 C | every point | design review DR1 |
 | supply_off_mid_rail (stretch) | 1 where an output sits between 10 and 90 % of VDDH with VDD off | 0 | 1 | tt and ss 125 C | design review DR1 |
 
 Delays by point (lsup_delay, rail T; rail F within 1.3 %), rise / fall in ns:
@@ -661,11 +660,11 @@ Delays by point (lsup_delay, rail T; rail F within 1.3 %), rise / fall in ns:
   schematic probe a weak complement NMOS (MNI 0.15 / 0.3 um) kept xb_r within 0.04 V of VSS with no cost in
   delay, leaving x_r's undershoot from the input edge, which only the cascode of architecture section 3
   removes (signoff/pending clockless_bridge:spec:device_voltage_vddh; review row W39).
-- With VDD off and VDDH 3.6 V (supply_off, `make signoff` of .ci/run on a clean clone of 48c2190): no run
-  reads 11, but at 125 C both outputs of the power-up instance sit mid-rail (1.567 to 1.575 V at tt and
-  ss), a level that a 3.3 V input reads as neither 0 nor 1; at -40 C they stay at 0 V; a latch that loses
-  VDD while DATA1 is held keeps 10 (Y_T 3.6 V); 3 us after VDD ramps up with NULL at the inputs the outputs
-  are 00 (under 0.25 uV). The datasheet states the outputs are undefined while VDD is off; LSUPI_DR_1
+- With VDD off and VDDH 3.6 V (supply_off, `make signoff` of .ci/run on a clean clone of 48c2190): at
+  125 C both outputs of the power-up instance are still rising 2.8 us after VDDH is up (1.567 to 1.575 V at
+  tt and ss, a level that a 3.3 V input reads as neither 0 nor 1), and with VDD off longer they reach
+  VDDH, so the pair reads 11; at -40 C they stay at 0 V; a latch that loses VDD while DATA1 is held keeps
+  10 (Y_T 3.6 V); 3 us after VDD ramps up with NULL at the inputs the outputs are 00 (under 0.25 uV). The datasheet states the outputs are undefined while VDD is off; LSUPI_DR_1
   (release 2) clamps from the VDDH side.
 - Duty-cycle distortion is compared once with lsup_delay (its fall delay less its rise delay, ss 125 C
   3.0 V, rail T: 993.088 - 709.133 = 283.955 ps; the dcd bench 283.954 ps), and the static current with
