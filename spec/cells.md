@@ -456,7 +456,8 @@ Layout (cells/TH22R_1/layout.py): 9 sites, 4.32 x 3.78 um = 16.330 um2 (signoff 
 16.3296 um2 in build/signoff/clockless_bridge/report.json of `make signoff` on the working tree that became
 ad22401). Nearest kit cell: sg13g2_dlhrq_1, 15 sites, 7.20 x 3.78 um = 27.216 um2 (SIZE in the kit's
 sg13g2_stdcell.lef): 0.60 times its area, for 16 devices against 20. The template's width target is
-ceil(16 / 1.5) = 11 sites, the bound of architecture section 4 ceil(16 / 1.37) = 12 sites.
+ceil(16 / 1.5) = 11 sites, the bound of architecture section 4 ceil(16 / 1.37) = 12 sites. The lock's
+area goal holds it at 9 sites (16.3296 um2).
 
 - Strip: TH22_1's seven columns where TH22_1 has them and a RESET_B column at the right end: YB A Y Y B B A
   RESET_B; NMOS nodes Y VSS m1 x m2 VSS n1 x YB, PMOS nodes Y VDD q1 YB q2 VDD p1 YB VDD. Of the six
@@ -525,7 +526,8 @@ NAND of its rail and ISOB and an output inverter. 14 devices (cells/ISO_NULL_1/I
 Layout (cells/ISO_NULL_1/layout.py): 10 sites, 4.80 x 3.78 um = 18.144 um2 (signoff figure
 ISO_NULL_1.area_um2, 18.144 um2 in the same run), the template's width target ceil(14 / 1.5) = 10 sites; the bound of
 architecture section 4 is ceil(14 / 1.37) = 11. Nearest kit cells: two sg13g2_and2_1, 2 x 9.072 =
-18.144 um2: the same area, one ISO inverter more than two AND gates hold.
+18.144 um2: the same area, one ISO inverter more than two AND gates hold. The lock's area goal holds it
+at 10 sites (18.144 um2).
 
 - 9 sites do not hold it: the NMOS band's graph has six nodes of odd degree (Y_T, nt, ISOB, nf, Y_F, and
   VSS of degree 5), so three Activ islands at least: 6 ends x 0.34 (gap.end) + 7 gates x 0.13 + t1, f1 x
