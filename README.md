@@ -10,30 +10,29 @@ The plan is the architecture and its design review (shared with the project); th
 spec/template.md, the cells spec/cells.md, the open items signoff/pending.
 
 State: TH22_1 (static C-element, 14 devices in 8 sites, Set and Reset widths from the sizing sweep in
-reports/sizing_TH22_1.md), TH23_1 (2 of 3 with hysteresis, 18 devices in 12 sites), TH34W2_1 (3 of 4 with
-A of weight 2, the full adder's sum gate, 22 devices in 15 sites, one over its 14-site goal: a row of
+reports/sizing_TH22_1.md), TH23_1 (2 of 3 with hysteresis, 18 devices in 12 sites), TH34W2_1 (3 of 4 with A
+of weight 2, the full adder's sum gate, 22 devices in 15 sites, one over its 14-site goal: a row of
 signoff/pending), TH22R_1 (TH22 that resets to NULL while RESET_B = 0, the register gate, 16 devices in 9
-sites), ISO_NULL_1 (the dual-rail NULL clamp, Y_T = A_T & !ISO and Y_F = A_F & !ISO, 14 devices in 10
-sites) and LSUP_DR_1 (the double-height dual-rail up-shifter from VDD 1.2 V to VDDH 3.3 V, 16 devices in
-25 sites of its own SITE CoreSiteDbl, lef/clockless_bridge_sites.lef) are drawn and characterised; TH23_1
-and TH34W2_1 use the kit's wiring ways and one Metal2 jumper each (architecture section 4). All six pass
+sites), ISO_NULL_1 (the dual-rail NULL clamp, Y_T = A_T & !ISO and Y_F = A_F & !ISO, 14 devices in 10 sites)
+and LSUP_DR_1 (the double-height dual-rail up-shifter from VDD 1.2 V to VDDH 3.3 V, 16 devices in 25 sites
+of its own SITE CoreSiteDbl, lef/clockless_bridge_sites.lef) are drawn and characterised; TH23_1 and
+TH34W2_1 use the kit's wiring ways and one Metal2 jumper each (architecture section 4). All six pass
 signoff's drc, abutment (with kit cells, every flip; the shifter in rows of 7.56 um beside single-height
-rows and stacked), lvs, pex (with wire resistance), lef, original, liberty, logic (tt and ss), arcs,
-rebuilt and goals; TH34W2_1, TH23_1 and ISO_NULL_1 the side_states rows (every legal side state of named
-Liberty entries simulated again, the slowest within 5 % or 2 ps); the four gates the keeper_hold row (every
-hold state held 100 us at ss), and the
-shifter its rows of flip margin, delay, duty-cycle distortion, static current and device voltages at -40
-and 125 C with VDDH 3.0 and 3.6 V, except the device voltages at VDDH 3.3 and 3.6 V (a row of
-signoff/pending: coupling takes inner nodes up to 0.55 V past the rails). The route probe reaches every
-pin of the five single-height cells. The hysteresis proof (`make hysteresis`, reports/hysteresis.md) finds
-the four gates' Verilog models and extracted netlists at tt and ss equal to the reference model on every
-pair of its covering streams (TH22R_1 with RESET_B as a third input). Eight faults are caught: TH34W2_1's
-weight-2 input swapped, TH22_1's keeper cut (by logic and by the hysteresis run), the cut in the layout
-alone (by lvs), its Hold devices removed (by keeper_hold), ISO_NULL_1's enable sense inverted (by logic),
-LSUP_DR_1's 3.3 V NWell merged into its 1.2 V band (by lvs) and a thin PMOS in its VDDH inverters (by
-the device-voltage row). The run ends SIGNOFF OPEN on its routed check (no block is placed and routed yet)
-and the shifter's device voltages at VDDH 3.3 and 3.6 V. The block ncl_fa1 and the studies are rows of
-signoff/pending.
+rows and stacked), lvs, pex (with wire resistance), lef, original, liberty, logic (tt and ss), arcs, rebuilt
+and goals; TH34W2_1, TH23_1 and ISO_NULL_1 the side_states rows (every legal side state of named Liberty
+entries simulated again, the slowest within 5 % or 2 ps); the four gates the keeper_hold row (every hold
+state held 100 us at ss), and the shifter its rows of flip margin, delay, duty-cycle distortion, static
+current and device voltages at -40 and 125 C with VDDH 3.0 and 3.6 V, except the device voltages at VDDH 3.3
+and 3.6 V (a row of signoff/pending: coupling takes inner nodes up to 0.55 V past the rails). The route
+probe reaches every pin of the five single-height cells. The hysteresis proof (`make hysteresis`,
+reports/hysteresis.md) finds the four gates' Verilog models and extracted netlists at tt and ss equal to the
+reference model on every pair of its covering streams (TH22R_1 with RESET_B as a third input). Eight faults
+are caught: TH34W2_1's weight-2 input swapped, TH22_1's keeper cut (by logic and by the hysteresis run), the
+cut in the layout alone (by lvs), its Hold devices removed (by keeper_hold), ISO_NULL_1's enable sense
+inverted (by logic), LSUP_DR_1's 3.3 V NWell merged into its 1.2 V band (by lvs) and a thin PMOS in its VDDH
+inverters (by the device-voltage row). The run ends SIGNOFF OPEN on its routed check (no block is placed and
+routed yet) and the shifter's device voltages at VDDH 3.3 and 3.6 V. The block ncl_fa1 and the studies are
+rows of signoff/pending.
 
 ## Two commands
 
@@ -153,7 +152,9 @@ of VDDH, and its energy and leakage sum both supplies (spec/cells.md, Characteri
   and the inputs at the DC operating point of every stable state.
 - Time step: tran's largest step is 10 ps, with a charge tolerance of 1e-17 C and trtol 1, so that the
   step shortens on the fastest output edges (ngspice's default charge tolerance is more than a 1 fF
-  load's whole swing). tests/test_characterise.py holds the fastest entry within 0.3 ps of a 0.25 ps step.
+  load's whole swing). tests/test_characterise.py holds TH22_1's schematic at the fastest entry within
+  0.3 ps of a 0.25 ps fixed step, and the side_states rows hold named entries of the committed Liberty
+  within 5 % or 2 ps of a 0.5 ps step on the extracted cells.
 - Run rules: one ngspice thread a run, one run folder a deck, one pool of nproc slots (J= fewer), at
   most 3,000 time points a run (checked on every run), no random draw. build/char/runs.txt lists the
   runs as one shell command a line, so GNU parallel or a Slurm array can run them unchanged.
