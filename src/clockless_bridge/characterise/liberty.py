@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from typing import NoReturn
 
 from clockless_bridge.characterise.model import (
-    Arc, Cell, Corner, InputPin, Leakage, Library, ModelError, Output, Sides, StateTable, Table,
+    Arc, Cell, Corner, InputPin, Leakage, Library, ModelError, Output, Sides, StateTable, Table, uniform_sides,
 )
 
 
@@ -647,7 +647,7 @@ def _side(g: _Group, where: str, shape: tuple[int, int]) -> dict[str, Sides]:
             if not entries:
                 if len(states) != 1:
                     _fail(where, c.line, f"{key}: {len(states)} side states and no entries")
-                out[key] = tuple((states[0],) * shape[1] for _ in range(shape[0]))
+                out[key] = uniform_sides(states[0], *shape)
                 continue
             rows = entries.split()
             if len(rows) != shape[0] or any(len(r) != shape[1] for r in rows):
