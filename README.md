@@ -47,9 +47,10 @@ build/hysteresis), route-probe (report under build/route_probe), and signoff, wh
 signoff/clockless_bridge.toml` whole and keeps its output in build/signoff.out. Nothing committed is
 written. Long stages print runs done of runs planned at least every tenth of the way. `make CELLS="TH22_1"`
 narrows the build stages while working; signoff still judges every cell of the configuration. On 8 cores
-`make` takes about 37 minutes for the six cells: in .ci/run on a fresh clone of d43a1cc with an empty
-HOME, views 0.6, characterise 16.7 (130 decks, 131.1 min of ngspice), hysteresis 12.9, route-probe 0.1 and
-signoff 6.6 min, 36.9 min in all, after `make test` in 1.1 min.
+`make` takes 27 to 40 minutes for the six cells: in .ci/run on a fresh clone of ae22d94 with an empty
+HOME, views 0.4, characterise 16.6 (155 decks, 132.0 min of ngspice), hysteresis 6.3, route-probe 0.0 and
+signoff 3.9 min, 27.2 min in all, after `make test` in 0.8 min. A fresh clone of 3eb37b2 on the same
+machine earlier that day took 26.5 min to characterise (210.5 min of ngspice) and 40.7 min for .ci/run.
 
 Sign-off is the machine's `signoff` command, which the project needs on PATH; `make`'s last line is its
 last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed

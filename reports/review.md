@@ -11,7 +11,7 @@ signoff/pending that holds it.
 | DR3 | nothing checks voltages across devices | src/clockless_bridge/device_voltage.py, a command bench of the [[spec]] rows device_voltage (VDDH 3.0 V: worst 0.985) and device_voltage_vddh (3.3 and 3.6 V: 1.151, not met); tests/test_device_voltage.py (a case just past each rating, both orders of the worst, garbled and missing inputs); [[fault]] thin_pmos_vddh fails spec:device_voltage | check and fault: answered; 3.3 and 3.6 V pending clockless_bridge:spec:device_voltage_vddh (W39) |
 | DR4 | the hysteresis stream tests races | src/clockless_bridge/hysteresis.py: each step goes through a & b, falling inputs at 0.1 ns, rising at 1.5 ns after the gate has settled, and the reference model steps the same vector (Gate.step); tests test_falling_inputs_go_first_design_review_dr4 (TH34W2_1 from 1 under 0110 to 1000 resets), test_rises_start_after_falls_have_ended; reports/hysteresis.md (`make hysteresis` in .ci/run on a clean clone of e7fa76f): 0 steps differ at tt and ss | answered |
 | DR5 | double-height template leaves no place for the 3.3 V well | spec/template.toml section double and its checks (tests/test_template.py); LSUP_DR_1 drawn side by side (spec/cells.md), clean in signoff's drc; signoff's abutment check places it in rows of 7.56 um beside itself and pairs of single-height rows in every flip, no violation on 15 junctions in 7 rows, so no 'tool:' row and no own KLayout run was needed | answered |
-| DR6 | CI cannot meet 60 minutes on 2 cores | each stage prints its count and minutes: .ci/run's install and test, and `make`'s views, characterise, hysteresis, route-probe and signoff (the Makefile's stage macro) | answered for the stages built so far: .ci/run on a clean clone of c8278c1 took 3.2 min on 8 cores and 6.6 min under `taskset -c 0,1` (install 0.6 and 0.6, test 0.4 and 0.7, views with extraction 0.8 and 0.7, characterise 1.2 and 3.8, signoff run 0.2 and 0.8 min). A TH22_1 deck costs 0.8 min of ngspice (10 decks, 8.2 min); the architecture's ~120 decks of release 1 at that cost are ~100 min of ngspice, ~50 min on 2 cores: near the bar, measured again as cells land. With three cells, .ci/run on a clean clone of 4641687 took 15.8 min on 8 cores (install 0.4, test 0.6, views 0.6, characterise 12.8, route probe 0.1, signoff 1.1 min); its characterisation is 56 decks and 73.3 min of ngspice, at least 36.7 min on 2 slots, not run on 2 cores in this build. With the hysteresis proof, .ci/run on a clean clone of e7fa76f took 23.1 min on 8 cores (install 0.3, test 0.6, views 0.5, characterise 9.2, hysteresis 10.1, route probe 0.1, signoff 2.3 min); the hysteresis stage is 67.8 min of ngspice and 1.3 min of Icarus, at least 35 min on 2 slots: with characterisation, about 75 min of the two stages on 2 cores, over the 60-minute bar (estimated from these counts, not run under `taskset -c 0,1`). With TH22R_1 and ISO_NULL_1, .ci/run on a clean clone of 4b4053f took 27.5 min on 8 cores (install 0.4, test 1.1, views 0.7, characterise 10.7, hysteresis 11.5, route probe 0.1, signoff 3.0 min): characterisation 108 decks and 83.5 min of ngspice, the streams 79.6 min, about 88 min on 2 cores (estimated, not run). With LSUP_DR_1, .ci/run on a clean clone of d43a1cc: stages 38.4 min on 8 cores (install 0.4, test 1.1, views 0.6, characterise 16.7, hysteresis 12.9, route probe 0.1, signoff 6.6 min): characterisation 130 decks and 131.1 min of ngspice, the streams 86.5 min, 118 min or more on 2 cores (estimated, not run) | pending: release1:budget:two_cores |
+| DR6 | CI cannot meet 60 minutes on 2 cores | each stage prints its count and minutes: .ci/run's install and test, and `make`'s views, characterise, hysteresis, route-probe and signoff (the Makefile's stage macro) | answered for the stages built so far: .ci/run on a clean clone of c8278c1 took 3.2 min on 8 cores and 6.6 min under `taskset -c 0,1` (install 0.6 and 0.6, test 0.4 and 0.7, views with extraction 0.8 and 0.7, characterise 1.2 and 3.8, signoff run 0.2 and 0.8 min). A TH22_1 deck costs 0.8 min of ngspice (10 decks, 8.2 min); the architecture's ~120 decks of release 1 at that cost are ~100 min of ngspice, ~50 min on 2 cores: near the bar, measured again as cells land. With three cells, .ci/run on a clean clone of 4641687 took 15.8 min on 8 cores (install 0.4, test 0.6, views 0.6, characterise 12.8, route probe 0.1, signoff 1.1 min); its characterisation is 56 decks and 73.3 min of ngspice, at least 36.7 min on 2 slots, not run on 2 cores in this build. With the hysteresis proof, .ci/run on a clean clone of e7fa76f took 23.1 min on 8 cores (install 0.3, test 0.6, views 0.5, characterise 9.2, hysteresis 10.1, route probe 0.1, signoff 2.3 min); the hysteresis stage is 67.8 min of ngspice and 1.3 min of Icarus, at least 35 min on 2 slots: with characterisation, about 75 min of the two stages on 2 cores, over the 60-minute bar (estimated from these counts, not run under `taskset -c 0,1`). With TH22R_1 and ISO_NULL_1, .ci/run on a clean clone of 4b4053f took 27.5 min on 8 cores (install 0.4, test 1.1, views 0.7, characterise 10.7, hysteresis 11.5, route probe 0.1, signoff 3.0 min): characterisation 108 decks and 83.5 min of ngspice, the streams 79.6 min, about 88 min on 2 cores (estimated, not run). With LSUP_DR_1, .ci/run on a clean clone of d43a1cc: stages 38.4 min on 8 cores (install 0.4, test 1.1, views 0.6, characterise 16.7, hysteresis 12.9, route probe 0.1, signoff 6.6 min): characterisation 130 decks and 131.1 min of ngspice, the streams 86.5 min, 118 min or more on 2 cores (estimated, not run). With every side state over the grid (W44), .ci/run on a clean clone of ae22d94: 28.6 min on 8 cores (install 0.2, test 0.8, views 0.4, characterise 16.6, hysteresis 6.3, route probe 0.0, signoff 3.9 min): characterisation 155 decks and 132.0 min of ngspice, the streams 41.7 min, about 92 min on 2 cores; a clean clone of 3eb37b2 that day, 210.5 and 46.9 min of ngspice, about 136 min (estimated, not run) | pending: release1:budget:two_cores |
 | DR7 | characterisation grid unbounded, threads oversubscribed | the characteriser (src/clockless_bridge/characterise): the kit's 7 x 7 grid; one deck per side state, arc and corner holds its 49 points (every side state over the whole grid, not two grid corners: W44); every run's count of time points is checked against 3,000 (tests/test_characterise.py: 3,000 passes, 3,001 fails); one ngspice thread a run, one pool of nproc slots; the `characterise` stage line of .ci/run. `make characterise` on e281bd9: 5 decks a corner, at most 1,556 time points a run, 4.1 min of ngspice a corner, 1.2 min wall on 8 slots | answered |
 | DR8 | hold-only windows seen from one start state | a pair is a window with the state under its first vector where that vector holds (after the falling inputs); the covering stream holds every pair: TH22_1 384, TH23_1 5,632, TH34W2_1 94,208, all covered at tt and ss (reports/hysteresis.md); tests test_pairs_of_th22_counted_by_hand, test_coverage_of_a_short_th22_stream_counted_by_hand, test_stream_covers_every_pair_from_the_reset_vector | answered |
 | DR9 | fault entries re-run whole checks | `make layout CELLS=...` remakes one cell; each fault names one CHECK:ITEM: th34w2_weight_swap (tests/faults/th34w2_weight_swap.patch, A and B swapped in TH34W2_1's schematic and layout.py) has build `make layout CELLS=TH34W2_1` and fails `logic:TH34W2_1/tt/liberty/Y`; signoff's faults check catches it (20 of 144 steps differ; 60 s in the signoff stage of `.ci/run` on a clean clone of b80125f) | answered for the faults built; the other faults pending: release1:fault:* |

@@ -117,6 +117,34 @@ Set's and Reset's leakages balance, so the row fails at 99.9999 %; the Y = 0 sta
 under the limit: YB starts above VDD after the rising input and drifts down towards the same 1.053 V,
 near their own rail.
 
+## Characterisation: side states
+
+Every side state that an arc allows runs over the whole grid, in a deck of its own. At each entry the
+Liberty holds the delay of the side state that is slowest there, with that side state's slew and energy, and
+the comment of each timing group names the side state of every entry. The slowest side state changes across
+a table. With a slow ramp into a light load the input's trip point sets the delay, so the side state whose
+Hold0 path keeps YB up until the last input passes its threshold trips later: TH34W2_1's D rise in the ss
+Liberty of 2a8fc16 follows B = C = 1 up to 329.4 ps and A = 1 from 1263 ps (and at 640.8 ps into 1 fF). The
+decks run at a 10 ps largest step with a charge tolerance of 1e-17 C and trtol 1 (decks.TRAN_OPTIONS), so
+that the step shortens on the fastest output edges. This takes 53 grid decks a corner where one side state
+an arc took 36.
+
+The side_states rows (src/clockless_bridge/side_states.py) hold named entries of the committed Liberty. A
+command bench of decks of its own, written apart from the characteriser's, simulates every legal side state
+of the entry on the extracted cell at a 0.5 ps largest step, each set up 10 ns before its edge. The figure
+is the Liberty's error over the bound (5 % or 2 ps of ngspice, whichever is greater), for the delay against
+the slowest side state's and for the transition against that side state's slew. Worst figures at tt and
+ss, from `make signoff` of .ci/run on a clean clone of ae22d94:
+
+| row | entries | limit | worst | where |
+|---|---|---|---|---|
+| side_states_th34w2 | D rise, 2507.4 and 18.6 ps, 1 fF (two side states) | at most 1 | 0.080 | ss, 2507.4 ps, transition |
+| side_states_th23 | A rise, 2507.4 ps, 1 fF (two side states) | at most 1 | 0.028 | ss, transition |
+| side_states_iso | A_T to Y_T, both edges, 18.6 ps, 1 fF (one side state) | at most 1 | 0.196 | ss, fall transition |
+
+In the same runs the Liberty's delays lie within 0.2 % of the check's (TH34W2_1 at ss, 2507.4 ps: 765.10
+against 766.67 ps from A = 1, where B = C = 1 gives 685.79 ps).
+
 ## Characterisation: energy from a settled window
 
 An output edge's energy (rise_power, fall_power) is the supply's charge over the window from T0 to its end,
