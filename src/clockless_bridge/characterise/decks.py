@@ -44,7 +44,7 @@ TRAN_STEP_NS = 0.01     # tran's print step
 TRAN_MAX_NS = 0.01      # tran's largest internal step
 # Tighten the truncation-error control so that the step shortens on the fastest output edges. ngspice's
 # default charge tolerance, 1e-14 C, is more than a 1 fF load's whole swing: at the largest step alone a 15
-# to 20 ps slew reads up to 2.3 ps long (ISO_NULL_1 at tt).
+# to 20 ps slew reads up to 2.3 ps long (ISO_NULL_1 at tt in the Liberty of bfd93ad, side_states_iso).
 TRAN_OPTIONS = ".options chgtol=1e-17 trtol=1"
 MAX_POINTS = 3000       # time points a run, at most (design review DR7)
 RAIL_FRACTION = 0.05    # the output rests within 5 % of VDD of its rail at T0 and at the end

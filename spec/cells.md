@@ -268,14 +268,14 @@ times (the same figure at commit 084df76).
 - Extraction (`parasitics = "rc"` in signoff/clockless_bridge.toml): 3.944 fF and 39 resistors of wiring
   (signoff figure TH22_1.wiring_fF, 3.94378 fF in the same report.json).
 
-Timing and power (lib/, cells/TH22_1/TH22_1.v; reports/characterise_TH22_1.md, `make characterise` on the working tree committed as 2a8fc16 and `make compare` on 2a8fc16): at tt 27 C,
-96.6 ps input slew and 23.4 fF, the slower input gives delays of 200.1 ps rising and 192.5 ps falling,
-slews of 117.2 and 93.3 ps, and energies of 8.1 and 13.8 fJ per output edge. sg13g2_and2_1 through the
-same benches gives 159.7 and 142.9 ps, 104.4 and 79.1 ps, and 3.9 and 9.1 fJ: TH22_1 is 1.25 and 1.35
-times slower. Input capacitance is 3.84 fF on A against
-2.40 fF. Mean leakage is 150.7 against 134.8 pW. The kit cell's netlist is C-only (`signoff extract` of a
-kit cell); TH22_1's has wire R and C. Arcs have one side state each: A or B rising with the other at 1
-and Y at 0; falling with the other at 0 and Y at 1.
+Timing and power (lib/, cells/TH22_1/TH22_1.v; reports/characterise_TH22_1.md, `make characterise` on the
+working tree committed as 2a8fc16 and `make compare` on 2a8fc16): at tt 27 C, 96.6 ps input slew and 23.4
+fF, the slower input gives delays of 200.1 ps rising and 192.5 ps falling, slews of 117.2 and 93.3 ps, and
+energies of 8.1 and 13.8 fJ per output edge. sg13g2_and2_1 through the same benches gives 159.7 and 142.9
+ps, 104.4 and 79.1 ps, and 3.9 and 9.1 fJ: TH22_1 is 1.25 and 1.35 times slower. Input capacitance is 3.84
+fF on A against 2.40 fF. Mean leakage is 150.7 against 134.8 pW. The kit cell's netlist is C-only (`signoff
+extract` of a kit cell); TH22_1's has wire R and C. Arcs have one side state each: A or B rising with the
+other at 1 and Y at 0; falling with the other at 0 and Y at 1.
 
 ## Layout study of TH23_1 and TH34W2_1 (finding)
 
@@ -352,16 +352,17 @@ sg13g2_stdcell.lef): TH23_1 is 1.71 times its area, for 18 devices against 8.
   0.42 um from the die origin, which a block uses) and under the tech LEF's.
 - Extraction (`parasitics = "rc"`): 6.720 fF of wiring (signoff figure TH23_1.wiring_fF, the same run).
 
-Timing and power (lib/, cells/TH23_1/TH23_1.v; reports/characterise_TH23_1.md, `make characterise` on the working tree committed as 2a8fc16 and `make compare` on 2a8fc16): at tt 27 C,
-96.6 ps input slew and 23.4 fF, the slowest input gives delays of 221.0 ps rising and 251.3 ps falling,
-slews of 124.9 and 108.8 ps, and energies of 8.8 and 16.6 fJ per output edge. sg13g2_a21o_1 through the
-same benches gives 173.7 and 181.0 ps, 105.9 and 84.8 ps, and 5.0 and 11.2 fJ: TH23_1 is 1.27 and 1.39
-times slower, its fall (the Reset stack of three) the slower edge. Input capacitance is 4.21 against
-2.76 fF (greatest pin); mean leakage 168.3 against 152.4 pW. At ss 125 C, the same entry: 337.7 and
-387.8 ps against 260.8 and 273.3 ps (1.29 and 1.42). The kit cell's netlist is C-only (`signoff extract` of a kit cell); TH23_1's has wire R
-and C (review row W11). Arcs: an input rising as the last to complete Set with one other input at 1 and Y
-at 0 (at each entry the slower of the two such side states); falling as the last to leave Hold1 with the
-other inputs at 0 and Y at 1.
+Timing and power (lib/, cells/TH23_1/TH23_1.v; reports/characterise_TH23_1.md, `make characterise` on the
+working tree committed as 2a8fc16 and `make compare` on 2a8fc16): at tt 27 C, 96.6 ps input slew and 23.4
+fF, the slowest input gives delays of 221.0 ps rising and 251.3 ps falling, slews of 124.9 and 108.8 ps, and
+energies of 8.8 and 16.6 fJ per output edge. sg13g2_a21o_1 through the same benches gives 173.7 and 181.0
+ps, 105.9 and 84.8 ps, and 5.0 and 11.2 fJ: TH23_1 is 1.27 and 1.39 times slower, its fall (the Reset stack
+of three) the slower edge. Input capacitance is 4.21 against 2.76 fF (greatest pin); mean leakage 168.3
+against 152.4 pW. At ss 125 C, the same entry: 337.7 and 387.8 ps against 260.8 and 273.3 ps (1.29 and
+1.42). The kit cell's netlist is C-only (`signoff extract` of a kit cell); TH23_1's has wire R and C (review
+row W11). Arcs: an input rising as the last to complete Set with one other input at 1 and Y at 0 (at each
+entry the slower of the two such side states); falling as the last to leave Hold1 with the other inputs at 0
+and Y at 1.
 
 ## TH34W2_1
 
@@ -439,17 +440,18 @@ sg13g2_a221oi_1, 8 sites, 3.84 x 3.78 um = 14.515 um2 (SIZE in the kit's sg13g2_
 - Extraction (`parasitics = "rc"`): 8.377 fF of wiring and 55 resistors (signoff figure TH34W2_1.wiring_fF, the
   same run).
 
-Timing and power (lib/, cells/TH34W2_1/TH34W2_1.v; reports/characterise_TH34W2_1.md, `make characterise` on the working tree committed as 2a8fc16 and `make compare` on 2a8fc16): at tt
-27 C, 96.6 ps input slew and 23.4 fF, the slowest input gives delays of 245.7 ps rising and 364.7 ps
-falling, slews of 126.7 and 120.8 ps, and energies of 8.6 and 19.0 fJ per output edge. sg13g2_a221oi_1
-through the same benches gives 338.8 and 178.9 ps, 361.2 and 168.2 ps, and 13.9 and 1.6 fJ: TH34W2_1's rise
-takes 0.73 times its time and its fall 2.04 times. The kit
-cell is one inverting stage, its output rise through a PMOS stack of three; TH34W2_1 is two, and its fall is the Reset stack of four pulling YB up before the
-inverter, the slower edge; on a fall the load's charge is not counted, so the kit cell's fall energy is
-its inner nodes' alone. Input capacitance is 4.46 against 2.70 fF (greatest pin); mean leakage 183.5
-against 149.9 pW. At ss 125 C, the same entry: 383.7 and 568.7 ps against 518.4 and 276.1 ps (0.74 and
-2.06). Arcs: an input rising as the last to complete Set with Y at 0 (at each entry the slowest of its
-side states); falling as the last to leave Hold1 with the other inputs at 0 and Y at 1.
+Timing and power (lib/, cells/TH34W2_1/TH34W2_1.v; reports/characterise_TH34W2_1.md, `make characterise` on
+the working tree committed as 2a8fc16 and `make compare` on 2a8fc16): at tt 27 C, 96.6 ps input slew and
+23.4 fF, the slowest input gives delays of 245.7 ps rising and 364.7 ps falling, slews of 126.7 and 120.8
+ps, and energies of 8.6 and 19.0 fJ per output edge. sg13g2_a221oi_1 through the same benches gives 338.8
+and 178.9 ps, 361.2 and 168.2 ps, and 13.9 and 1.6 fJ: TH34W2_1's rise takes 0.73 times its time and its
+fall 2.04 times. The kit cell is one inverting stage, its output rise through a PMOS stack of three;
+TH34W2_1 is two, and its fall is the Reset stack of four pulling YB up before the inverter, the slower edge;
+on a fall the load's charge is not counted, so the kit cell's fall energy is its inner nodes' alone. Input
+capacitance is 4.46 against 2.70 fF (greatest pin); mean leakage 183.5 against 149.9 pW. At ss 125 C, the
+same entry: 383.7 and 568.7 ps against 518.4 and 276.1 ps (0.74 and 2.06). Arcs: an input rising as the last
+to complete Set with Y at 0 (at each entry the slowest of its side states); falling as the last to leave
+Hold1 with the other inputs at 0 and Y at 1.
 
 ## TH22R_1
 
@@ -503,19 +505,19 @@ area goal holds it at 9 sites (16.3296 um2).
 - Extraction (`parasitics = "rc"`): 4.530 fF of wiring (signoff figure TH22R_1.wiring_fF, the same run as
   the area).
 
-Timing and power (lib/, cells/TH22R_1/TH22R_1.v; reports/characterise_TH22R_1.md, `make characterise` on the working tree committed as 2a8fc16 and `make compare` on 2a8fc16): at tt 27 C,
-96.6 ps input slew and 23.4 fF, the slowest input gives delays of 235.3 ps rising (A) and 199.7 ps falling
-(A), slews of 121.1 and 95.6 ps, and energies of 8.1 and 15.2 fJ per output edge; TH22_1 at the same entry
-is 200.1 and 192.5 ps: MN8 is a third device in Set's stack, 1.18 times TH22_1's rise. RESET_B falling
-clears Y in 193.0 ps (side state A=0 B=1 Y=1, the slowest of three at that entry); RESET_B rising with A =
-B = 1 sets it in 203.9 ps. sg13g2_dlhrq_1 through the same benches (its slowest of D, GATE and RESET_B)
-gives 279.0 and 272.5 ps, 105.6 and 83.4 ps, and 19.2 and 21.1 fJ: TH22R_1 takes 0.84 and 0.73 times its
-time, at 0.60 times its area. Input capacitance 3.72 fF on A (RESET_B 1.96 fF) against 2.98 fF; mean
-leakage 166.4 against 386.4 pW. At ss 125 C, the same entry: 361.1 and 299.9 ps against 424.9 and 421.2 ps
-(0.85 and 0.71). A latch and a C-element are not the same function: the comparison is of the register cell a
-designer would otherwise take. signoff's liberty check asks for no recovery, removal or pulse-width
-constraint of RESET_B on this statetable cell ("0 arcs are missing"); its arcs check re-simulates the
-RESET_B arcs within 5 %.
+Timing and power (lib/, cells/TH22R_1/TH22R_1.v; reports/characterise_TH22R_1.md, `make characterise` on the
+working tree committed as 2a8fc16 and `make compare` on 2a8fc16): at tt 27 C, 96.6 ps input slew and 23.4
+fF, the slowest input gives delays of 235.3 ps rising (A) and 199.7 ps falling (A), slews of 121.1 and 95.6
+ps, and energies of 8.1 and 15.2 fJ per output edge; TH22_1 at the same entry is 200.1 and 192.5 ps: MN8 is
+a third device in Set's stack, 1.18 times TH22_1's rise. RESET_B falling clears Y in 193.0 ps (side state
+A=0 B=1 Y=1, the slowest of three at that entry); RESET_B rising with A = B = 1 sets it in 203.9 ps.
+sg13g2_dlhrq_1 through the same benches (its slowest of D, GATE and RESET_B) gives 279.0 and 272.5 ps, 105.6
+and 83.4 ps, and 19.2 and 21.1 fJ: TH22R_1 takes 0.84 and 0.73 times its time, at 0.60 times its area. Input
+capacitance 3.72 fF on A (RESET_B 1.96 fF) against 2.98 fF; mean leakage 166.4 against 386.4 pW. At ss 125
+C, the same entry: 361.1 and 299.9 ps against 424.9 and 421.2 ps (0.85 and 0.71). A latch and a C-element
+are not the same function: the comparison is of the register cell a designer would otherwise take. signoff's
+liberty check asks for no recovery, removal or pulse-width constraint of RESET_B on this statetable cell ("0
+arcs are missing"); its arcs check re-simulates the RESET_B arcs within 5 %.
 
 ## ISO_NULL_1
 
@@ -569,17 +571,16 @@ at 10 sites (18.144 um2).
 - Extraction (`parasitics = "rc"`): 4.551 fF of wiring (signoff figure ISO_NULL_1.wiring_fF, the same run
   as the area).
 
-Timing and power (lib/, cells/ISO_NULL_1/ISO_NULL_1.v; reports/characterise_ISO_NULL_1.md, the same runs
-as TH22R_1's): at tt 27 C, 96.6 ps input slew and 23.4 fF, a rail gives 160.6 ps rising and 142.7 ps
-falling (A_T to Y_T), and ISO 200.4 ps (Y_T rising as ISO falls) and 167.7 ps (Y_T clamped as ISO rises),
-through one stage more, the ISO inverter; the slowest arc, ISO to Y_F, 202.5 and 169.4 ps. One
-sg13g2_and2_1 through the same benches gives 159.7 and 142.9 ps: a rail of ISO_NULL_1 is 1.01 and 1.00
-times it, ISO 1.27 and 1.19 times. Slews 105.2 and 79.9 ps against 104.4 and 79.1 ps (the same output
-inverter). Energy per output edge: 12.0 and 9.6 fJ on ISO's arcs (the ISO inverter and both NANDs' gates
-switch), a rail 5.1 to 5.3 and 7.6 to 7.8 fJ, against 3.9 and 9.1 fJ. Input capacitance at most 2.62 fF
-(ISO) against 2.40 fF; mean leakage 305.5 pW against 269.7 pW for two sg13g2_and2_1 (1.13 times); area
-18.144 um2, equal. At ss 125 C, the slowest arc: 300.7 and 252.8 ps against 238.2 and 208.8 ps (1.26 and
-1.21).
+Timing and power (lib/, cells/ISO_NULL_1/ISO_NULL_1.v; reports/characterise_ISO_NULL_1.md, the same runs as
+TH22R_1's): at tt 27 C, 96.6 ps input slew and 23.4 fF, a rail gives 160.6 ps rising and 142.7 ps falling
+(A_T to Y_T), and ISO 200.4 ps (Y_T rising as ISO falls) and 167.7 ps (Y_T clamped as ISO rises), through
+one stage more, the ISO inverter; the slowest arc, ISO to Y_F, 202.5 and 169.4 ps. One sg13g2_and2_1 through
+the same benches gives 159.7 and 142.9 ps: a rail of ISO_NULL_1 is 1.01 and 1.00 times it, ISO 1.27 and 1.19
+times. Slews 105.2 and 79.9 ps against 104.4 and 79.1 ps (the same output inverter). Energy per output edge:
+12.0 and 9.6 fJ on ISO's arcs (the ISO inverter and both NANDs' gates switch), a rail 5.1 to 5.3 and 7.6 to
+7.8 fJ, against 3.9 and 9.1 fJ. Input capacitance at most 2.62 fF (ISO) against 2.40 fF; mean leakage 305.5
+pW against 269.7 pW for two sg13g2_and2_1 (1.13 times); area 18.144 um2, equal. At ss 125 C, the slowest
+arc: 300.7 and 252.8 ps against 238.2 and 208.8 ps (1.26 and 1.21).
 
 ## LSUP_DR_1
 
